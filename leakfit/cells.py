@@ -1,0 +1,172 @@
+import itertools
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import pieces, report
+from .cache import simulate
+from .devices import DECKS, LIMIT_PCT, LOWEST_VVG
+from .ngspice import NgspiceError, Sweep
+
+FINE_STEP = 0.025
+OFF_GRID_COUNT = 16
+OFF_GRID_SEED = 2008
+FLOOR_SHARE = 0.01
+PIN_CURRENT = "i(vpin)"
+LEVELS = "01L"
+
+
+# VECTORS AND GRIDS
+
+def vectors(cell, levels="01"):
+    return ["".join(v) for v in itertools.product(levels, repeat=len(cell.inputs))]
+
+
+def fine_grid(corner):
+    count = int(np.floor((corner.vvg_high - LOWEST_VVG) / FINE_STEP + 1e-9))
+    return LOWEST_VVG + FINE_STEP * np.arange(count + 1)
+
+
+def off_grid(corner, vector):
+    grid = fine_grid(corner)
+    generator = np.random.default_rng(OFF_GRID_SEED + int(vector.translate(str.maketrans(LEVELS, "012")), 3))
+    return np.sort(generator.uniform(grid[0], grid[-1], OFF_GRID_COUNT))
+
+
+# CIRCUIT
+
+def _driver(pin):
+    return f"v_{pin.lower()}", f"e_{pin.lower()}"
+
+
+def cell_deck(corner, header, netlist, cell):
+    drivers = []
+    for pin in cell.inputs:
+        level, follower = _driver(pin)
+        drivers.append(f"{level} {pin.lower()}_level 0 0")
+        drivers.append(f"{follower} {pin.lower()} {pin.lower()}_level vvg 0 0")
+    nodes = {"VGND": "vgnd", "VNB": "0", "VPB": "pvdd", "VPWR": "pvdd"}
+    ports = " ".join(nodes.get(p, p.lower()) for p in cell.ports)
+    template = Template((DECKS / "cell.sp").read_text())
+    return template.substitute(cell=cell.name, corner=corner.name, header=header, netlist=netlist,
+                               vdd=f"{corner.vdd:g}", drivers="\n".join(drivers), ports=ports)
+
+
+def vector_alters(cell, vector, vdd):
+    if len(vector) != len(cell.inputs) or any(v not in LEVELS for v in vector):
+        raise ValueError(f"vector '{vector}' does not fit the inputs {''.join(cell.inputs)} "
+                         f"of {cell.name}")
+    alters = []
+    for pin, value in zip(cell.inputs, vector):
+        level, follower = _driver(pin)
+        alters.append(f"alter {level} = {vdd if value == '1' else 0:g}")
+        alters.append(f"alter {follower} gain = {1 if value == '0' else 0}")
+    return alters
+
+
+# CHARACTERISATION
+
+@dataclass
+class VectorResult:
+    vector: str
+    model: object
+    current_at_zero: float
+    worst_pct: float
+    worst_vvg: float
+    errors_pct: object = field(repr=False)
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: str
+    vectors: list
+    seconds: float
+
+    @property
+    def worst_pct(self):
+        return max(v.worst_pct for v in self.vectors)
+
+    @property
+    def passes(self):
+        return self.worst_pct <= LIMIT_PCT
+
+    def model_dict(self):
+        return {"cell": self.cell, "corner": self.corner, "unit": "A",
+                "vectors": {v.vector: v.model.to_dict() for v in self.vectors}}
+
+
+def measure(corner, header, netlist, cell, folder, cache, vector_list):
+    grid = fine_grid(corner)
+    sweeps = []
+    for vector in vector_list:
+        alters = vector_alters(cell, vector, corner.vdd)
+        sweeps.append(Sweep("vvg", grid[0], grid[-1], FINE_STEP, alters=alters))
+        sweeps.append(Sweep("vvg", grid[0] + FINE_STEP / 2, grid[-1] - FINE_STEP / 2, FINE_STEP,
+                            alters=alters))
+        for index, point in enumerate(off_grid(corner, vector)):
+            sweeps.append(Sweep("vvg", point, point, 1.0, alters=alters if index == 0 else []))
+    deck = cell_deck(corner, header, netlist, cell)
+    data = simulate(deck, Path(folder) / f"{cell.short_name}.sp", sweeps, [PIN_CURRENT], cache)
+    per_vector = 2 + OFF_GRID_COUNT
+    measured = {}
+    for index, vector in enumerate(vector_list):
+        block = data[index * per_vector:(index + 1) * per_vector]
+        on_grid = block[0][PIN_CURRENT]
+        mid = block[1][PIN_CURRENT]
+        off = np.array([b[PIN_CURRENT][0] for b in block[2:]])
+        for name, values in (("grid", on_grid), ("mid", mid), ("off", off)):
+            if not np.all(np.isfinite(values)):
+                raise NgspiceError(f"{cell.name} {vector} at {corner.name}: non-finite {name} current")
+        measured[vector] = (on_grid, mid, off)
+    return grid, measured
+
+
+def characterise(corner, header, netlist, cell, folder, cache, vector_list=None):
+    start = time.monotonic()
+    vector_list = vector_list or vectors(cell)
+    grid, measured = measure(corner, header, netlist, cell, folder, cache, vector_list)
+    zero = int(np.argmin(np.abs(grid)))
+    if abs(grid[zero]) > 1e-9:
+        raise ValueError(f"the fine grid of {corner.name} does not hold VVG = 0")
+    mid_points = grid[:-1] + FINE_STEP / 2
+
+    results = []
+    for index, vector in enumerate(vector_list):
+        on_grid, mid, off = measured[vector]
+        floor = FLOOR_SHARE * abs(on_grid[zero])
+        if floor <= 0:
+            raise ValueError(f"{cell.name} {vector} at {corner.name} carries no current at VVG = 0")
+        model = pieces.fit_pieces(grid, on_grid, floor)
+        points = np.concatenate([mid_points, off_grid(corner, vector)])
+        reference = np.concatenate([mid, off])
+        errors = pieces.relative_error(model.current(points), reference, floor) * 100
+        worst = int(np.argmax(errors))
+        results.append(VectorResult(vector, model, float(on_grid[zero]), float(errors[worst]),
+                                    float(points[worst]), errors))
+    return CellResult(cell.name, corner.name, results, time.monotonic() - start)
+
+
+def write(result, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{result.cell.split('__', 1)[-1]}.json"
+    path.write_text(json.dumps(result.model_dict(), indent=1))
+    return path
+
+
+def summary(result):
+    lines = [f"{result.cell} {result.corner}: worst {result.worst_pct:.3f} % "
+             f"({result.seconds:.1f} s)",
+             f"  {'vector':8} {'I(0) pA':>10} {'pieces':>6} {'linear':>6} {'worst %':>8} {'at V':>7}"]
+    for v in result.vectors:
+        lines.append(f"  {v.vector:8} {v.current_at_zero * 1e12:10.4f} {v.model.piece_count:6d} "
+                     f"{v.model.flagged:6d} {v.worst_pct:8.3f} {v.worst_vvg:7.3f}")
+    errors = np.concatenate([v.errors_pct for v in result.vectors])
+    lines += report.format_histogram(f"{result.cell} {result.corner} characterised",
+                                     report.histogram(errors))
+    return lines

@@ -1,0 +1,227 @@
+import argparse
+import json
+import multiprocessing
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, chains, devices, report
+from .cache import default_cache
+from .corners import SetupError, header_file, load_corners
+from .model import save_models
+from .netlist import NetlistError, read
+from .ngspice import NgspiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+CHARACTERISED = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor2_2"]
+GEOMETRY_ONLY = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o211ai_1", "sky130_fd_sc_hd__mux2_1",
+                 "sky130_fd_sc_hd__xor2_1"]
+
+
+# NETLISTS
+
+def netlist_cells(paths, names):
+    found = {}
+    for path in paths:
+        found.update(read(path))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise NetlistError(f"no netlist holds {', '.join(missing)}")
+    return {n: found[n] for n in names}
+
+
+def folder_netlists(folder, names):
+    paths = [Path(folder) / f"{n}.spice" for n in names]
+    return paths, netlist_cells(paths, names)
+
+
+# DEVICES AND STACKS
+
+def flavour_figures(results):
+    figures = {}
+    for result in results:
+        flavour = result.geometry.flavour
+        entry = figures.setdefault(flavour, {"written": [], "all": [], "paper": []})
+        entry["all"].append(result.refined_worst_pct)
+        entry["paper"].append(result.paper_worst_pct)
+        if result.written:
+            entry["written"].append(result.refined_worst_pct)
+    return figures
+
+
+def run_devices(corner, header, geometry_cells, folder, cache, log):
+    geometries = devices.device_geometries(geometry_cells)
+    results, components = devices.characterise(corner, header, geometries, folder, cache, log)
+    chosen = devices.stack_geometries(geometry_cells)
+    models = {}
+    for result in results:
+        for flavour, geometry in chosen.items():
+            if result.geometry == geometry:
+                models[flavour] = (result.paper, result.refined)
+    stack_results = chains.check(corner, header, chosen, models, folder, cache)
+    return results, components, stack_results
+
+
+def device_lines(corner, results, stack_results):
+    lines = [f"devices at {corner.name}",
+             f"  {'device':32} {'windows':>7} {'split %':>8} {'unseen %':>9} {'paper %':>8} written"]
+    for r in results:
+        lines.append(f"  {r.geometry.name:32} {r.windows:7d} {r.refined_split_pct:8.3f} "
+                     f"{r.refined_worst_pct:9.3f} {r.paper_worst_pct:8.2f} {'yes' if r.written else 'no'}")
+    for flavour in sorted({r.geometry.flavour for r in results}):
+        errors = np.concatenate([r.gate_errors_pct for r in results if r.geometry.flavour == flavour])
+        lines += report.format_histogram(f"{flavour} {corner.name} refined", report.histogram(errors))
+    lines.append(f"stacks at {corner.name} (chains of 1 to 4, mid-grid VVG)")
+    lines.append(f"  {'flavour':16} {'geometry':14} {'refined %':>9} {'paper %':>9} {'worst at':>14}")
+    for s in stack_results:
+        lines.append(f"  {s.flavour:16} {s.geometry.w:g}/{s.geometry.l:g}{'':8} {s.refined_worst_pct:9.3f} "
+                     f"{s.paper_worst_pct:9.2f}   n={s.worst_length} {s.worst_vvg:+.3f} V")
+    return lines
+
+
+# MAIN JOB
+
+def corner_job(arguments):
+    corner_name, netlists, out = arguments
+    netlists, out = Path(netlists).resolve(), Path(out).resolve()
+    _, corners = load_corners()
+    corner = corners[corner_name]
+    run = Path(out).parent / "run" / corner.name
+    cache = default_cache()
+    lines = []
+    header = header_file(corner, run)
+    _, characterised = folder_netlists(netlists, CHARACTERISED)
+    _, geometry_cells = folder_netlists(netlists, CHARACTERISED + GEOMETRY_ONLY)
+    start = time.monotonic()
+
+    results, _, stack_results = run_devices(corner, header, geometry_cells, run, cache, lines.append)
+    folder = Path(out) / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    save_models(folder / "devices.json", [r.refined for r in results if r.written])
+    save_models(folder / "devices_paper.json", [r.paper for r in results])
+    lines += device_lines(corner, results, stack_results)
+    misses = [f"miss:{r.geometry.name}/{corner.name}  split error {r.refined_split_pct:.2f} % "
+              f"over {r.windows} windows" for r in results if not r.written]
+
+    for name, cell in characterised.items():
+        netlist = Path(netlists) / f"{name}.spice"
+        result = cells.characterise(corner, header, netlist, cell, run, cache)
+        lines += cells.summary(result)
+        if result.passes:
+            cells.write(result, folder / "cells")
+        else:
+            misses.append(f"miss:{cell.short_name}/{corner.name}  worst {result.worst_pct:.2f} %")
+    lines.append(f"corner {corner.name} done in {time.monotonic() - start:.1f} s")
+    (folder / "report.txt").write_text("\n".join(lines) + "\n")
+    return lines, misses
+
+
+def command_run(options):
+    _, corners = load_corners()
+    names = options.corners.split(",") if options.corners else list(corners)
+    unknown = [n for n in names if n not in corners]
+    if unknown:
+        raise SetupError(f"unknown corner {', '.join(unknown)}: the specification has {', '.join(corners)}")
+    jobs = [(n, options.netlists, options.out) for n in names]
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=max(1, min(options.jobs, len(jobs))), mp_context=context) as pool:
+        outcomes = list(pool.map(corner_job, jobs))
+    misses = []
+    for lines, corner_misses in outcomes:
+        print("\n".join(lines))
+        misses += corner_misses
+    print("misses:" if misses else "misses: none")
+    for line in misses:
+        print(f"  {line}")
+    return 0
+
+
+# SIGNOFF BENCHES
+# One run per corner. The bench characterises at signoff's corner, with
+# signoff's header and extracted netlist, and prints the figures its rows judge.
+
+def bench_environment():
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [n for n in needed if not os.environ.get(n)]
+    if missing:
+        raise SetupError(f"a bench runs under signoff, which sets {', '.join(missing)}")
+    _, corners = load_corners()
+    name = os.environ["SIGNOFF_CORNER"]
+    if name not in corners:
+        raise SetupError(f"unknown corner '{name}'")
+    paths = [Path(os.environ[n]).resolve() for n in needed[1:]]
+    return (corners[name], *paths)
+
+
+def bench_devices(log):
+    corner, header, netlist, folder = bench_environment()
+    geometry_cells = netlist_cells([netlist], CHARACTERISED + GEOMETRY_ONLY)
+    start = time.monotonic()
+    results, _, stack_results = run_devices(corner, header, geometry_cells, folder, default_cache(), log)
+    for line in device_lines(corner, results, stack_results):
+        log(line)
+    figures = []
+    for flavour, entry in sorted(flavour_figures(results).items()):
+        if not entry["written"]:
+            raise SetupError(f"no {flavour} device met the split limit at {corner.name}")
+        figures.append((f"{flavour}_worst_pct", max(entry["written"])))
+        figures.append((f"{flavour}_all_worst_pct", max(entry["all"])))
+        figures.append((f"{flavour}_paper_worst_pct", max(entry["paper"])))
+    for s in stack_results:
+        figures.append((f"stack_{s.flavour}_worst_pct", s.refined_worst_pct))
+        figures.append((f"stack_{s.flavour}_paper_worst_pct", s.paper_worst_pct))
+    log(f"devices bench {corner.name}: {time.monotonic() - start:.1f} s wall")
+    return figures
+
+
+def bench_cells(log):
+    corner, header, netlist, folder = bench_environment()
+    characterised = netlist_cells([netlist], CHARACTERISED)
+    start = time.monotonic()
+    figures = []
+    for name, cell in characterised.items():
+        result = cells.characterise(corner, header, netlist, cell, folder, default_cache())
+        for line in cells.summary(result):
+            log(line)
+        figures.append((f"{cell.short_name}_worst_pct", result.worst_pct))
+    log(f"cells bench {corner.name}: {time.monotonic() - start:.1f} s wall")
+    return figures
+
+
+def command_bench(options):
+    log_lines = []
+    benches = {"devices": bench_devices, "cells": bench_cells}
+    figures = benches[options.bench](log_lines.append)
+    for line in log_lines:
+        print(f"# {line}")
+    for name, value in figures:
+        print(report.figure_line(name, value))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="leakfit")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="characterise every corner and write build/models")
+    run.add_argument("--corners", help="comma-separated corner names (default: all)")
+    run.add_argument("--jobs", type=int, default=3)
+    run.add_argument("--netlists", default="build/netlists")
+    run.add_argument("--out", default="build/models")
+    bench = commands.add_parser("bench", help="a signoff bench: print its figures")
+    bench.add_argument("bench", choices=["devices", "cells"])
+    options = parser.parse_args(argv)
+    try:
+        if options.command == "run":
+            return command_run(options)
+        return command_bench(options)
+    except (SetupError, NetlistError, NgspiceError, ValueError) as error:
+        print(f"leakfit: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,365 @@
+import math
+from dataclasses import dataclass
+
+import lmfit
+import numpy as np
+from scipy.optimize import linprog
+
+from leakfit.model import DeviceModel, Window
+
+AXES = ("vs", "vgs", "vds")
+COEFFICIENTS = ("ln_i0", "k1", "k2", "k3")
+MIN_POINTS = 8
+FACE_POINTS = 4
+LOWEST_VDS_IN_VT = 4
+
+# Same slack as Window.contains, so a fit box and the model agree on its faces.
+EDGE = 1e-12
+
+# Grid lines closer than this are one line.
+LINE_TOLERANCE = 1e-9
+
+DRAW_BATCH = 64
+DRAW_ROUNDS = 1000
+
+
+# DEVICE DATA
+# Device frame, NMOS convention: voltages from the bulk rail. A PMOS sweep is
+# converted by the caller (V' = VDD - V), so its currents are positive too.
+
+@dataclass
+class DeviceData:
+    vs: np.ndarray
+    vgs: np.ndarray
+    vds: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        self.vs, self.vgs, self.vds, self.current = (
+            np.asarray(x, dtype=float) for x in (self.vs, self.vgs, self.vds, self.current))
+        shapes = {x.shape for x in (self.vs, self.vgs, self.vds, self.current)}
+        if len(shapes) != 1 or self.vs.ndim != 1:
+            raise ValueError(f"device data arrays must be one-dimensional and of one length, got {sorted(shapes)}")
+
+    @property
+    def vg(self):
+        return self.vs + self.vgs
+
+    @property
+    def vd(self):
+        return self.vs + self.vds
+
+
+@dataclass
+class Split:
+    window: int
+    worst_pct: float
+    axis: str
+    at: float
+
+
+# Stop is "within limit", "max windows" or "no split left".
+@dataclass
+class SplitLog:
+    splits: list
+    stop: str
+    window_worst_pct: list
+
+    @property
+    def worst_pct(self):
+        return max(self.window_worst_pct)
+
+
+# CHECKS
+
+def _check_data(data, name):
+    for axis in AXES:
+        if not np.all(np.isfinite(getattr(data, axis))):
+            raise ValueError(f"{name}: {axis} is not finite everywhere")
+    if not np.all(np.isfinite(data.current)):
+        raise ValueError(f"{name}: current is not finite everywhere")
+    if not np.all(data.current > 0):
+        raise ValueError(f"{name}: current is not positive everywhere, lowest {data.current.min():g} A")
+
+
+def _box(lo, hi):
+    lo = tuple(float(x) for x in lo)
+    hi = tuple(float(x) for x in hi)
+    if len(lo) != 3 or len(hi) != 3:
+        raise ValueError(f"a box needs (vs, vgs, vds) bounds, got {lo} and {hi}")
+    if not all(math.isfinite(x) for x in lo + hi):
+        raise ValueError(f"box bounds must be finite, got {lo} and {hi}")
+    if any(a > b for a, b in zip(lo, hi)):
+        raise ValueError(f"box lower bound {lo} lies above its upper bound {hi}")
+    return lo, hi
+
+
+def _check_vt(vt):
+    if not (math.isfinite(vt) and vt > 0):
+        raise ValueError(f"thermal voltage must be finite and positive, got {vt}")
+
+
+# LOG-LINEAR FIT
+
+def _points(data):
+    return np.stack([data.vs, data.vgs, data.vds], axis=-1)
+
+
+def _inside(data, lo, hi):
+    point = _points(data)
+    return np.all((point >= np.array(lo) - EDGE) & (point <= np.array(hi) + EDGE), axis=-1)
+
+
+def _fit_mask(data, lo, hi, vt):
+    return _inside(data, lo, hi) & (data.vds >= LOWEST_VDS_IN_VT * vt - EDGE)
+
+
+def _design(data, mask):
+    vs = data.vs[mask]
+    return np.column_stack([np.ones_like(vs), data.vg[mask], data.vd[mask], -vs])
+
+
+def _fit_problem(data, lo, hi, vt):
+    mask = _fit_mask(data, lo, hi, vt)
+    count = int(mask.sum())
+    if count < MIN_POINTS:
+        return f"box {lo} to {hi} holds {count} fit points, fewer than {MIN_POINTS}"
+    if np.linalg.matrix_rank(_design(data, mask)) < len(COEFFICIENTS):
+        return f"box {lo} to {hi} does not span VS, VGS and VDS"
+    return None
+
+
+def _worst_relative(design, target, coefficients):
+    return np.max(np.abs(np.expm1(design @ coefficients - target)))
+
+
+def _refine(design, target, start):
+    params = lmfit.Parameters()
+    for name, value in zip(COEFFICIENTS, start):
+        params.add(name, value=value)
+
+    def residual(params):
+        coefficients = np.array([params[name].value for name in COEFFICIENTS])
+        return np.expm1(design @ coefficients - target)
+
+    result = lmfit.minimize(residual, params, method="leastsq")
+    if not result.success:
+        raise RuntimeError(f"relative-error refinement failed: {result.message}")
+    refined = np.array([result.params[name].value for name in COEFFICIENTS])
+
+    # Least squares on the relative error need not lower the worst point, so
+    # keep the log-domain start where the refinement raised it.
+    if _worst_relative(design, target, refined) > _worst_relative(design, target, start):
+        return start
+    return refined
+
+
+def _minimax(design, target):
+    """Coefficients that minimise the worst log-domain residual (a Chebyshev fit)."""
+    count, width = design.shape
+    bound = np.vstack([np.hstack([design, -np.ones((count, 1))]), np.hstack([-design, -np.ones((count, 1))])])
+    limits = np.concatenate([target, -target])
+    cost = np.zeros(width + 1)
+    cost[-1] = 1.0
+    result = linprog(cost, A_ub=bound, b_ub=limits, bounds=[(None, None)] * width + [(0, None)],
+                     method="highs")
+    if not result.success:
+        raise RuntimeError(f"minimax fit failed: {result.message}")
+    return result.x[:width]
+
+
+def fit_window(data, lo, hi, vt, factor):
+    _check_data(data, "fit grid")
+    _check_vt(vt)
+    lo, hi = _box(lo, hi)
+    problem = _fit_problem(data, lo, hi, vt)
+    if problem:
+        raise ValueError(problem)
+
+    mask = _fit_mask(data, lo, hi, vt)
+    design = _design(data, mask)
+    target = np.log(data.current[mask])
+    if factor:
+        target = target - np.log(-np.expm1(-data.vds[mask] / vt))
+
+    # The paper fits by least squares. The refined level is held to a worst
+    # error, so its windows are fitted for the least worst residual.
+    if factor:
+        coefficients = _minimax(design, target)
+    else:
+        start = np.linalg.lstsq(design, target, rcond=None)[0]
+        coefficients = _refine(design, target, start)
+    ln_i0, k1, k2, k3 = (float(x) for x in coefficients)
+    return Window(lo, hi, ln_i0, k1, k2, k3)
+
+
+def _model(meta, level, vt, factor, windows):
+    return DeviceModel(flavour=meta["flavour"], w=meta["w"], l=meta["l"], corner=meta["corner"],
+                       level=level, vt=vt, factor=factor, windows=windows)
+
+
+def errors_pct(model, data):
+    _check_data(data, "reference")
+    predicted = model.current(data.vg, data.vd, data.vs)
+    if not np.all(np.isfinite(predicted)):
+        raise ValueError(f"{model.name} gives a non-finite current inside the reference set")
+    return np.abs(predicted / data.current - 1) * 100
+
+
+# PAPER LEVEL
+
+def fit_paper(fit_grid, domain_lo, domain_hi, vt, meta):
+    window = fit_window(fit_grid, domain_lo, domain_hi, vt, factor=False)
+    return _model(meta, "paper", vt, False, [window])
+
+
+# REFINED LEVEL
+
+def _grid_lines(data):
+    lines = []
+    for values in (data.vs, data.vgs, data.vds):
+        unique = np.unique(values)
+        keep = np.concatenate([[True], np.diff(unique) > LINE_TOLERANCE])
+        lines.append(unique[keep])
+    return lines
+
+
+def _window_worst_pct(model, staggered):
+    errors = errors_pct(model, staggered)
+    index = model.window_index(staggered.vg, staggered.vd, staggered.vs)
+    worst = []
+    for number, window in enumerate(model.windows):
+        held = index == number
+        if not held.any():
+            raise ValueError(f"window {window.lo} to {window.hi} holds no staggered point")
+        worst.append(float(errors[held].max()))
+    return worst
+
+
+def _split(window, fit_grid, staggered, lines, vt):
+    lo, hi = window.lo, window.hi
+
+    # The domain is cut by VD <= VDD, so a box can be partly empty. Axes are
+    # measured over the grid lines that hold fit points inside the box.
+    held = _points(fit_grid)[_fit_mask(fit_grid, lo, hi, vt)]
+    populated = []
+    for axis, line in enumerate(lines):
+        used = (line >= held[:, axis].min() - LINE_TOLERANCE) & (line <= held[:, axis].max() + LINE_TOLERANCE)
+        populated.append(line[used])
+    steps = [len(line) - 1 for line in populated]
+
+    # Longest axis first, counted in grid steps
+    for axis in sorted(range(len(AXES)), key=lambda a: -steps[a]):
+        line = populated[axis]
+        inner = line[(line > line[0] + LINE_TOLERANCE) & (line < line[-1] - LINE_TOLERANCE)]
+        if not inner.size:
+            continue
+
+        # Nearest the middle, the lower line on a tie
+        distance = np.abs(inner - (line[0] + line[-1]) / 2)
+        at = float(inner[np.flatnonzero(distance <= distance.min() + LINE_TOLERANCE)[0]])
+
+        lower_hi = hi[:axis] + (at,) + hi[axis + 1:]
+        upper_lo = lo[:axis] + (at,) + lo[axis + 1:]
+        halves = ((lo, lower_hi), (upper_lo, hi))
+        if all(_fit_problem(fit_grid, a, b, vt) is None and _inside(staggered, a, b).any() for a, b in halves):
+            return [fit_window(fit_grid, a, b, vt, factor=True) for a, b in halves], axis, at
+    return None
+
+
+def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5.0, max_windows=64):
+    if not (math.isfinite(limit_pct) and limit_pct > 0):
+        raise ValueError(f"error limit must be finite and positive, got {limit_pct}")
+    if max_windows < 1:
+        raise ValueError(f"at least one window is needed, got max_windows={max_windows}")
+    domain_lo, domain_hi = _box(domain_lo, domain_hi)
+    _check_data(staggered, "staggered grid")
+    outside = int(np.sum(~_inside(staggered, domain_lo, domain_hi)))
+    if outside:
+        raise ValueError(f"{outside} staggered points lie outside the domain {domain_lo} to {domain_hi}")
+
+    lines = _grid_lines(fit_grid)
+    window = fit_window(fit_grid, domain_lo, domain_hi, vt, factor=True)
+    model = _model(meta, "refined", vt, True, [window])
+    splits = []
+
+    # Split the worst splittable window
+    while True:
+        worst = _window_worst_pct(model, staggered)
+        over = [int(i) for i in np.argsort(-np.array(worst), kind="stable") if worst[i] > limit_pct]
+        if not over:
+            stop = "within limit"
+            break
+        if len(model.windows) >= max_windows:
+            stop = "max windows"
+            break
+
+        for index in over:
+            split = _split(model.windows[index], fit_grid, staggered, lines, vt)
+            if split:
+                break
+        else:
+            stop = "no split left"
+            break
+
+        halves, axis, at = split
+        splits.append(Split(index, worst[index], AXES[axis], at))
+        model.windows[index:index + 1] = halves
+
+    return model, SplitLog(splits, stop, worst)
+
+
+# GATE SET
+
+def _draw(rng, count, candidates, accept):
+    kept = [np.empty((0, 3))]
+    total = 0
+    for _ in range(DRAW_ROUNDS):
+        if total >= count:
+            break
+        batch = candidates(rng, DRAW_BATCH)
+        batch = batch[accept(batch)]
+        kept.append(batch)
+        total += len(batch)
+    if total < count:
+        raise ValueError(f"found {total} of {count} gate points inside the physical domain")
+    return np.concatenate(kept)[:count]
+
+
+def gate_points(domain_lo, domain_hi, windows, reachable, seed, count=256):
+    """Seeded points over the domain and on every window's faces.
+
+    reachable(vs, vgs, vds) -> bool array keeps the points a circuit can bias.
+    """
+    domain_lo, domain_hi = _box(domain_lo, domain_hi)
+    if count < 0:
+        raise ValueError(f"gate point count must not be negative, got {count}")
+    for window in windows:
+        if not (np.all(np.array(window.lo) >= np.array(domain_lo) - EDGE)
+                and np.all(np.array(window.hi) <= np.array(domain_hi) + EDGE)):
+            raise ValueError(f"window {window.lo} to {window.hi} reaches outside the domain")
+
+    lo, hi = np.array(domain_lo), np.array(domain_hi)
+
+    def physical(batch):
+        inside = np.all((batch >= lo - EDGE) & (batch <= hi + EDGE), axis=-1)
+        return inside & np.asarray(reachable(batch[:, 0], batch[:, 1], batch[:, 2]), dtype=bool)
+
+    rng = np.random.default_rng(seed)
+    groups = [_draw(rng, count, lambda r, n: r.uniform(lo, hi, size=(n, 3)), physical)]
+
+    # Window faces
+    for window in windows:
+        face_lo, face_hi = np.array(window.lo), np.array(window.hi)
+
+        def on_face(r, n, face_lo=face_lo, face_hi=face_hi):
+            batch = r.uniform(face_lo, face_hi, size=(n, 3))
+            axis = r.integers(0, 3, size=n)
+            side = r.integers(0, 2, size=n)
+            batch[np.arange(n), axis] = np.where(side == 1, face_hi[axis], face_lo[axis])
+            return batch
+
+        groups.append(_draw(rng, FACE_POINTS, on_face, physical))
+
+    points = np.concatenate(groups)
+    return points[:, 0], points[:, 1], points[:, 2]

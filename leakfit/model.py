@@ -1,0 +1,134 @@
+import json
+from dataclasses import dataclass, field, asdict
+
+import numpy as np
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+
+
+def ln_law(ln_i0, k1, k2, k3, vg, vd, vs, vt=None):
+    """ln of the subthreshold law, with the (1 - exp(-VDS/vT)) factor where vt is given."""
+    value = ln_i0 + k1 * vg + k2 * vd - k3 * vs
+    if vt is not None:
+        with np.errstate(divide="ignore", invalid="ignore"):
+            value = value + np.log(-np.expm1(-(vd - vs) / vt))
+    return value
+
+
+# DEVICE WINDOW
+# Bounds are in the device frame, as (VS, VGS, VDS) from the bulk rail.
+
+@dataclass
+class Window:
+    lo: tuple
+    hi: tuple
+    ln_i0: float
+    k1: float
+    k2: float
+    k3: float
+
+    def contains(self, vs, vgs, vds):
+        point = np.stack([vs, vgs, vds], axis=-1)
+        return np.all((point >= np.array(self.lo) - 1e-12) & (point <= np.array(self.hi) + 1e-12), axis=-1)
+
+    def distance(self, vs, vgs, vds):
+        point = np.stack([vs, vgs, vds], axis=-1)
+        below = np.clip(np.array(self.lo) - point, 0, None)
+        above = np.clip(point - np.array(self.hi), 0, None)
+        return np.sqrt(np.sum((below + above) ** 2, axis=-1))
+
+
+# DEVICE MODEL
+# I = I0 * exp(K1*VG + K2*VD - K3*VS) * (1 - exp(-VDS/vT)), with the factor
+# kept only where `factor` is set (the refined level).
+#
+# Within `blend` volts of a shared face the exponents are averaged with the
+# neighbour's, weighted by distance, so the current has no step there. A step
+# would leave a stack's node solve no root. Half a grid step keeps the
+# staggered points, which sit half a step from every face, on one window.
+
+BLEND = 0.05
+
+@dataclass
+class DeviceModel:
+    flavour: str
+    w: float
+    l: float
+    corner: str
+    level: str
+    vt: float
+    factor: bool
+    windows: list = field(default_factory=list)
+    blend: float = BLEND
+
+    @property
+    def name(self):
+        return f"{self.flavour}_w{self.w:g}_l{self.l:g}"
+
+    def _tables(self):
+        key = tuple(map(id, self.windows))
+        if getattr(self, "_cached", (None,))[0] != key:
+            lo = np.array([w.lo for w in self.windows], dtype=float)
+            hi = np.array([w.hi for w in self.windows], dtype=float)
+            table = np.array([[w.ln_i0, w.k1, w.k2, w.k3] for w in self.windows], dtype=float)
+            self._cached = (key, lo, hi, table)
+        return self._cached[1:]
+
+    def _outside(self, vg, vd, vs):
+        vg, vd, vs = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, vd, vs)))
+        lo, hi, _ = self._tables()
+
+        # Outside the fitted box the point is first moved onto it, so the
+        # window weights stay continuous there too.
+        point = np.clip(np.stack([vs, vg - vs, vd - vs], axis=-1), lo.min(axis=0), hi.max(axis=0))
+        point = point[..., None, :]
+        return np.clip(lo - point, 0, None) + np.clip(point - hi, 0, None)
+
+    def window_index(self, vg, vd, vs):
+        return np.argmin(np.sum(self._outside(vg, vd, vs) ** 2, axis=-1), axis=-1)
+
+    def weights(self, vg, vd, vs):
+        outside = self._outside(vg, vd, vs)
+        nearest = np.argmin(np.sum(outside ** 2, axis=-1), axis=-1)
+        own = np.eye(len(self.windows))[nearest]
+        if self.blend <= 0 or len(self.windows) == 1:
+            return own
+        weight = np.prod(np.clip(1 - outside / self.blend, 0, 1), axis=-1)
+        total = np.sum(weight, axis=-1, keepdims=True)
+        return np.where(total > 0, weight / np.where(total > 0, total, 1), own)
+
+    def exponents(self, vg, vd, vs):
+        _, _, table = self._tables()
+        blended = self.weights(vg, vd, vs) @ table
+        return blended[..., 0], blended[..., 1], blended[..., 2], blended[..., 3]
+
+    def ln_current(self, vg, vd, vs):
+        vg, vd, vs = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, vd, vs)))
+        return ln_law(*self.exponents(vg, vd, vs), vg, vd, vs, self.vt if self.factor else None)
+
+    def current(self, vg, vd, vs):
+        return np.exp(self.ln_current(vg, vd, vs))
+
+    def to_dict(self):
+        return asdict(self)
+
+    @classmethod
+    def from_dict(cls, data):
+        data = dict(data)
+        data["windows"] = [Window(tuple(w["lo"]), tuple(w["hi"]), w["ln_i0"], w["k1"], w["k2"], w["k3"])
+                           for w in data["windows"]]
+        return cls(**data)
+
+
+def save_models(path, models):
+    with open(path, "w") as handle:
+        json.dump([m.to_dict() for m in models], handle, indent=1)
+
+
+def load_models(path):
+    with open(path) as handle:
+        return [DeviceModel.from_dict(d) for d in json.load(handle)]

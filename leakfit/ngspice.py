@@ -1,0 +1,220 @@
+import ctypes
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+LIBRARY = "libngspice.so.0"
+
+# ngspice answers a failed operating point with a ladder of fallbacks and may
+# end it with a short transient whose last state it reports as a DC solution.
+# Any of these lines voids the points of the analysis that printed it.
+FALLBACK = re.compile(
+    r"transient op|gmin stepping failed|source stepping failed|singular matrix|"
+    r"timestep too small|no convergence|iteration limit|simulation\(s\) aborted|"
+    r"doanalyses|trouble with",
+    re.IGNORECASE)
+
+ERROR = re.compile(
+    r"\berror\b|could not find|unknown subckt|unknown model|undefined|fatal|not found|"
+    r"cannot|can't|no such",
+    re.IGNORECASE)
+
+IGNORED = re.compile(r"no compatibility mode selected|^\s*$", re.IGNORECASE)
+
+
+class NgspiceError(Exception):
+    def __init__(self, message, deck=None, log=()):
+        self.deck = deck
+        self.log = list(log)
+        text = message
+        if deck:
+            text += f"\ndeck: {deck}"
+        if self.log:
+            text += "\nngspice said:\n" + "\n".join(self.log[-20:])
+        super().__init__(text)
+
+
+def problems(lines):
+    """Lines of one analysis's output that void its result."""
+    found = []
+    for line in lines:
+        text = re.sub(r"^(stdout|stderr)\s?", "", line)
+        if IGNORED.search(text):
+            continue
+        if FALLBACK.search(text) or ERROR.search(text):
+            found.append(text.strip())
+    return found
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+
+
+# SHARED LIBRARY SESSION
+# libngspice keeps global state, so a process holds one session. Parallel work
+# runs in separate worker processes, one thread each.
+
+class Session:
+    _current = None
+
+    @classmethod
+    def get(cls):
+        if cls._current is None:
+            cls._current = cls()
+        return cls._current
+
+    def __init__(self):
+        try:
+            self._lib = ctypes.CDLL(LIBRARY)
+        except OSError as error:
+            raise NgspiceError(f"cannot load {LIBRARY}: {error}") from error
+        self._lines = []
+        self._exited = None
+        self._callbacks = (_SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0), _EXIT(self._on_exit))
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None,
+                               None, None)
+        banner = " ".join(self._lines)
+        match = re.search(r"ngspice-(\S+)", banner)
+        if not match:
+            raise NgspiceError("libngspice printed no version banner", log=self._lines)
+        self.version = match.group(1)
+        self.deck = None
+
+    def _on_char(self, text, ident, user):
+        self._lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _on_exit(self, status, unload, quit, ident, user):
+        self._exited = status
+        return 0
+
+    def command(self, text):
+        self._lines = []
+        code = self._lib.ngSpice_Command(text.encode())
+        lines = list(self._lines)
+        if code != 0 or self._exited is not None:
+            raise NgspiceError(f"command '{text}' failed", self.deck, lines)
+        return lines
+
+    def load(self, deck_text, name):
+        self.deck = name
+        self._lines = []
+        self._lib.ngSpice_Command(b"remcirc")
+        self._lines = []
+        lines = deck_text.splitlines()
+        if not lines or not lines[-1].strip().lower() == ".end":
+            lines.append(".end")
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        code = self._lib.ngSpice_Circ(array)
+        log = list(self._lines)
+        found = [line for line in problems(log) if not FALLBACK.search(line)]
+        if code != 0 or found or self._exited is not None:
+            raise NgspiceError("the circuit did not load", name, found or log)
+        self.command("set num_threads=1")
+
+    def vector(self, name):
+        pointer = self._lib.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            raise NgspiceError(f"no vector '{name}'", self.deck)
+        info = pointer.contents
+        if info.v_length <= 0 or not info.v_realdata:
+            raise NgspiceError(f"vector '{name}' is empty", self.deck)
+        return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+
+
+# DC SWEEPS
+
+@dataclass
+class Sweep:
+    source: str
+    start: float
+    stop: float
+    step: float
+    alters: list = field(default_factory=list)
+
+    @property
+    def values(self):
+        count = int(round((self.stop - self.start) / self.step)) + 1
+        if count < 1 or abs(self.start + (count - 1) * self.step - self.stop) > 1e-9:
+            raise NgspiceError(f"sweep of {self.source} from {self.start} to {self.stop} by {self.step} "
+                               "does not land on its stop")
+        return self.start + self.step * np.arange(count)
+
+    def command(self, start=None, stop=None, step=None):
+        start = self.start if start is None else start
+        stop = self.stop if stop is None else stop
+        step = self.step if step is None else step
+        # ngspice counts points by adding steps in floating point, so a stop
+        # that lands exactly can be lost. Reach a thousandth of a step past it.
+        return f"dc {self.source} {start:.12g} {stop + step * 1e-3:.12g} {step:.12g}"
+
+
+CONTINUATION_STEPS = 8
+
+
+def _read(session, saves, expected):
+    data = {}
+    for name in saves:
+        values = session.vector(name)
+        if len(values) != expected:
+            raise NgspiceError(f"vector '{name}' has {len(values)} points, expected {expected}",
+                               session.deck)
+        data[name] = values
+    return data
+
+
+def _continue_to(session, sweep, source_value, neighbour, saves):
+    step = (source_value - neighbour) / CONTINUATION_STEPS
+    lines = session.command(sweep.command(neighbour, source_value, step))
+    found = problems(lines)
+    if found:
+        raise NgspiceError(f"{sweep.source} = {source_value:.6g} did not converge by continuation "
+                           f"from {neighbour:.6g}", session.deck, found)
+    data = _read(session, saves, CONTINUATION_STEPS + 1)
+    return {name: values[-1] for name, values in data.items()}
+
+
+def run_sweep(session, sweep, saves, sentinel=None):
+    """One DC sweep with every fallback point solved again or refused.
+
+    Returns (data, retried) where retried counts points solved by continuation.
+    """
+    for alter in sweep.alters:
+        session.command(alter)
+    values = sweep.values
+    lines = session.command(sweep.command())
+    found = problems(lines)
+    if not found:
+        data = _read(session, saves, len(values))
+        if sentinel is None or _steady(data[sentinel]):
+            return data, 0
+        found = [f"sentinel {sentinel} moved across the sweep"]
+
+    data = {name: np.empty(len(values)) for name in saves}
+    for index, value in enumerate(values):
+        if len(values) == 1:
+            raise NgspiceError(f"{sweep.source} = {value:.6g} fell back and has no neighbour",
+                               session.deck, found)
+        neighbour = values[index - 1] if index > 0 else values[1]
+        point = _continue_to(session, sweep, value, neighbour, saves)
+        for name in saves:
+            data[name][index] = point[name]
+    if sentinel is not None and not _steady(data[sentinel]):
+        raise NgspiceError(f"sentinel {sentinel} moved across the sweep after continuation",
+                           session.deck, found)
+    return data, len(values)
+
+
+def _steady(values):
+    scale = np.max(np.abs(values))
+    return scale == 0 or np.max(np.abs(values - values[0])) <= 1e-6 * scale

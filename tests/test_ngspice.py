@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from conftest import FIXTURES
+from leakfit.cache import simulate
+from leakfit.ngspice import NgspiceError, Sweep, problems, run_sweep
+
+NFET = "@m.xm1.msky130_fd_pr__nfet_01v8"
+
+
+class ReplaySession:
+    """Answers every command with one captured ngspice log."""
+
+    deck = "replay"
+
+    def __init__(self, lines, points=3):
+        self.lines = lines
+        self.points = points
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return list(self.lines)
+
+    def vector(self, name):
+        return np.zeros(self.points)
+
+
+# FALLBACK DETECTION
+
+def test_fallback_log_fails():
+    lines = (FIXTURES / "ngspice_fallback.txt").read_text().splitlines()
+    assert any("Transient op started" in line for line in problems(lines))
+    session = ReplaySession(lines, points=9)
+    with pytest.raises(NgspiceError, match="continuation"):
+        run_sweep(session, Sweep("v2", 0, 1, 0.5), ["v(1)"])
+    assert any(c.startswith("dc v2 0 0.5") or c.startswith("dc v2 0.5 0") for c in session.commands)
+
+
+def test_clean_log_passes():
+    lines = ["stdout Doing analysis at TEMP = 110.000000 and TNOM = 27.000000",
+             "stdout Using SPARSE 1.3 as Direct Linear Solver", "stdout No. of Data Rows : 3"]
+    assert problems(lines) == []
+    data, retried = run_sweep(ReplaySession(lines), Sweep("v2", 0, 1, 0.5), ["v(1)"])
+    assert retried == 0
+
+
+def test_sweep_off_its_stop_raises():
+    with pytest.raises(NgspiceError, match="does not land"):
+        Sweep("vd", 0, 1, 0.3).values
+
+
+# DEVICE CIRCUIT READINGS
+
+def single_device_deck(tt, vd, vg, vs):
+    corner, header = tt
+    return (f"* one nfet\n.include {header}\n.option gmin=1e-18 abstol=1e-18\n"
+            "xm1 d g s 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            f"vd d 0 {vd}\nvg g 0 {vg}\nvs s 0 {vs}\n"
+            "vsentinel sentinel 0 1\nxsentinel sentinel 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.end\n")
+
+
+def test_channel_current_against_instance(tt, tmp_path):
+    # VS 0.1 V, VGS -0.3 V, VDS 1.2 V: the channel is 9.10 fA and the two
+    # junctions carry 10.0 and 9.04 fA, so the terminals cannot give it.
+    deck = single_device_deck(tt, 1.3, -0.2, 0.1)
+    saves = [f"{NFET}[id]", f"{NFET}[ibd]", f"{NFET}[ibs]", f"{NFET}[igidl]", "i(vd)", "i(vs)"]
+    data = simulate(deck, tmp_path / "one.sp", [Sweep("vd", 1.3, 1.3, 1.0)], saves)[0]
+    channel = data[f"{NFET}[id]"][0]
+    drain_terminal = -data["i(vd)"][0]
+    junctions = data[f"{NFET}[ibd]"][0]
+    assert channel == pytest.approx(9.10e-15, rel=0.01)
+    assert abs(junctions) == pytest.approx(10.0e-15, rel=0.01)
+    assert abs(data[f"{NFET}[ibs]"][0]) == pytest.approx(9.04e-15, rel=0.01)
+    assert drain_terminal == pytest.approx(channel + abs(junctions) + data[f"{NFET}[igidl]"][0], rel=0.01)
+    terminal_difference = drain_terminal - abs(junctions) - abs(data[f"{NFET}[ibs]"][0])
+    assert abs(terminal_difference / channel - 1) > 0.5
+
+
+def test_sentinel_reads_same(tt, tmp_path):
+    deck = single_device_deck(tt, 1.3, -0.2, 0.1)
+    sentinel = "@m.xsentinel.msky130_fd_pr__nfet_01v8[id]"
+    data = simulate(deck, tmp_path / "one.sp", [Sweep("vd", 0.3, 1.5, 0.1)], [sentinel, f"{NFET}[id]"],
+                    sentinel=sentinel)[0]
+    assert np.ptp(data[sentinel]) == 0
+    assert np.all(np.diff(data[f"{NFET}[id]"]) > 0)
+
+
+def test_moving_sentinel_is_refused(tt, tmp_path):
+    deck = single_device_deck(tt, 1.3, -0.2, 0.1)
+    with pytest.raises(NgspiceError, match="sentinel"):
+        simulate(deck, tmp_path / "one.sp", [Sweep("vd", 0.3, 1.5, 0.1)], [f"{NFET}[id]"],
+                 sentinel=f"{NFET}[id]")
+
+
+def test_ngspice_error_names_deck(tmp_path):
+    deck = "* bad model\nxm1 d g s 0 sky130_fd_pr__nfet_nokit w=1 l=1\nvd d 0 1\n.end\n"
+    with pytest.raises(NgspiceError) as raised:
+        simulate(deck, tmp_path / "bad.sp", [Sweep("vd", 0, 1, 0.5)], ["i(vd)"])
+    assert "bad.sp" in str(raised.value)

@@ -1,0 +1,63 @@
+import pytest
+
+from conftest import CASES
+from leakfit import cli
+from leakfit.corners import SetupError, corner, header, kit_paths, load_corners
+from leakfit.netlist import NetlistError, parse, read
+
+
+def test_corners_come_from_the_locked_limits():
+    kit, corners = load_corners()
+    assert kit == "sky130hd"
+    assert {c.name: (c.process, c.vdd, c.temp) for c in corners.values()} == {
+        "tt_110C_1v80": ("tt", 1.8, 110), "ss_110C_1v60": ("ss", 1.6, 110), "ff_110C_1v95": ("ff", 1.95, 110)}
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(SetupError, match="unknown corner 'tt_025C_1v80'"):
+        corner("tt_025C_1v80")
+
+
+def test_unknown_corner_fails_on_the_command_line(capsys):
+    assert cli.main(["run", "--corners", "tt_110C_1v80,xx_110C_1v80"]) == 1
+    assert "unknown corner xx_110C_1v80" in capsys.readouterr().err
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(SetupError, match="unknown kit 'nokit'"):
+        kit_paths("nokit")
+    with pytest.raises(SetupError, match="nokit"):
+        header(corner("tt_110C_1v80"), kit="nokit")
+
+
+def test_missing_kit_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SetupError, match="missing"):
+        kit_paths("sky130hd")
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(NetlistError, match="lacks a numeric w or l"):
+        read(CASES / "garbled_cell.spice")
+
+
+def test_netlist_without_ends_fails():
+    with pytest.raises(NetlistError, match="no .ends"):
+        parse(".subckt open A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        read(tmp_path / "absent.spice")
+
+
+def test_unknown_device_fails():
+    with pytest.raises(NetlistError, match="not a characterised flavour"):
+        parse(".subckt odd A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_nokit w=1 l=0.15\n.ends odd\n")
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert cli.main(["bench", "cells"]) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err

@@ -1,0 +1,61 @@
+# leakfit
+
+leakfit predicts the virtual-ground voltage (VVG) of a footer-gated sky130 block after sleep entry. It follows the dynamic VVG model of "Dynamic Virtual Ground Voltage Estimation for Power Gating" (Xu, Vemuri and Jone, ISLPED 2008), with device, stack and cell models fitted to our own ngspice runs on the sky130A models. Each model is checked against direct runs at points that its fit never saw.
+
+## Setting up
+
+On a fresh machine, from the project's root:
+
+    make install models
+
+installs the package, extracts the cells' netlists, characterises every corner, writes build/models/CORNER/ and prints the report and the miss list.
+
+    make install test
+
+installs the package and runs the tests.
+
+The Python packages are numpy, scipy and lmfit, with pytest for the tests, all from PyPI. ngspice 45's shared library (libngspice.so.0) and the sky130A kit at $PDK_ROOT are expected on the machine. `.ci/run` does the same set-up, checks for these, and then runs the tests, the models and the sign-off.
+
+## Package
+
+| module | holds |
+|---|---|
+| `cli` | `python3 -m leakfit run` (the main job, one worker a corner) and `bench devices`, `bench cells` for signoff |
+| `corners` | the corner table from signoff/leakfit.limits.toml and the deck header of model files |
+| `netlist` | reading cell netlists and their transistors |
+| `ngspice` | the libngspice session through ctypes, DC sweeps, refusal of fallback points, continuation, the sentinel |
+| `cache` | ngspice results under build/cache, keyed by deck content |
+| `model` | the device model and its windows |
+| `fitting` | the paper and refined device fits, window splitting, the gate set |
+| `devices` | the device circuit, fit domain and grids, device characterisation per corner |
+| `stacks` | the series fold: closed form and bracketed solve |
+| `chains` | the stack circuit and the fold checked against direct chains |
+| `pieces` | piecewise two-parameter models of a current against VVG |
+| `cells` | the cell circuit and the characterised model per input vector |
+| `report` | worst and least pickers, histograms, figure lines for signoff |
+
+The SPICE deck templates are in decks/, and the method is described in doc/method.md.
+
+## Results
+
+| path | holds |
+|---|---|
+| build/netlists/ | the extracted cell netlists |
+| build/models/CORNER/devices.json | refined device models that met the split limit |
+| build/models/CORNER/devices_paper.json | paper-level device models, every device |
+| build/models/CORNER/cells/ | characterised cell models, one file a cell, per input vector |
+| build/models/CORNER/report.txt | the corner's report |
+| build/run/CORNER/ | the decks and header of the last run |
+| build/cache/ | cached ngspice results (`LEAKFIT_CACHE` moves it) |
+
+A device or cell that misses its limit is not written. It is named on the miss list with its error.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command, on PATH. The sign-off is
+
+    signoff run signoff/leakfit.toml
+
+(also `make signoff`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending.
+
+signoff/pending is the list of figures and parts not yet met, a row each. No release is cut while it holds a row.
