@@ -4,9 +4,7 @@
 
 * SUPPLY AND NMOS FRAME
 vsupply pvdd 0 ${vdd}
-vd dn 0 ${vdd}
-vg gn 0 0
-vs sn 0 0
+${drive}
 
 * PMOS FRAME
 * Each PMOS node sits as far below VDD as the NMOS node sits above ground, so

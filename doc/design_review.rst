@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, and rows SR-1 to SR-3 are three cases from a second review of the plan. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, and rows R-1 and R-2 are findings of our own runs. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-3
      - A device fit to terminal current minus body current is left with the small difference of two near-equal junction currents, 99 % low or negative in the off region.
      - serious
-     - The channel current is read from the BSIM4 instance. Junction and GIDL currents are read from the same instance as components of their own.
+     - The channel current is read from the BSIM4 instance. Junction and GIDL currents are read from the same instance as components of their own. At VS 0.1 V, VGS -0.3 V, VDS 1.2 V (tt) the instance reads 9.097 fA, while the junctions carry 10.0 and 9.04 fA.
      - ``tests/test_ngspice.py::test_channel_current_against_instance``
    * - DR-4
      - Below 0 V the footer's forward fit overstates its current up to ten times, and VVG runs ahead of ngspice while the footer carries the recovery from the sleep-entry kick.
@@ -40,7 +40,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-6
      - A fixed-point loop on the series fold with the factor puts an o211ai_1 0000 node below VVG, where the factor's log is undefined, and oscillates on nand3_1 000.
      - serious
-     - Bracketed solve: for a trial ln Is the nodes are found from the bottom up by brentq, and ln Is is bracketed on the top device.
+     - Bracketed solve, vectorised over points. For a trial ln Is the nodes are found from the bottom up by the Illinois method, and ln Is is bracketed from the closed form and solved the same way on the top device's mismatch. brentq is no longer used.
      - ``tests/test_stacks.py`` (closed form against the general solve, bracketed solve on the nand3_1 000 and o211ai_1 0000 shapes) and ``tests/test_chains.py::test_cell_stacks_against_ngspice``
    * - DR-7
      - At ff, eight nand3_1 at 111 settle VVG where the pull-down cuts off. A check over the whole grid then misses every cell and CI can never pass.
@@ -85,10 +85,20 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - SR-2
      - The device row's unseen points also decided when the refined fit stopped splitting, so the gated figure was not taken on unseen points.
      - serious
-     - Fixed. The staggered points decide the splits and whether a device is written. The gated row reads a separate seeded gate set of 256 uniform points plus 4 points on each window's faces, which neither fitting nor splitting reads.
+     - Fixed. The splits read the split set, the fit grid's half-step lattice without the fit points. Whether a device is written is decided at the staggered points, the part of the split set half a step off in all three axes. The gated row reads a separate gate set that neither fitting nor splitting reads. Its points are drawn for each device after its splits, 256 uniform points per polarity from a fixed seed plus 4 points on each face of the device's own windows.
      - Devices bench rows ``FLAVOUR_worst_pct``, ``tests/test_fitting.py::test_gate_points_inside_domain_and_on_faces`` and ``::test_gate_points_follow_seed``
    * - SR-3
      - The V0 lookup counted the footer's drain capacitance twice, once in the load table and once in the block's capacitance.
      - serious
      - Look V0 up at the cells' capacitance alone and keep the footer drain in the solver's Q(V). Not built yet.
      - Not built yet: ``unbuilt:v0``.
+   * - R-1
+     - The plan's 64 windows leave nfet_01v8 0.65/0.15 at about 9 % over the plan's domain (tt).
+     - serious
+     - Up to 512 windows, and a split set that reads window faces and edges as well as interiors.
+     - Devices bench rows ``FLAVOUR_worst_pct``.
+   * - R-2
+     - A chain's inner junctions take over its current as VVG rises. In the nfet_01v8 two-high chain at 1.337 V (tt), the top device carries 2e-14 A by the model at ngspice's nodes and the bottom device 1.3e-16 A, so a channel-only fold has nothing to match there.
+     - serious
+     - The stack check judges only points where the top and bottom channel currents agree within 1 %, and counts the rest in the report's junction column. The structural level with junctions is not built yet.
+     - Devices bench rows ``stack_FLAVOUR_worst_pct``. Structural level: ``unbuilt:structural``.

@@ -12,7 +12,10 @@ from .cache import simulate
 from .devices import DECKS, LIMIT_PCT, LOWEST_VVG
 from .ngspice import NgspiceError, Sweep
 
-FINE_STEP = 0.025
+# A vector whose current changes sign near VVG = 0 has an error floor of 1 % of
+# a small I(0), and a 25 mV grid misses it there by several times the current
+# (nand3_1 001 at tt: 407 % at 13 mV). A 1 mV grid holds it.
+FINE_STEP = 0.001
 OFF_GRID_COUNT = 16
 OFF_GRID_SEED = 2008
 FLOOR_SHARE = 0.01
@@ -89,11 +92,11 @@ class CellResult:
 
     @property
     def worst_pct(self):
-        return max(v.worst_pct for v in self.vectors)
+        return report.worst({v.vector: v.worst_pct for v in self.vectors})[1]
 
     @property
     def passes(self):
-        return self.worst_pct <= LIMIT_PCT
+        return report.decide(self.worst_pct, LIMIT_PCT)
 
     def model_dict(self):
         return {"cell": self.cell, "corner": self.corner, "unit": "A",

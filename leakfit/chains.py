@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -6,18 +7,25 @@ import numpy as np
 
 from . import stacks
 from .cache import simulate
-from .cells import FINE_STEP, fine_grid
+from .cells import fine_grid
 from .devices import DECKS, LIMIT_PCT
 from .netlist import PREFIX
 from .ngspice import NgspiceError, Sweep
 
 LENGTHS = (1, 2, 3, 4)
+CHECK_STEP = 0.025
+
+# The fold carries one channel current down the chain. Where the inner nodes'
+# junctions take more than this share of it, ngspice's top and bottom devices
+# carry different currents and there is no single current to compare; such
+# points are counted and left to the structural level, which adds junctions.
+JUNCTION_SHARE = 0.01
 
 
 def mid_grid(corner):
-    """Mid-points of the cells' fine VVG grid, which no device fit reads."""
+    """VVG points 12.5 mV off a 25 mV grid, across the cells' range; no device fit reads them."""
     grid = fine_grid(corner)
-    return grid[:-1] + FINE_STEP / 2
+    return np.arange(grid[0] + CHECK_STEP / 2, grid[-1], CHECK_STEP)
 
 
 def _instance(geometry, length, index):
@@ -58,9 +66,15 @@ def stack_deck(corner, header, chosen):
 # FOLD AGAINST DIRECT RUNS
 
 def frame(geometry, corner, vvg, length):
+    vvg = np.asarray(vvg, dtype=float)
     if geometry.polarity == "n":
-        return [vvg] * length, corner.vdd, vvg
-    return [0.0] * length, corner.vdd - vvg, 0.0
+        return [vvg] * length, np.full_like(vvg, corner.vdd), vvg
+    return [np.zeros_like(vvg)] * length, corner.vdd - vvg, np.zeros_like(vvg)
+
+
+def in_scope(top_current, bottom_current):
+    """Points where the chain carries one channel current, to within JUNCTION_SHARE."""
+    return np.abs(np.asarray(top_current) / np.asarray(bottom_current) - 1) <= JUNCTION_SHARE
 
 
 @dataclass
@@ -71,6 +85,8 @@ class StackResult:
     paper_worst_pct: float
     worst_length: int
     worst_vvg: float
+    judged: int
+    outside: int
 
     @property
     def passes(self):
@@ -80,28 +96,40 @@ class StackResult:
 def check(corner, header, chosen, models, folder, cache):
     """models maps a flavour to its (paper, refined) DeviceModel of the chosen geometry."""
     points = mid_grid(corner)
-    sweep = Sweep("vvg", points[0], points[-1], FINE_STEP)
-    saves = [_vector(g, n, n) for g in chosen.values() for n in LENGTHS]
+    sweep = Sweep("vvg", points[0], points[-1], CHECK_STEP)
+    saves = sorted({_vector(g, n, i) for g in chosen.values() for n in LENGTHS for i in (1, n)})
     deck = stack_deck(corner, header, chosen)
     data = simulate(deck, Path(folder) / "stacks.sp", [sweep], saves, cache)[0]
 
     results = []
     for flavour, geometry in chosen.items():
         paper_model, refined_model = models[flavour]
-        worst = (-1.0, 0, 0.0)
+        worst = (0.0, 0, math.nan)
         paper_worst = 0.0
+        judged = outside = 0
         for length in LENGTHS:
+            top_current = data[_vector(geometry, length, 1)]
             reference = data[_vector(geometry, length, length)]
-            if not np.all(np.isfinite(reference)) or np.any(reference <= 0):
-                raise NgspiceError(f"{flavour} chain of {length} at {corner.name}: "
-                                   "channel current not positive")
-            for vvg, measured in zip(points, reference):
-                gates, top, bottom = frame(geometry, corner, vvg, length)
-                refined = stacks.fold([refined_model] * length, gates, top, bottom, "refined").current
-                paper = stacks.fold([paper_model] * length, gates, top, bottom, "paper").current
-                error = abs(refined / measured - 1) * 100
-                if error > worst[0]:
-                    worst = (error, length, float(vvg))
-                paper_worst = max(paper_worst, abs(paper / measured - 1) * 100)
-        results.append(StackResult(flavour, geometry, worst[0], paper_worst, worst[1], worst[2]))
+            for values in (top_current, reference):
+                if not np.all(np.isfinite(values)) or np.any(values <= 0):
+                    raise NgspiceError(f"{flavour} chain of {length} at {corner.name}: "
+                                       "channel current not positive")
+            scope = in_scope(top_current, reference)
+            judged += int(scope.sum())
+            outside += int((~scope).sum())
+            if not scope.any():
+                continue
+            gates, top, bottom = frame(geometry, corner, points[scope], length)
+            ln_is, _ = stacks.bracketed_many([refined_model] * length, gates, top, bottom)
+            errors = np.abs(np.exp(ln_is) / reference[scope] - 1) * 100
+            paper = np.array([stacks.fold([paper_model] * length, [g[i] for g in gates], top[i], bottom[i],
+                                          "paper").current for i in range(int(scope.sum()))])
+            paper_worst = max(paper_worst, float(np.max(np.abs(paper / reference[scope] - 1) * 100)))
+            index = int(np.argmax(errors))
+            if errors[index] > worst[0]:
+                worst = (float(errors[index]), length, float(points[scope][index]))
+        if not judged:
+            raise NgspiceError(f"{flavour} at {corner.name}: no chain point within the fold's scope")
+        results.append(StackResult(flavour, geometry, worst[0], paper_worst, worst[1], worst[2], judged,
+                                   outside))
     return results

@@ -44,12 +44,12 @@ def folder_netlists(folder, names):
 def flavour_figures(results):
     figures = {}
     for result in results:
-        flavour = result.geometry.flavour
-        entry = figures.setdefault(flavour, {"written": [], "all": [], "paper": []})
-        entry["all"].append(result.refined_worst_pct)
-        entry["paper"].append(result.paper_worst_pct)
+        name = result.geometry.name
+        entry = figures.setdefault(result.geometry.flavour, {"written": {}, "all": {}, "paper": {}})
+        entry["all"][name] = result.refined_worst_pct
+        entry["paper"][name] = result.paper_worst_pct
         if result.written:
-            entry["written"].append(result.refined_worst_pct)
+            entry["written"][name] = result.refined_worst_pct
     return figures
 
 
@@ -68,18 +68,20 @@ def run_devices(corner, header, geometry_cells, folder, cache, log):
 
 def device_lines(corner, results, stack_results):
     lines = [f"devices at {corner.name}",
-             f"  {'device':32} {'windows':>7} {'split %':>8} {'unseen %':>9} {'paper %':>8} written"]
+             f"  {'device':32} {'windows':>7} {'stagger %':>9} {'unseen %':>9} {'paper %':>8} written"]
     for r in results:
-        lines.append(f"  {r.geometry.name:32} {r.windows:7d} {r.refined_split_pct:8.3f} "
+        lines.append(f"  {r.geometry.name:32} {r.windows:7d} {r.refined_split_pct:9.3f} "
                      f"{r.refined_worst_pct:9.3f} {r.paper_worst_pct:8.2f} {'yes' if r.written else 'no'}")
     for flavour in sorted({r.geometry.flavour for r in results}):
         errors = np.concatenate([r.gate_errors_pct for r in results if r.geometry.flavour == flavour])
         lines += report.format_histogram(f"{flavour} {corner.name} refined", report.histogram(errors))
     lines.append(f"stacks at {corner.name} (chains of 1 to 4, mid-grid VVG)")
-    lines.append(f"  {'flavour':16} {'geometry':14} {'refined %':>9} {'paper %':>9} {'worst at':>14}")
+    lines.append(f"  {'flavour':16} {'geometry':10} {'refined %':>9} {'paper %':>9} {'worst at':>14} "
+                 f"{'judged':>6} {'junction':>8}")
     for s in stack_results:
-        lines.append(f"  {s.flavour:16} {s.geometry.w:g}/{s.geometry.l:g}{'':8} {s.refined_worst_pct:9.3f} "
-                     f"{s.paper_worst_pct:9.2f}   n={s.worst_length} {s.worst_vvg:+.3f} V")
+        geometry = f"{s.geometry.w:g}/{s.geometry.l:g}"
+        lines.append(f"  {s.flavour:16} {geometry:10} {s.refined_worst_pct:9.3f} {s.paper_worst_pct:9.2f}   "
+                     f"n={s.worst_length} {s.worst_vvg:+.3f} V {s.judged:6d} {s.outside:8d}")
     return lines
 
 
@@ -98,23 +100,24 @@ def corner_job(arguments):
     _, geometry_cells = folder_netlists(netlists, CHARACTERISED + GEOMETRY_ONLY)
     start = time.monotonic()
 
-    results, _, stack_results = run_devices(corner, header, geometry_cells, run, cache, lines.append)
+    results, components, stack_results = run_devices(corner, header, geometry_cells, run, cache, lines.append)
     folder = Path(out) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     save_models(folder / "devices.json", [r.refined for r in results if r.written])
     save_models(folder / "devices_paper.json", [r.paper for r in results])
+    np.savez(folder / "components.npz", **{f"{g.name}/{name}": values for g, parts in components.items()
+                                          for name, values in parts.items()})
     lines += device_lines(corner, results, stack_results)
-    misses = [f"miss:{r.geometry.name}/{corner.name}  split error {r.refined_split_pct:.2f} % "
-              f"over {r.windows} windows" for r in results if not r.written]
+    misses = [f"miss:{r.geometry.name}/{corner.name}  staggered error {r.refined_split_pct:.2f} %, unseen "
+              f"{r.refined_worst_pct:.2f} %, over {r.windows} windows" for r in results if not r.written]
 
     for name, cell in characterised.items():
         netlist = Path(netlists) / f"{name}.spice"
         result = cells.characterise(corner, header, netlist, cell, run, cache)
         lines += cells.summary(result)
-        if result.passes:
-            cells.write(result, folder / "cells")
-        else:
-            misses.append(f"miss:{cell.short_name}/{corner.name}  worst {result.worst_pct:.2f} %")
+        cells.write(result, folder / "cells")
+        if not result.passes:
+            misses.append(f"miss:{cell.short_name}/{corner.name}  worst {result.worst_pct:.2f} % at unseen VVG")
     lines.append(f"corner {corner.name} done in {time.monotonic() - start:.1f} s")
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return lines, misses
@@ -157,6 +160,24 @@ def bench_environment():
     return (corners[name], *paths)
 
 
+def device_figures(results, stack_results):
+    """Figures of the devices bench. A gated figure covers written devices only;
+    a device that misses is printed on the stretch rows and listed."""
+    figures = []
+    for flavour, entry in sorted(flavour_figures(results).items()):
+        if entry["written"]:
+            figures.append((f"{flavour}_worst_pct", report.worst(entry["written"])[1]))
+        figures.append((f"{flavour}_all_worst_pct", report.worst(entry["all"])[1]))
+        figures.append((f"{flavour}_paper_worst_pct", report.worst(entry["paper"])[1]))
+    written = {r.geometry for r in results if r.written}
+    for s in stack_results:
+        if s.geometry in written:
+            figures.append((f"stack_{s.flavour}_worst_pct", s.refined_worst_pct))
+        figures.append((f"stack_{s.flavour}_all_worst_pct", s.refined_worst_pct))
+        figures.append((f"stack_{s.flavour}_paper_worst_pct", s.paper_worst_pct))
+    return figures
+
+
 def bench_devices(log):
     corner, header, netlist, folder = bench_environment()
     geometry_cells = netlist_cells([netlist], CHARACTERISED + GEOMETRY_ONLY)
@@ -164,18 +185,8 @@ def bench_devices(log):
     results, _, stack_results = run_devices(corner, header, geometry_cells, folder, default_cache(), log)
     for line in device_lines(corner, results, stack_results):
         log(line)
-    figures = []
-    for flavour, entry in sorted(flavour_figures(results).items()):
-        if not entry["written"]:
-            raise SetupError(f"no {flavour} device met the split limit at {corner.name}")
-        figures.append((f"{flavour}_worst_pct", max(entry["written"])))
-        figures.append((f"{flavour}_all_worst_pct", max(entry["all"])))
-        figures.append((f"{flavour}_paper_worst_pct", max(entry["paper"])))
-    for s in stack_results:
-        figures.append((f"stack_{s.flavour}_worst_pct", s.refined_worst_pct))
-        figures.append((f"stack_{s.flavour}_paper_worst_pct", s.paper_worst_pct))
     log(f"devices bench {corner.name}: {time.monotonic() - start:.1f} s wall")
-    return figures
+    return device_figures(results, stack_results)
 
 
 def bench_cells(log):

@@ -11,7 +11,10 @@ AXES = ("vs", "vgs", "vds")
 COEFFICIENTS = ("ln_i0", "k1", "k2", "k3")
 MIN_POINTS = 8
 FACE_POINTS = 4
-LOWEST_VDS_IN_VT = 4
+# The paper drops the (1 - exp(-VDS/vT)) factor and fits above 4 vT, where it
+# costs under 1.8 %. The refined level keeps the factor and fits down to vT/4,
+# where the bottom devices of a stack sit.
+LOWEST_VDS_IN_VT = {"paper": 4.0, "refined": 0.25}
 
 # Same slack as Window.contains, so a fit box and the model agree on its faces.
 EDGE = 1e-12
@@ -110,8 +113,9 @@ def _inside(data, lo, hi):
     return np.all((point >= np.array(lo) - EDGE) & (point <= np.array(hi) + EDGE), axis=-1)
 
 
-def _fit_mask(data, lo, hi, vt):
-    return _inside(data, lo, hi) & (data.vds >= LOWEST_VDS_IN_VT * vt - EDGE)
+def _fit_mask(data, lo, hi, vt, factor=True):
+    level = "refined" if factor else "paper"
+    return _inside(data, lo, hi) & (data.vds >= LOWEST_VDS_IN_VT[level] * vt - EDGE)
 
 
 def _design(data, mask):
@@ -119,8 +123,8 @@ def _design(data, mask):
     return np.column_stack([np.ones_like(vs), data.vg[mask], data.vd[mask], -vs])
 
 
-def _fit_problem(data, lo, hi, vt):
-    mask = _fit_mask(data, lo, hi, vt)
+def _fit_problem(data, lo, hi, vt, factor=True):
+    mask = _fit_mask(data, lo, hi, vt, factor)
     count = int(mask.sum())
     if count < MIN_POINTS:
         return f"box {lo} to {hi} holds {count} fit points, fewer than {MIN_POINTS}"
@@ -172,11 +176,11 @@ def fit_window(data, lo, hi, vt, factor):
     _check_data(data, "fit grid")
     _check_vt(vt)
     lo, hi = _box(lo, hi)
-    problem = _fit_problem(data, lo, hi, vt)
+    problem = _fit_problem(data, lo, hi, vt, factor)
     if problem:
         raise ValueError(problem)
 
-    mask = _fit_mask(data, lo, hi, vt)
+    mask = _fit_mask(data, lo, hi, vt, factor)
     design = _design(data, mask)
     target = np.log(data.current[mask])
     if factor:
@@ -222,18 +226,6 @@ def _grid_lines(data):
         keep = np.concatenate([[True], np.diff(unique) > LINE_TOLERANCE])
         lines.append(unique[keep])
     return lines
-
-
-def _window_worst_pct(model, staggered):
-    errors = errors_pct(model, staggered)
-    index = model.window_index(staggered.vg, staggered.vd, staggered.vs)
-    worst = []
-    for number, window in enumerate(model.windows):
-        held = index == number
-        if not held.any():
-            raise ValueError(f"window {window.lo} to {window.hi} holds no staggered point")
-        worst.append(float(errors[held].max()))
-    return worst
 
 
 def _split(window, fit_grid, staggered, lines, vt):
@@ -282,10 +274,14 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
     window = fit_window(fit_grid, domain_lo, domain_hi, vt, factor=True)
     model = _model(meta, "refined", vt, True, [window])
     splits = []
+    errors = errors_pct(model, staggered)
+    owner = np.zeros(len(errors), dtype=int)
+    unsplittable = set()
+    points = _points(staggered)
 
     # Split the worst splittable window
     while True:
-        worst = _window_worst_pct(model, staggered)
+        worst = _worst_by_window(model, errors, owner)
         over = [int(i) for i in np.argsort(-np.array(worst), kind="stable") if worst[i] > limit_pct]
         if not over:
             stop = "within limit"
@@ -295,18 +291,40 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
             break
 
         for index in over:
+            if id(model.windows[index]) in unsplittable:
+                continue
             split = _split(model.windows[index], fit_grid, staggered, lines, vt)
             if split:
                 break
+            unsplittable.add(id(model.windows[index]))
         else:
             stop = "no split left"
             break
 
         halves, axis, at = split
         splits.append(Split(index, worst[index], AXES[axis], at))
+        old = model.windows[index]
         model.windows[index:index + 1] = halves
+        owner[owner > index] += 1
+
+        # Only points within the blend of the old window see a new law.
+        reach = model.blend + EDGE
+        near = np.all((points >= np.array(old.lo) - reach) & (points <= np.array(old.hi) + reach), axis=-1)
+        subset = DeviceData(staggered.vs[near], staggered.vgs[near], staggered.vds[near], staggered.current[near])
+        errors[near] = errors_pct(model, subset)
+        owner[near] = model.window_index(subset.vg, subset.vd, subset.vs)
 
     return model, SplitLog(splits, stop, worst)
+
+
+def _worst_by_window(model, errors, owner):
+    worst = np.full(len(model.windows), -np.inf)
+    np.maximum.at(worst, owner, errors)
+    for number, value in enumerate(worst):
+        if not np.isfinite(value):
+            window = model.windows[number]
+            raise ValueError(f"window {window.lo} to {window.hi} holds no staggered point")
+    return [float(v) for v in worst]
 
 
 # GATE SET

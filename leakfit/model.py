@@ -48,8 +48,7 @@ class Window:
 #
 # Within `blend` volts of a shared face the exponents are averaged with the
 # neighbour's, weighted by distance, so the current has no step there. A step
-# would leave a stack's node solve no root. Half a grid step keeps the
-# staggered points, which sit half a step from every face, on one window.
+# would leave a stack's node solve no root.
 
 BLEND = 0.05
 
@@ -70,41 +69,61 @@ class DeviceModel:
         return f"{self.flavour}_w{self.w:g}_l{self.l:g}"
 
     def _tables(self):
-        key = tuple(map(id, self.windows))
-        if getattr(self, "_cached", (None,))[0] != key:
-            lo = np.array([w.lo for w in self.windows], dtype=float)
-            hi = np.array([w.hi for w in self.windows], dtype=float)
-            table = np.array([[w.ln_i0, w.k1, w.k2, w.k3] for w in self.windows], dtype=float)
-            self._cached = (key, lo, hi, table)
-        return self._cached[1:]
+        windows = self.windows
+        key = (id(windows), len(windows), id(windows[0]), id(windows[-1]))
+        cached = self.__dict__.get("_cached")
+        if cached is None or cached[0] != key:
+            lo = np.array([w.lo for w in windows], dtype=float)
+            hi = np.array([w.hi for w in windows], dtype=float)
+            table = np.array([[w.ln_i0, w.k1, w.k2, w.k3] for w in windows], dtype=float)
+            cached = self._cached = (key, lo, hi, table, lo.min(axis=0), hi.max(axis=0))
+        return cached[1:]
 
     def _outside(self, vg, vd, vs):
         vg, vd, vs = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, vd, vs)))
-        lo, hi, _ = self._tables()
+        lo, hi, _, box_lo, box_hi = self._tables()
 
         # Outside the fitted box the point is first moved onto it, so the
         # window weights stay continuous there too.
-        point = np.clip(np.stack([vs, vg - vs, vd - vs], axis=-1), lo.min(axis=0), hi.max(axis=0))
-        point = point[..., None, :]
-        return np.clip(lo - point, 0, None) + np.clip(point - hi, 0, None)
+        point = np.clip(np.stack([vs, vg - vs, vd - vs], axis=-1), box_lo, box_hi)[..., None, :]
+        return np.maximum(lo - point, 0) + np.maximum(point - hi, 0)
 
     def window_index(self, vg, vd, vs):
         return np.argmin(np.sum(self._outside(vg, vd, vs) ** 2, axis=-1), axis=-1)
 
     def weights(self, vg, vd, vs):
         outside = self._outside(vg, vd, vs)
+        if self.blend > 0 and len(self.windows) > 1:
+            weight = np.prod(np.clip(1 - outside / self.blend, 0, 1), axis=-1)
+            total = np.sum(weight, axis=-1, keepdims=True)
+            if np.all(total > 0):
+                return weight / total
         nearest = np.argmin(np.sum(outside ** 2, axis=-1), axis=-1)
-        own = np.eye(len(self.windows))[nearest]
+        own = np.zeros(outside.shape[:-1])
+        np.put_along_axis(own, nearest[..., None], 1.0, axis=-1)
         if self.blend <= 0 or len(self.windows) == 1:
             return own
-        weight = np.prod(np.clip(1 - outside / self.blend, 0, 1), axis=-1)
-        total = np.sum(weight, axis=-1, keepdims=True)
         return np.where(total > 0, weight / np.where(total > 0, total, 1), own)
 
     def exponents(self, vg, vd, vs):
-        _, _, table = self._tables()
+        if np.ndim(vg) == 0 and np.ndim(vd) == 0 and np.ndim(vs) == 0:
+            return self._point_exponents(float(vg), float(vd), float(vs))
+        table = self._tables()[2]
         blended = self.weights(vg, vd, vs) @ table
         return blended[..., 0], blended[..., 1], blended[..., 2], blended[..., 3]
+
+    def _point_exponents(self, vg, vd, vs):
+        # Same law as weights(), for one point. The stack solve calls it
+        # thousands of times, where array set-up would dominate.
+        lo, hi, table, box_lo, box_hi = self._tables()
+        point = np.minimum(np.maximum((vs, vg - vs, vd - vs), box_lo), box_hi)
+        outside = np.maximum(lo - point, 0) + np.maximum(point - hi, 0)
+        if self.blend > 0 and len(self.windows) > 1:
+            weight = np.prod(np.clip(1 - outside / self.blend, 0, 1), axis=1)
+            total = weight.sum()
+            if total > 0:
+                return tuple((weight @ table) / total)
+        return tuple(table[np.argmin(np.sum(outside * outside, axis=1))])
 
     def ln_current(self, vg, vd, vs):
         vg, vd, vs = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, vd, vs)))

@@ -7,6 +7,12 @@ KINDS = ("exponential", "linear")
 RANGE_SLACK = 1e-9
 EXPONENT_LIMIT = 600
 
+# Leakage against VVG rises or falls at most about 40 /V (channel and
+# junction exponents). A steeper piece lies beside a zero crossing, where the
+# current is the difference of two leakages and runs straight, so it is
+# written as a line and flagged.
+SLOPE_LIMIT = 100.0
+
 
 def relative_error(model_value, reference, floor):
     """|model - reference| / max(|reference|, floor), with floor in amperes."""
@@ -36,7 +42,7 @@ class Piece:
         v_lo, i_lo, v_hi, i_hi = float(v_lo), float(i_lo), float(v_hi), float(i_hi)
         if i_lo != 0 and i_hi != 0 and (i_lo > 0) == (i_hi > 0):
             ki = math.log(i_lo / i_hi) / (v_hi - v_lo)
-            if max(abs(ki * v_lo), abs(ki * v_hi)) < EXPONENT_LIMIT:
+            if abs(ki) <= SLOPE_LIMIT and max(abs(ki * v_lo), abs(ki * v_hi)) < EXPONENT_LIMIT:
                 return cls(v_lo, v_hi, i_lo * math.exp(ki * v_lo), ki, "exponential")
 
         # Ends many decades apart beside a zero crossing can push ii out of the

@@ -62,7 +62,7 @@ def decide(worst_pct, limit_pct):
 # Bins are closed below and open above, so an error of exactly 0.5 % falls in
 # the second bin, from 0.5 to 1.0 %.
 
-def histogram(errors_pct, bin_pct=0.5):
+def histogram(errors_pct, bin_pct=0.5, top_pct=10.0):
     errors = np.abs(np.asarray(errors_pct, dtype=float)).ravel()
     if errors.size == 0:
         raise ValueError("histogram of no errors")
@@ -71,8 +71,13 @@ def histogram(errors_pct, bin_pct=0.5):
     if not (math.isfinite(bin_pct) and bin_pct > 0):
         raise ValueError(f"bin width must be finite and positive, got {bin_pct}")
 
-    counts = np.bincount(np.floor(errors / bin_pct).astype(int))
-    return [(k * bin_pct, (k + 1) * bin_pct, int(count)) for k, count in enumerate(counts)]
+    # Bins of bin_pct up to top_pct, and one more row for all that lies above.
+    bins = int(round(top_pct / bin_pct))
+    counts = np.bincount(np.minimum(np.floor(errors / bin_pct).astype(int), bins))
+    rows = [(k * bin_pct, (k + 1) * bin_pct, int(count)) for k, count in enumerate(counts[:bins])]
+    if len(counts) > bins:
+        rows.append((bins * bin_pct, math.inf, int(counts[bins])))
+    return rows
 
 
 def format_histogram(title, rows):

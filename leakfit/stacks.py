@@ -2,7 +2,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
 
 from .model import ln_law
 
@@ -123,81 +122,155 @@ def closed_form(devices, gates, v_top, v_bottom):
 
 
 # BRACKETED SOLVE
-# Each node is found strictly above its source and at most at the top. Side +1
-# means the trial current is too small for that, side -1 that it is too large.
-# A node at the top leaves the device above it no current, so the balance
-# check also holds every node below its upper neighbour.
+# Vectorised over points: every array below holds one entry a point. Each node
+# is found strictly above its source and at most at the top. Side +1 means the
+# trial current is too small for that, side -1 that it is too large. A node at
+# the top leaves the device above it no current, so the balance check also
+# holds every node below its upper neighbour.
 
-def _drain_for(device, gate, source, v_top, ln_is):
+ROOT_PASSES = 200
+
+
+def _increasing_root(function, low, high, f_low, f_high, active, xtol):
+    """Illinois regula falsi on f increasing in x, with f(low) < 0 < f(high)."""
+    low, high, f_low, f_high = (np.array(x, dtype=float) for x in (low, high, f_low, f_high))
+    active = np.array(active, dtype=bool)
+    root = np.where(active, 0.5 * (low + high), np.nan)
+    moved = np.zeros(low.shape, dtype=int)
+    for _ in range(ROOT_PASSES):
+        if not active.any():
+            return root
+        with np.errstate(all="ignore"):
+            guess = (low * f_high - high * f_low) / (f_high - f_low)
+        guess = np.where(np.isfinite(guess) & (guess > low) & (guess < high), guess, 0.5 * (low + high))
+        value = function(guess)
+        root = np.where(active, guess, root)
+        done = active & ((value == 0) | (high - low <= xtol))
+        up = active & (value > 0)
+        down = active & (value < 0)
+
+        # Illinois step: an end that stays put twice has its value halved
+        f_low = np.where(up & (moved == 1), f_low / 2, np.where(down, value, f_low))
+        f_high = np.where(down & (moved == -1), f_high / 2, np.where(up, value, f_high))
+        high = np.where(up, guess, high)
+        low = np.where(down, guess, low)
+        moved = np.where(up, 1, np.where(down, -1, moved))
+        active &= ~done & np.isfinite(value)
+    raise ValueError(f"root search did not settle in {ROOT_PASSES} passes")
+
+
+def _drains_for(device, gate, source, v_top, ln_is, active):
     def excess(drain):
-        return float(_ln_current(device, gate, drain, source)) - ln_is
+        return np.asarray(_ln_current(device, gate, drain, source), dtype=float) - ln_is
 
-    if excess(v_top) < 0:
-        return None, -1
-    lowest = float(np.nextafter(source, v_top))
-    if excess(lowest) >= 0:
-        return None, 1
-    return brentq(excess, lowest, v_top, xtol=NODE_TOLERANCE), 0
+    at_top = excess(v_top)
+    lowest = np.nextafter(source, v_top)
+    at_lowest = excess(lowest)
+    side = np.where(at_top < 0, -1, np.where(at_lowest >= 0, 1, 0))
+    side = np.where(active, side, 0)
+    solve = active & (side == 0)
+    drains = _increasing_root(excess, lowest, v_top * np.ones_like(lowest), at_lowest, at_top, solve,
+                              NODE_TOLERANCE)
+    return drains, side
 
 
 def _nodes_below(devices, gates, v_top, v_bottom, ln_is):
+    count = len(ln_is)
     nodes = []
+    side = np.zeros(count, dtype=int)
     source = v_bottom
     for device, gate in zip(devices[:0:-1], gates[:0:-1]):
-        source, side = _drain_for(device, gate, source, v_top, ln_is)
-        if side:
-            return None, side
+        drains, found = _drains_for(device, gate, source, v_top, ln_is, side == 0)
+        side = np.where(side == 0, found, side)
+        source = np.where(side == 0, drains, source)
         nodes.insert(0, source)
-    return nodes, 0
+    return nodes, side
 
 
 def _mismatch(devices, gates, v_top, v_bottom, ln_is):
     nodes, side = _nodes_below(devices, gates, v_top, v_bottom, ln_is)
-    if side:
-        return side * MISMATCH_LIMIT
     source = nodes[0] if nodes else v_bottom
-    value = float(devices[0].ln_current(gates[0], v_top, source)) - ln_is
-    return float(np.clip(value, -MISMATCH_LIMIT, MISMATCH_LIMIT))
+    value = np.asarray(_ln_current(devices[0], gates[0], v_top, source), dtype=float) - ln_is
+    value = np.clip(np.where(np.isnan(value), 0.0, value), -MISMATCH_LIMIT, MISMATCH_LIMIT)
+    return np.where(side != 0, side * MISMATCH_LIMIT, value)
 
 
 def _bracket(mismatch, start, first):
-    direction = 1.0 if first > 0 else -1.0
-    near, step = start, 1.0
+    direction = np.where(first > 0, 1.0, -1.0)
+    near = np.array(start, dtype=float)
+    low, high = near.copy(), near.copy()
+    f_near = np.array(first, dtype=float)
+    f_low, f_high = f_near.copy(), f_near.copy()
+    open_ = first != 0
+    step = 1.0
     for _ in range(BRACKET_EXPANSIONS):
+        if not open_.any():
+            return low, high, f_low, f_high
         far = start + direction * step
-        if mismatch(far) * first <= 0:
-            return min(near, far), max(near, far)
-        near, step = far, 2 * step
-    raise ValueError(f"no bracket on the chain current within {BRACKET_EXPANSIONS} expansions from ln Is = {start}")
+        f_far = mismatch(far)
+        closed = open_ & (f_far * first <= 0)
+        rising = direction > 0
+        low = np.where(closed, np.where(rising, near, far), low)
+        high = np.where(closed, np.where(rising, far, near), high)
+        f_low = np.where(closed, np.where(rising, f_near, f_far), f_low)
+        f_high = np.where(closed, np.where(rising, f_far, f_near), f_high)
+        near = np.where(open_, far, near)
+        f_near = np.where(open_, f_far, f_near)
+        open_ &= ~closed
+        step *= 2
+    if open_.any():
+        raise ValueError(f"no bracket on the chain current within {BRACKET_EXPANSIONS} expansions from "
+                         f"ln Is = {start[open_][0]}")
+    return low, high, f_low, f_high
 
 
-def bracketed(devices, gates, v_top, v_bottom):
-    gates, v_top, v_bottom = _check_chain(len(devices), gates, v_top, v_bottom)
+def bracketed_many(devices, gates, v_top, v_bottom):
+    """The refined fold at many points: gates a list (one a device) of scalars or
+    arrays, v_top and v_bottom scalars or arrays. Returns ln Is and the inner
+    nodes as arrays, one entry a point."""
+    count = len(devices)
+    shape = np.broadcast(*(np.asarray(g, dtype=float) for g in gates), np.asarray(v_top, dtype=float),
+                         np.asarray(v_bottom, dtype=float)).shape
+    gates = [np.broadcast_to(np.asarray(g, dtype=float), shape).ravel() for g in gates]
+    v_top = np.broadcast_to(np.asarray(v_top, dtype=float), shape).ravel()
+    v_bottom = np.broadcast_to(np.asarray(v_bottom, dtype=float), shape).ravel()
+    for index in range(v_top.size):
+        _check_chain(count, [g[index] for g in gates], v_top[index], v_bottom[index])
 
     # A window choice that keeps changing still gives a usable start.
-    start, _, _ = _settle_windows(devices, gates, v_top, v_bottom)
+    start = np.array([_settle_windows(devices, [g[i] for g in gates], v_top[i], v_bottom[i])[0]
+                      for i in range(v_top.size)])
 
     def mismatch(ln_is):
         return _mismatch(devices, gates, v_top, v_bottom, ln_is)
 
+    # The mismatch falls as ln Is rises, so the root search runs on its negative.
     first = mismatch(start)
-    if first == 0:
-        ln_is = start
-    else:
-        low, high = _bracket(mismatch, start, first)
-        ln_is = brentq(mismatch, low, high, xtol=LN_TOLERANCE)
+    low, high, f_low, f_high = _bracket(mismatch, start, first)
+    ln_is = np.where(first == 0, start, np.nan)
+    search = first != 0
+    found = _increasing_root(lambda x: -mismatch(x), low, high, -f_low, -f_high, search, LN_TOLERANCE)
+    ln_is = np.where(search, found, ln_is)
 
     # balance check
     nodes, side = _nodes_below(devices, gates, v_top, v_bottom, ln_is)
-    if side:
-        raise ValueError(f"no node voltages carry ln Is = {ln_is}")
+    if np.any(side != 0):
+        raise ValueError(f"no node voltages carry ln Is = {ln_is[side != 0][0]}")
     chain = [v_top, *nodes, v_bottom]
-    residuals = [float(_ln_current(device, gate, drain, source)) - ln_is
-                 for device, gate, drain, source in zip(devices, gates, chain, chain[1:])]
-    worst = float(np.max(np.abs(residuals)))
-    if not worst < RESIDUAL_TOLERANCE:
-        raise ValueError(f"chain currents disagree by {worst:.3g} in ln at ln Is = {ln_is}, nodes {nodes}")
-    return float(ln_is), nodes
+    residuals = np.array([np.asarray(_ln_current(device, gate, drain, source), dtype=float) - ln_is
+                          for device, gate, drain, source in zip(devices, gates, chain, chain[1:])])
+    worst = np.max(np.abs(residuals), axis=0)
+    if not np.all(worst < RESIDUAL_TOLERANCE):
+        bad = int(np.argmax(worst))
+        raise ValueError(f"chain currents disagree by {worst[bad]:.3g} in ln at ln Is = {ln_is[bad]}, "
+                         f"nodes {[float(n[bad]) for n in nodes]}")
+    return ln_is.reshape(shape), [n.reshape(shape) for n in nodes]
+
+
+def bracketed(devices, gates, v_top, v_bottom):
+    gates, v_top, v_bottom = _check_chain(len(devices), gates, v_top, v_bottom)
+    ln_is, nodes = bracketed_many(devices, gates, v_top, v_bottom)
+    return float(ln_is), [float(n) for n in nodes]
 
 
 # FOLD

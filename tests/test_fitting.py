@@ -66,16 +66,19 @@ def test_refined_recovers_exponents():
         assert fitted == pytest.approx(true, rel=1e-6)
 
 
-def test_points_below_four_thermal_voltages_are_not_fitted():
+@pytest.mark.parametrize("factor, lowest", [(False, 4.0), (True, 0.25)])
+def test_points_below_the_lowest_vds_are_not_fitted(factor, lowest):
     data = device()
     vs = np.array([0.5, 0.5])
     vgs = np.array([0.0, 0.0])
-    vds = np.array([4 * VT * (1 - 1e-6), 4 * VT])
+    vds = np.array([lowest * VT * (1 - 1e-6), lowest * VT])
     current = law(vs, vgs, vds) * np.array([3.0, 1.0])
     merged = DeviceData(*(np.concatenate([getattr(data, a), b])
                           for a, b in (("vs", vs), ("vgs", vgs), ("vds", vds), ("current", current))))
+    if not factor:
+        merged.current = merged.current / -np.expm1(-merged.vds / VT)
 
-    window = fit_window(merged, (0.0, -1.0, 0.0), HI, VT, factor=True)
+    window = fit_window(merged, (0.0, -1.0, 0.0), HI, VT, factor=factor)
 
     assert window.k2 == pytest.approx(K2, rel=1e-6)
     assert window.k3 == pytest.approx(K3, rel=1e-6)
@@ -212,30 +215,38 @@ def test_factor_at_four_thermal_voltages():
 
 # REFINEMENT
 
-def log_domain_start(data):
+def log_domain_start(data, factor=True):
     mask = data.vds >= 4 * VT
     design = np.column_stack([np.ones(mask.sum()), data.vg[mask], data.vd[mask], -data.vs[mask]])
-    target = np.log(data.current[mask]) - np.log(-np.expm1(-data.vds[mask] / VT))
+    target = np.log(data.current[mask])
+    if factor:
+        target = target - np.log(-np.expm1(-data.vds[mask] / VT))
     start = np.linalg.lstsq(design, target, rcond=None)[0]
-    return DeviceModel("nfet_01v8", 0.65, 0.15, "tt_110C_1v80", "refined", VT, True, [Window(LO, HI, *start)])
+    return DeviceModel("nfet_01v8", 0.65, 0.15, "tt_110C_1v80", "refined", VT, factor, [Window(LO, HI, *start)])
 
 
-def refined_window(data):
-    window = fit_window(data, LO, HI, VT, factor=True)
-    return DeviceModel("nfet_01v8", 0.65, 0.15, "tt_110C_1v80", "refined", VT, True, [window])
+def fitted_window(data, factor=True):
+    window = fit_window(data, LO, HI, VT, factor=factor)
+    return DeviceModel("nfet_01v8", 0.65, 0.15, "tt_110C_1v80", "refined", VT, factor, [window])
 
 
-def test_refinement_lowers_worst_error():
+def worst_log_residual(model, data):
+    return np.max(np.abs(np.log(model.current(data.vg, data.vd, data.vs) / data.current)))
+
+
+def test_refined_window_is_minimax():
+    # A law curved in VS: least squares leaves 1.27 nepers at the ends, the
+    # minimax fit spreads the residual to 1.00 at both ends and the middle.
     data = device(curvature=8.0)
-    start = errors_pct(log_domain_start(data), data).max()
-    assert errors_pct(refined_window(data), data).max() < 0.5 * start
+    assert worst_log_residual(log_domain_start(data), data) == pytest.approx(1.2667, abs=1e-3)
+    assert worst_log_residual(fitted_window(data), data) == pytest.approx(1.0, abs=1e-6)
 
 
-def test_refinement_keeps_start_where_worst_would_rise():
+def test_paper_refinement_keeps_start_where_worst_would_rise():
     data = scaled(device(), 5, 1 / 3)
 
-    start = log_domain_start(data).windows[0]
-    window = refined_window(data).windows[0]
+    start = log_domain_start(data, factor=False).windows[0]
+    window = fitted_window(data, factor=False).windows[0]
 
     np.testing.assert_allclose([window.ln_i0, window.k1, window.k2, window.k3],
                                [start.ln_i0, start.k1, start.k2, start.k3], rtol=1e-12)
@@ -282,6 +293,10 @@ def test_unequal_lengths_raise():
 
 # GATE SET
 
+def below_vdd(vs, vgs, vds):
+    return vs + vds <= VDD
+
+
 def gate_windows():
     model, _ = fit_refined(device(curvature=2.0), device(staggered=True, curvature=2.0), LO, HI, VT, META)
     return model.windows
@@ -289,7 +304,7 @@ def gate_windows():
 
 def test_gate_points_inside_domain_and_on_faces():
     windows = gate_windows()
-    vs, vgs, vds = gate_points(LO, HI, windows, VDD, seed=7, count=100)
+    vs, vgs, vds = gate_points(LO, HI, windows, below_vdd, seed=7, count=100)
 
     assert len(vs) == 100 + 4 * len(windows)
     points = np.stack([vs, vgs, vds], axis=-1)
@@ -304,16 +319,16 @@ def test_gate_points_inside_domain_and_on_faces():
 
 
 def test_gate_points_respect_vdd():
-    vs, vgs, vds = gate_points((0.0, -1.8, 4 * VT), (1.6, 0.5, 1.6), [], VDD, seed=3, count=300)
+    vs, vgs, vds = gate_points((0.0, -1.8, 4 * VT), (1.6, 0.5, 1.6), [], below_vdd, seed=3, count=300)
     assert np.all(vs + vds <= VDD)
     assert np.any(vs > 0.9) and np.any(vds > 0.9)
 
 
 def test_gate_points_follow_seed():
     windows = gate_windows()
-    first = gate_points(LO, HI, windows, VDD, seed=7)
-    again = gate_points(LO, HI, windows, VDD, seed=7)
-    other = gate_points(LO, HI, windows, VDD, seed=8)
+    first = gate_points(LO, HI, windows, below_vdd, seed=7)
+    again = gate_points(LO, HI, windows, below_vdd, seed=7)
+    other = gate_points(LO, HI, windows, below_vdd, seed=8)
 
     for a, b in zip(first, again):
         np.testing.assert_array_equal(a, b)
@@ -321,5 +336,5 @@ def test_gate_points_follow_seed():
 
 
 def test_gate_points_without_physical_domain_raise():
-    with pytest.raises(ValueError, match="no point"):
-        gate_points((1.0, -1.0, 0.9), (1.5, 0.5, 1.0), [], VDD, seed=1)
+    with pytest.raises(ValueError, match="inside the physical domain"):
+        gate_points((1.0, -1.0, 0.9), (1.5, 0.5, 1.0), [], below_vdd, seed=1)

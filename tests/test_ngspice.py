@@ -34,7 +34,7 @@ def test_fallback_log_fails():
     session = ReplaySession(lines, points=9)
     with pytest.raises(NgspiceError, match="continuation"):
         run_sweep(session, Sweep("v2", 0, 1, 0.5), ["v(1)"])
-    assert any(c.startswith("dc v2 0 0.5") or c.startswith("dc v2 0.5 0") for c in session.commands)
+    assert any(c.startswith("dc v2 0.5 ") for c in session.commands)
 
 
 def test_clean_log_passes():

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from leakfit.pieces import Piece, PiecewiseModel, fit_pieces, relative_error
+from leakfit.pieces import SLOPE_LIMIT, Piece, PiecewiseModel, fit_pieces, relative_error
 
 STEP = 0.025
 
@@ -105,10 +105,16 @@ def test_sign_change_gives_flagged_linear_piece():
     assert len(holding) == 1 and holding[0].kind == "linear"
     for piece, i_lo, i_hi in measured_ends(model, v, i):
         if piece.kind == "linear":
-            assert i_lo * i_hi <= 0
+            assert i_lo * i_hi <= 0 or abs(np.log(i_lo / i_hi)) / (piece.v_hi - piece.v_lo) > SLOPE_LIMIT
         else:
             assert i_lo * i_hi > 0
     assert np.max(relative_error(model.current(v), i, floor)) <= 0.01
+
+
+@pytest.mark.parametrize("slope, kind", [(SLOPE_LIMIT * 1.01, "linear"), (SLOPE_LIMIT * 0.99, "exponential")])
+def test_steep_piece_is_linear(slope, kind):
+    piece = Piece.through(0.0, 1e-12, 0.001, 1e-12 * np.exp(-slope * 0.001))
+    assert piece.kind == kind
 
 
 def test_zero_end_gives_linear_piece():

@@ -14,8 +14,9 @@ def circuits(corner, header, netlist):
     geometry_cells = netlist_cells([netlist], CHARACTERISED + GEOMETRY_ONLY)
     geometries = devices.device_geometries(geometry_cells)
     chosen = devices.stack_geometries(geometry_cells)
-    yield ("devices", devices.device_deck(corner, header, geometries), "vd",
-           [g.vector() for g in geometries])
+    points = devices.grid_points(corner)
+    yield ("devices", devices.device_deck(corner, header, geometries, tuple(p[:POINTS] for p in points)),
+           "vindex", [g.vector() for g in geometries])
     yield ("stacks", chains.stack_deck(corner, header, chosen), "vvg", ["i(vsupply)"])
     for name in CHARACTERISED:
         cell = geometry_cells[name]

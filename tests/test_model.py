@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from leakfit.model import DeviceModel, Window, ln_law, load_models, save_models, thermal_voltage
+
+VT = thermal_voltage(110)
+
+
+def two_windows(blend=0.05):
+    # Windows meet at VS = 0.5 V; every exponent differs between them.
+    left = Window((0.0, -1.0, 0.1), (0.5, 0.5, 1.5), -30.0, 20.0, 2.0, 27.0)
+    right = Window((0.5, -1.0, 0.1), (1.0, 0.5, 1.5), -28.8, 21.0, 1.5, 28.5)
+    return DeviceModel("nfet_01v8", 0.65, 0.15, "tt_110C_1v80", "refined", VT, True, [left, right], blend)
+
+
+def at(model, vs, vgs, vds):
+    return float(model.ln_current(vs + vgs, vs + vds, vs))
+
+
+def test_thermal_voltage_at_110_c():
+    assert thermal_voltage(110) == pytest.approx(0.033017, abs=1e-6)
+
+
+def test_law_with_and_without_factor():
+    assert ln_law(-30.0, 20.0, 2.0, 27.0, 0.1, 1.0, 0.1) == pytest.approx(-30.0 + 2.0 + 2.0 - 2.7)
+    with_factor = ln_law(-30.0, 20.0, 2.0, 27.0, 0.1, 0.1 + 4 * VT, 0.1, VT)
+    without = ln_law(-30.0, 20.0, 2.0, 27.0, 0.1, 0.1 + 4 * VT, 0.1)
+    assert with_factor - without == pytest.approx(np.log(1 - np.exp(-4)))
+
+
+def test_own_window_away_from_faces():
+    model = two_windows()
+    for vs, window in ((0.2, model.windows[0]), (0.8, model.windows[1])):
+        expected = ln_law(window.ln_i0, window.k1, window.k2, window.k3, vs - 0.2, vs + 0.6, vs, VT)
+        assert at(model, vs, -0.2, 0.6) == pytest.approx(expected, abs=1e-12)
+
+
+def test_blend_is_continuous_across_a_face():
+    model = two_windows()
+    values = [at(model, vs, -0.2, 0.6) for vs in np.linspace(0.4, 0.6, 2001)]
+    assert np.max(np.abs(np.diff(values))) < 1e-3
+    unblended = two_windows(blend=0.0)
+    steps = [at(unblended, vs, -0.2, 0.6) for vs in (0.5 - 1e-9, 0.5 + 1e-9)]
+    assert abs(steps[1] - steps[0]) > 0.1
+
+
+def test_blend_halfway_in_both_directions():
+    model = two_windows()
+    left, right = model.windows
+    point = (0.5 - 0.025, -0.2, 0.6)
+    weights = model.weights(point[0] + point[1], point[0] + point[2], point[0])
+    assert weights == pytest.approx([2 / 3, 1 / 3])
+    point = (0.5 + 0.025, -0.2, 0.6)
+    weights = model.weights(point[0] + point[1], point[0] + point[2], point[0])
+    assert weights == pytest.approx([1 / 3, 2 / 3])
+
+
+def test_point_path_equals_array_path():
+    model = two_windows()
+    vs = np.array([-0.3, 0.2, 0.47, 0.5, 0.53, 0.9, 1.4])
+    vgs, vds = np.full(7, -0.3), np.full(7, 0.7)
+    arrays = model.exponents(vs + vgs, vs + vds, vs)
+    for index, value in enumerate(vs):
+        point = model.exponents(float(value + vgs[index]), float(value + vds[index]), float(value))
+        assert point == pytest.approx([a[index] for a in arrays], abs=1e-12)
+
+
+def test_outside_the_box_takes_the_nearest_face():
+    model = two_windows()
+    assert model.exponents(1.5 - 0.2, 1.5 + 0.6, 1.5) == pytest.approx(model.exponents(0.8, 1.6, 1.0))
+
+
+def test_models_round_trip(tmp_path):
+    model = two_windows()
+    save_models(tmp_path / "devices.json", [model])
+    again = load_models(tmp_path / "devices.json")[0]
+    assert again == model
+    assert at(again, 0.49, -0.1, 0.5) == at(model, 0.49, -0.1, 0.5)

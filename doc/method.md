@@ -10,49 +10,77 @@ The subthreshold channel current of an off device is
 
 with every voltage taken from the device's bulk rail. An NMOS is measured from ground. A PMOS voltage is taken as its drop below VDD (V' = VDD - V), so one set of positive exponents serves both kinds. The thermal voltage vT is kT/q at the corner's temperature.
 
-The device circuit holds one instance of each geometry. The NMOS devices share drain, gate and source nodes with the bulk at ground. The PMOS nodes are driven by controlled sources to VDD minus the NMOS node voltages, with the bulk at VDD, so one sweep puts both kinds at the same frame voltages. Each (VS, VGS) pair is one DC sweep of the drain, set by `alter`.
+The device circuit holds one instance of each geometry. The NMOS devices share drain, gate and source nodes with the bulk at ground. The PMOS nodes follow VDD minus the NMOS node voltages through controlled sources, with the bulk at VDD, so both kinds see the same frame voltages at every point.
 
-The fitted current is the BSIM4 channel current of the instance (`@m.<instance>.m<model>[id]`), not a terminal current, because the drain terminal also carries junction current and GIDL. The junction and GIDL currents (`ibd`, `ibs`, `igidl`, `igisl`) are read from the same instance on the fit grid and kept beside the fit for the structural cell model.
+Every point set (the fit grid, the split set, the gate set and the off currents) is measured as one DC sweep of an index source. Each NMOS frame node is a B-source `pwl(v(index), ...)` that lists the node's voltage at each index, so one sweep visits any list of points. A set goes out in chunks of POINT_CHUNK points, one deck a chunk. A point that lies outside a device's domain is measured and then dropped for that device.
+
+The fitted current is the BSIM4 channel current of the instance (`@m.<instance>.m<model>[id]`), not a terminal current, because the drain terminal also carries junction current and GIDL. The junction and GIDL currents (`ibd`, `ibs`, `igidl`, `igisl`) are read from the same instance on the fit grid and kept beside the fit for the structural cell model. They are not fitted yet.
 
 We fit every (flavour, W, L) that the netlists of nand3_1, nor2_2, a21oi_1, o211ai_1, mux2_1 and xor2_1 use. A flavour that none of them uses is fitted at each cell geometry of its polarity. The footer device, nfet_g5v0d10v5 at W = 8 um and L = 0.5 um, is fitted too.
 
 ## Fit domain and grids
 
-The domain is a box in the NMOS frame. Points whose drain would lie above VDD, or whose gate would lie below the lowest VVG or above VDD, are dropped from every grid.
+Real nodes lie between LOWEST_VVG and VDD. A frame voltage therefore lies between a low rail and a high rail that differ by polarity.
+
+| polarity | low rail | high rail |
+|---|---|---|
+| NMOS | LOWEST_VVG | VDD |
+| PMOS | 0 | VDD - LOWEST_VVG |
+
+The domain is a box in frame voltages. Points whose gate would lie outside the rails, or whose drain would lie above the high rail, are dropped from every set.
 
 | axis | from | to |
 |---|---|---|
-| VS | lowest VVG | V_high = VDD - 4 vT |
+| VS | low rail | high rail - 4 vT |
 | VGS | -VDD | VGS_HIGH |
-| VDS | 4 vT | VDD - VS |
+| VDS | LOWEST_VDS | high rail - low rail |
 
 | constant | value | use |
 |---|---|---|
 | LOWEST_VVG | -0.3 V | deepest VVG of any table |
-| GRID_STEP | 0.1 V | fit grid step on each axis |
+| LOWEST_VDS | vT/4 refined, 4 vT paper | lowest VDS of the domain |
+| GRID_STEP | 0.1 V | fit grid step |
 | VGS_HIGH | +0.5 V | a pass device near threshold |
-| GATE_SEED | 2008 | seed of the gate set |
+| FLOOR_DECADES | 9 | domain floor below the off current |
+| POINT_CHUNK | 2000 | points a device deck |
+| GATE_SEED | 2008 | seed of the NMOS gate set |
+| SPLIT_PCT | 4 % | split target on the split set |
 | LIMIT_PCT | 5 % | device, stack and cell limit |
-| MAX_WINDOWS | 64 | windows a device |
+| MAX_WINDOWS | 512 | windows a device |
+| BLEND | 0.05 V | blend width at a shared face |
 
-- The fit grid spans each axis with both ends included, in equal steps of at most GRID_STEP.
-- The staggered grid takes the mid-point between neighbouring fit-grid lines on every axis, half a step from the fit grid in each axis.
-- The gate set is drawn once a corner, from GATE_SEED. It holds 256 points uniform over the domain and 4 points on the faces of each window of every device. It is measured in the same device circuit.
+The refined level's domain reaches down to vT/4, where the bottom devices of stacks sit. The paper level keeps 4 vT, as published. The factor alone does not carry a fit made above 4 vT down to there. Fitted only above 4 vT, nfet_g5v0d10v5 at tt read 10 to 13 % high at 0.25 to 0.5 vT.
+
+A point more than FLOOR_DECADES decades below the device's off current (VS = 0, VGS = 0, VDS = VDD) leaves that device's domain in every set. BSIM4 clamps its subthreshold exponent there. At tt, nfet_g5v0d10v5 reads a flat 1.15e-20 A below VGS = -1.2 V at VS = 1.15 V.
+
+- The fit grid's lines are GRID_STEP apart on each axis, with every domain end of either polarity added, and both polarities share them. Below 4 vT the VDS lines halve, at 4, 2, 1, 0.5 and 0.25 vT. A grid point is kept where it lies in either polarity's domain.
+- The split set is the fit grid's half-step lattice without the fit points. Its points lie half a step off the grid in one, two or all three axes, so it reads window faces and edges as well as interiors.
+- The staggered points are the part of the split set that lies half a step off in all three axes.
+- The gate set is drawn for each device after its splits, and no fit reads it. It holds 256 points uniform over the domain, seeded with GATE_SEED for NMOS and GATE_SEED + 1 for PMOS and shared by the devices of a polarity, and 4 points on the faces of each of the device's own windows. The gate points of a polarity are measured in one sweep.
 
 ## The two levels
 
-Both levels fit each window by least squares on ln I against (1, VG, VD, -VS), then refine the coefficients with lmfit on the relative error. The refinement is dropped where it raises the window's worst relative error, which least squares can do. Points with VDS below 4 vT are left out of every fit.
+Both levels fit ln I against (1, VG, VD, -VS) in each window.
 
-- **Paper.** One window over the whole domain, with the factor (1 - exp(-VDS/vT)) dropped from the model. This is the method as published, and we report it as a study.
-- **Refined.** The factor is divided out of the data before the fit and kept in the model. We start from one window and split the worst window whose error at the staggered points is over LIMIT_PCT. A window splits along its longest axis, counted in fit-grid steps, at the grid line nearest its middle. Each half must hold at least 8 fit points that span all three axes and at least one staggered point, or the next axis is tried. Splitting stops when every window is within the limit, when MAX_WINDOWS is reached, or when no window over the limit can split.
+- **Paper.** One window over the paper domain, with the factor (1 - exp(-VDS/vT)) dropped from the model. The window is fitted by least squares, then refined with lmfit on the relative error. The refinement is dropped where it raises the window's worst relative error, which least squares can do. This is the method as published, and we report it as a study.
+- **Refined.** The factor is divided out of the data before the fit and kept in the model. The level is held to a worst error, so each window is fitted for the least worst log residual, a Chebyshev fit solved as a linear program (scipy `linprog` with HiGHS).
 
-A point outside every window takes the nearest window's coefficients.
+The refined level starts from one window over the domain. While the split set reads above SPLIT_PCT, the worst window splits.
+
+- A window splits along its longest populated axis, counted in grid steps over the lines that hold its fit points, at the line nearest the middle of the populated extent.
+- Each half must hold at least 8 fit points that span all three axes and at least one split point, or the next axis is tried.
+- A window that cannot split on any axis is remembered and skipped, and the next worst window is tried.
+- Splitting stops when every window is within SPLIT_PCT, when MAX_WINDOWS is reached, or when no window over the target can split.
+
+The split target lies below LIMIT_PCT because the split set's worst points sit on the domain's cut edges, while the write decision reads the staggered points. MAX_WINDOWS departs from the plan's 64 windows, which left nfet_01v8 0.65/0.15 at about 9 % at tt over the plan's domain.
+
+A point takes the exponents of the window that holds it. Within BLEND of a shared face, they are averaged with those of the neighbouring windows, each weighted down linearly with the point's distance outside it, so the current has no step at the face. A step would leave a stack's node solve with no root. A point outside the fitted box is first moved onto it. The scalar path (`_point_exponents`) applies the same law to one point for the solves that call it point by point.
 
 ## Writing a device and its gated figure
 
-The staggered points decide both the splits and whether a device is written. A refined device is written to devices.json when its worst staggered error is within LIMIT_PCT. A device that misses is left out and stands on the miss list with its staggered error and window count. Paper-level models are written for every device, to devices_paper.json.
+A refined device is written to devices.json when its worst error at the staggered points is within LIMIT_PCT. A device that misses is left out and stands on the miss list with its staggered error, its gate-set error and its window count. Paper-level models are written for every device, to devices_paper.json.
 
-The gated figure comes from the gate set, which neither fitting nor splitting reads. For each flavour, `FLAVOUR_worst_pct` is the worst gate-set error over its written devices, and `FLAVOUR_all_worst_pct` the same over all its devices. `FLAVOUR_paper_worst_pct` is the paper level's worst gate-set error. Errors are |I_model / I_ngspice - 1|, and each flavour's refined gate-set errors are printed as a histogram in 0.5 % bins.
+The gated figure comes from the gate set, over its points above the floor. For each flavour, `FLAVOUR_worst_pct` is the worst gate-set error over its written devices, and `FLAVOUR_all_worst_pct` the same over all its devices. `FLAVOUR_paper_worst_pct` is the paper level's worst over the gate points in the paper domain. Errors are |I_model / I_ngspice - 1|. Each flavour's refined gate-set errors are printed as a histogram in 0.5 % bins up to 10 %, with one row for all errors above.
 
 ## Stack fold
 
@@ -66,14 +94,14 @@ With w_i = (product of K3_j for j < i) * (product of K2_j for j > i), B = sum of
 
 and the inner nodes follow from the top down. With equal exponents and every gate at VVG this is the paper's series result with its A and B sums.
 
-Each device's window depends on its node voltages. We start with the nodes evenly spaced, take each device's window at its nodes, solve, and repeat until the choice of windows stops changing. The paper level is this closed form, and it fails if the windows still change after 8 passes.
+Each device's exponents depend on its node voltages. We start with the nodes evenly spaced, take each device's exponents at its nodes, solve, and repeat until the exponents stop changing. The paper level is this closed form, and it fails if they still change after 8 passes.
 
-The refined level keeps each device's factor. The bottom devices of a stack sit near 1 vT, where a fixed-point loop on the factor diverges, so the refined level brackets instead.
+The refined level keeps each device's factor. The bottom devices of a stack sit at a VDS of a few vT or less, where a fixed-point loop on the factor diverges, so the refined level brackets instead. The solve is vectorised over points, and every search below runs on all points at once, each with its own bracket. The searches use the Illinois form of regula falsi, which halves the value kept at an end that stays put twice.
 
-1. Start from the closed form, settled or not.
-2. For a trial ln Is, find each node from the bottom up as the drain voltage at which its device carries Is, by brentq between just above its source and the chain's top. A node with no such voltage marks the trial as too small or too large.
-3. The mismatch is the top device's ln current less ln Is. It is held at ±1000 where a node is missing, so that brentq always sees finite ends.
-4. Bracket ln Is by steps of 1, 2, 4 and so on from the start, 12 expansions at most, then solve with brentq to 1e-13 in ln Is (nodes to 1e-15 V).
+1. Start each point from the closed form, settled or not.
+2. For a trial ln Is, find each node from the bottom up as the drain voltage at which its device carries Is, between just above its source and the chain's top, to 1e-15 V. A node with no such voltage marks the trial as too small or too large.
+3. The mismatch is the top device's ln current less ln Is, held within ±1000 and at ±1000 where a node is missing, so the search always sees finite ends.
+4. Bracket ln Is by steps of 1, 2, 4 and so on from the start, 12 expansions at most, then solve to 1e-13 in ln Is. A search that has not settled in 200 passes fails.
 5. Every device's ln current must then agree with ln Is within 1e-9, or the fold fails.
 
 ## Stack check
@@ -83,25 +111,44 @@ The stack circuit holds, per flavour, chains of one to four off devices of one g
 - An NMOS chain runs from VDD down to VVG with every gate at VVG and the bulk at ground.
 - A PMOS chain runs from VDD down to an output held at VVG with every gate and the bulk at VDD.
 
-VVG is swept over the mid-points of the cells' fine grid (below). The reference is the bottom device's channel current. For each flavour we print the worst refined and paper errors over the four lengths, with the length and VVG of the refined worst, as `stack_FLAVOUR_worst_pct` and `stack_FLAVOUR_paper_worst_pct`.
+VVG is swept over points 12.5 mV off a 25 mV grid (CHECK_STEP) across the cells' range. The reference is the bottom device's channel current.
+
+A point is judged only where the chain's top and bottom channel currents agree within JUNCTION_SHARE = 1 %. Elsewhere the inner nodes' junctions carry the difference, and there is no single chain current for a channel-only fold to match. Such points are counted in the report's junction column and left to the structural level, which is not built yet. A flavour with no judged point fails.
+
+For each flavour we print the worst refined and paper errors over the judged points of the four lengths, the length and VVG of the refined worst, and the judged and junction counts. `stack_FLAVOUR_worst_pct` is the gated figure, printed for flavours whose stack-geometry device is written. `stack_FLAVOUR_all_worst_pct` gives the same error for every flavour, and `stack_FLAVOUR_paper_worst_pct` the paper level's.
 
 ## Characterised cell model
 
 A cell has one circuit a corner. Each input pin is driven by a level source in series with a controlled copy of VVG, and `alter` sets a pin to `1` (at VDD), `0` (follows VVG) or `L` (at ground). VGND reaches the VVG source through a zero-volt source whose current is the measured pin current. VNB is at ground and VPWR, VPB are at VDD. Every 0/1 vector is characterised.
 
-For each vector the pin current is swept against VVG on the fine grid, in steps of 0.025 V from the lowest VVG to the last step at or below V_high. The grid must hold VVG = 0. The pin current includes channel, GIDL and junction leakage.
+For each vector the pin current is swept against VVG on the fine grid, in steps of FINE_STEP = 1 mV from the lowest VVG to the last step at or below V_high = VDD - 4 vT. The grid must hold VVG = 0. The pin current includes channel, GIDL and junction leakage.
 
 The model is piecewise, each piece passing through the measured current at both its ends.
 
 - Pieces are merged greedily from the lowest VVG. A piece grows by one grid point while every grid point inside it stays within 1 % of the measured current.
-- A piece is I = Ii*exp(-Ki*V). Where its end currents differ in sign or one is zero, it is a straight line I = Ii - Ki*V and flagged. A piece whose Ii would leave the double range (|Ki*V| of 600 or more) is written as a flagged line too.
+- A piece is I = Ii*exp(-Ki*V). Where its end currents differ in sign or one is zero, it is a straight line I = Ii - Ki*V and flagged.
+- A piece steeper than SLOPE_LIMIT = 100 /V lies beside a zero crossing and is written as a flagged line. So is a piece whose Ii would leave the double range (|Ki*V| of 600 or more).
 - Relative errors are taken against the larger of the measured current and a floor of 1 % of the vector's current at VVG = 0, so a zero crossing does not blow them up. A vector with no current at VVG = 0 fails.
 
-The summary prints, per vector, the current at VVG = 0, the piece count, the flagged count and the worst error with its VVG. A cell whose worst error is within LIMIT_PCT is written in amperes to cells/, one file a cell (nand3_1.json), and a cell that misses stands on the miss list.
+The step is this fine because a 25 mV grid missed nand3_1 001 at tt by 407 % at 13 mV, beside a zero crossing where that floor is small.
+
+The summary prints, per vector, the current at VVG = 0, the piece count, the flagged count and the worst check error with its VVG. Every cell is written in amperes to cells/, one file a cell (nand3_1.json). A cell whose check misses LIMIT_PCT stands on the miss list.
 
 ## Cell check
 
-Each vector is checked at the mid-points of the fine grid and at 16 off-grid VVG points drawn uniformly over the grid's range. The off-grid generator is seeded with 2008 plus the vector's index. The reference is a direct run in the same cell circuit, and the error uses the same floor. `CELL_worst_pct` is the worst over all vectors, and the errors are printed as a histogram.
+Each vector is checked at the mid-points of the fine grid and at 16 off-grid VVG points drawn uniformly over the grid's range. The off-grid generator is seeded with 2008 plus the vector read as a base-3 number with digits 0, 1 and L, so 000 takes 2008 and 00L takes 2010. The reference is a direct run in the same cell circuit, and the error uses the same floor. `CELL_worst_pct` is the worst over all vectors, and the errors are printed as a histogram in the same bins as the devices'.
+
+## Main job output
+
+The main job writes one folder a corner, build/models/CORNER.
+
+| file | holds |
+|---|---|
+| devices.json | refined models of the written devices |
+| devices_paper.json | paper-level models of every device |
+| components.npz | junction and GIDL currents on the fit grid, not fitted yet |
+| cells/CELL.json | characterised cell models, in amperes |
+| report.txt | the corner's printout |
 
 ## ngspice runner
 
@@ -109,7 +156,7 @@ We drive libngspice.so.0 through ctypes. libngspice keeps global state, so a pro
 
 - Every deck sets `gmin=1e-18` and `abstol=1e-18`. The defaults would swamp currents of a few fA with gmin's current across every junction and hide them below abstol.
 - Output is read for every analysis. A line of a fallback or a failed step (`transient op`, `gmin stepping failed`, `source stepping failed`, `singular matrix`, `timestep too small`, `no convergence`, `iteration limit`, `simulation(s) aborted`, `doanalyses`, `trouble with`) voids the sweep, and so does any error line. Where Newton, gmin stepping and source stepping all fail, ngspice can end in a short transient operating point and report success with wrong currents, which is why we refuse these lines.
-- Every point of a voided sweep is solved again by continuation, a short DC sweep of 8 steps from its neighbour. If that sweep also prints such a line, the run fails. A one-point sweep has no neighbour and fails at once.
+- Every point of a voided sweep is solved again by continuation, a short DC sweep of 8 steps from its neighbour. On an index sweep the pwl tables move the frame voltages in a straight line from the neighbouring point. If that sweep also prints such a line, the run fails. A one-point sweep has no neighbour and fails at once.
 - The device circuit holds a sentinel, an nfet_01v8 of 0.65/0.15 with its drain at a fixed 1 V and gate, source and bulk at ground. Its current may move by at most one part in a million across each sweep. A sentinel that moves voids the sweep like a fallback line, and one that still moves after continuation fails the run.
 - A result that needed continuation is never cached.
 
@@ -117,8 +164,8 @@ We drive libngspice.so.0 through ctypes. libngspice keeps global state, so a pro
 
 Results are cached under build/cache by SHA-256 over three parts.
 
-- The deck text with every `.include`, `.inc` and `.lib` line replaced by the content of its file, recursively. The model files come in through the header's includes, so their content is in the key, and an included file's path is not.
-- The analysis commands in order, which are the `save` line and each sweep's `alter` lines and `dc` command.
+- The deck text with every `.include`, `.inc` and `.lib` line replaced by the content of its file, recursively. The model files come in through the header's includes, so their content is in the key, and an included file's path is not. A device deck's points are in its pwl tables, so they enter the key with the text.
+- The analysis commands in order, which are the `save` lines and each sweep's `alter` lines and `dc` command.
 - The ngspice version from its banner.
 
 So a netlist included from another folder still hits, and a netlist edited at the same path misses. An entry is written to a temporary name and renamed. An entry that does not load, or holds the wrong number of sweeps, is simulated again. `LEAKFIT_CACHE` moves the cache.
