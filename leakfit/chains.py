@@ -87,6 +87,7 @@ class StackResult:
     worst_vvg: float
     judged: int
     outside: int
+    failure: str = ""
 
     @property
     def passes(self):
@@ -103,33 +104,41 @@ def check(corner, header, chosen, models, folder, cache):
 
     results = []
     for flavour, geometry in chosen.items():
-        paper_model, refined_model = models[flavour]
-        worst = (0.0, 0, math.nan)
-        paper_worst = 0.0
-        judged = outside = 0
-        for length in LENGTHS:
-            top_current = data[_vector(geometry, length, 1)]
-            reference = data[_vector(geometry, length, length)]
-            for values in (top_current, reference):
-                if not np.all(np.isfinite(values)) or np.any(values <= 0):
-                    raise NgspiceError(f"{flavour} chain of {length} at {corner.name}: "
-                                       "channel current not positive")
-            scope = in_scope(top_current, reference)
-            judged += int(scope.sum())
-            outside += int((~scope).sum())
-            if not scope.any():
-                continue
-            gates, top, bottom = frame(geometry, corner, points[scope], length)
-            ln_is, _ = stacks.bracketed_many([refined_model] * length, gates, top, bottom)
-            errors = np.abs(np.exp(ln_is) / reference[scope] - 1) * 100
-            paper = np.array([stacks.fold([paper_model] * length, [g[i] for g in gates], top[i], bottom[i],
-                                          "paper").current for i in range(int(scope.sum()))])
-            paper_worst = max(paper_worst, float(np.max(np.abs(paper / reference[scope] - 1) * 100)))
-            index = int(np.argmax(errors))
-            if errors[index] > worst[0]:
-                worst = (float(errors[index]), length, float(points[scope][index]))
-        if not judged:
-            raise NgspiceError(f"{flavour} at {corner.name}: no chain point within the fold's scope")
-        results.append(StackResult(flavour, geometry, worst[0], paper_worst, worst[1], worst[2], judged,
-                                   outside))
+        try:
+            results.append(_check_flavour(corner, flavour, geometry, models[flavour], points, data))
+        except ValueError as error:
+            results.append(StackResult(flavour, geometry, None, None, 0, math.nan, 0, 0, str(error)))
     return results
+
+
+def _check_flavour(corner, flavour, geometry, models, points, data):
+    """One flavour's chains. A fold with no solution raises ValueError, which
+    leaves that flavour without a figure rather than ending the whole check."""
+    paper_model, refined_model = models
+    worst = (0.0, 0, math.nan)
+    paper_worst = 0.0
+    judged = outside = 0
+    for length in LENGTHS:
+        top_current = data[_vector(geometry, length, 1)]
+        reference = data[_vector(geometry, length, length)]
+        for values in (top_current, reference):
+            if not np.all(np.isfinite(values)) or np.any(values <= 0):
+                raise NgspiceError(f"{flavour} chain of {length} at {corner.name}: "
+                                   "channel current not positive")
+        scope = in_scope(top_current, reference)
+        judged += int(scope.sum())
+        outside += int((~scope).sum())
+        if not scope.any():
+            continue
+        gates, top, bottom = frame(geometry, corner, points[scope], length)
+        ln_is, _ = stacks.bracketed_many([refined_model] * length, gates, top, bottom)
+        errors = np.abs(np.exp(ln_is) / reference[scope] - 1) * 100
+        paper = np.array([stacks.fold([paper_model] * length, [g[i] for g in gates], top[i], bottom[i],
+                                      "paper").current for i in range(int(scope.sum()))])
+        paper_worst = max(paper_worst, float(np.max(np.abs(paper / reference[scope] - 1) * 100)))
+        index = int(np.argmax(errors))
+        if errors[index] > worst[0]:
+            worst = (float(errors[index]), length, float(points[scope][index]))
+    if not judged:
+        raise NgspiceError(f"{flavour} at {corner.name}: no chain point within the fold's scope")
+    return StackResult(flavour, geometry, worst[0], paper_worst, worst[1], worst[2], judged, outside)

@@ -80,6 +80,9 @@ def device_lines(corner, results, stack_results):
                  f"{'judged':>6} {'junction':>8}")
     for s in stack_results:
         geometry = f"{s.geometry.w:g}/{s.geometry.l:g}"
+        if s.failure:
+            lines.append(f"  {s.flavour:16} {geometry:10} fold failed, no figure: {s.failure}")
+            continue
         lines.append(f"  {s.flavour:16} {geometry:10} {s.refined_worst_pct:9.3f} {s.paper_worst_pct:9.2f}   "
                      f"n={s.worst_length} {s.worst_vvg:+.3f} V {s.judged:6d} {s.outside:8d}")
     return lines
@@ -171,6 +174,8 @@ def device_figures(results, stack_results):
         figures.append((f"{flavour}_paper_worst_pct", report.worst(entry["paper"])[1]))
     written = {r.geometry for r in results if r.written}
     for s in stack_results:
+        if s.failure:
+            continue
         if s.geometry in written:
             figures.append((f"stack_{s.flavour}_worst_pct", s.refined_worst_pct))
         figures.append((f"stack_{s.flavour}_all_worst_pct", s.refined_worst_pct))

@@ -6,8 +6,23 @@ FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "nfet_g5
 PREFIX = "sky130_fd_pr__"
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
 class NetlistError(Exception):
     pass
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix: 0.65, 650000u and 6.5e+05u are one width."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SCALE.get(suffix, 1.0)
 
 
 @dataclass(frozen=True)
@@ -116,7 +131,7 @@ def _transistor(words, source, number):
         raise NetlistError(f"{source}:{number}: device {model} is not a characterised flavour")
     parameters = _parameters(words)
     try:
-        w, l = float(parameters["w"]), float(parameters["l"])
+        w, l = round(spice_number(parameters["w"]), 9), round(spice_number(parameters["l"]), 9)
     except (KeyError, ValueError) as error:
         raise NetlistError(f"{source}:{number}: transistor {words[0]} lacks a numeric w or l") from error
     return Transistor(words[0], nodes[0], nodes[1], nodes[2], nodes[3], flavour, w, l)

@@ -114,3 +114,15 @@ def test_stack_geometries_pick_the_most_used_size():
     assert chosen["nfet_01v8_lvt"] == devices.Geometry("nfet_01v8_lvt", 0.65, 0.15)
     assert chosen["pfet_01v8"] == devices.Geometry("pfet_01v8", 1.0, 0.15)
     assert chosen["nfet_g5v0d10v5"] == devices.Geometry("nfet_g5v0d10v5", devices.FOOTER_W, devices.FOOTER_L)
+
+
+def test_failed_fold_prints_no_stack_figure():
+    from leakfit.cli import device_figures
+    geometry = devices.Geometry("nfet_01v8", 0.65, 0.15)
+    written = devices.DeviceResult(geometry, None, None, 80.0, 4.0, 3.0, None, None, 10)
+    failed = chains.StackResult("nfet_01v8", geometry, None, None, 0, float("nan"), 0, 0, "no bracket")
+    names = [name for name, _ in device_figures([written], [failed])]
+    assert "nfet_01v8_worst_pct" in names
+    assert not any(name.startswith("stack_") for name in names)
+    solved = chains.StackResult("nfet_01v8", geometry, 2.0, 60.0, 2, 0.1, 50, 10)
+    assert ("stack_nfet_01v8_worst_pct", 2.0) in device_figures([written], [solved])

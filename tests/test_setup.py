@@ -3,7 +3,7 @@ import pytest
 from conftest import CASES
 from leakfit import cli
 from leakfit.corners import SetupError, corner, header, kit_paths, load_corners
-from leakfit.netlist import NetlistError, parse, read
+from leakfit.netlist import NetlistError, parse, read, spice_number
 
 
 def test_corners_come_from_the_locked_limits():
@@ -61,3 +61,21 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert cli.main(["bench", "cells"]) == 1
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, value", [("0.65", 0.65), ("650000u", 0.65), ("6.5e+05u", 0.65),
+                                         ("1meg", 1e6), ("2m", 2e-3), ("150n", 1.5e-7)])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "w", "0.6.5", "--1", "u1"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        spice_number(text)
+
+
+def test_scaled_units_read_as_extracted_ones():
+    cell = read(CASES / "scaled_units_cell.spice")["scaled_inv"]
+    assert [(t.flavour, t.w, t.l) for t in cell.transistors] == [
+        ("nfet_01v8", 0.65, 0.15), ("nfet_01v8", 0.65, 0.15), ("pfet_01v8_hvt", 1.0, 0.15)]
