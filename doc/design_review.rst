@@ -65,7 +65,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-11
      - One circuit per corner holding every device and cell makes each DC point so slow that the device fits alone pass signoff's time limit for a bench.
      - serious
-     - One circuit for devices and stacks and one per cell with vectors set by ``alter``. Only the measured currents are saved.
+     - Each device point set is one DC sweep of an index source in chunks of 2000 points, the chains are one circuit, and each cell is one circuit with its vectors set by ``alter``. Only the measured currents are saved.
      - ``tests/test_timing.py::test_hundred_dc_points`` and the benches' wall-time lines.
    * - DR-12
      - A cache keyed on deck text never hits in signoff's fault copies, which include from their own folders, and hits stale on a netlist edited at the same path.

@@ -88,6 +88,7 @@ class StackResult:
     judged: int
     outside: int
     failure: str = ""
+    judged_by_length: tuple = ()
 
     @property
     def passes(self):
@@ -118,6 +119,7 @@ def _check_flavour(corner, flavour, geometry, models, points, data):
     worst = (0.0, 0, math.nan)
     paper_worst = 0.0
     judged = outside = 0
+    by_length = []
     for length in LENGTHS:
         top_current = data[_vector(geometry, length, 1)]
         reference = data[_vector(geometry, length, length)]
@@ -128,6 +130,7 @@ def _check_flavour(corner, flavour, geometry, models, points, data):
         scope = in_scope(top_current, reference)
         judged += int(scope.sum())
         outside += int((~scope).sum())
+        by_length.append(int(scope.sum()))
         if not scope.any():
             continue
         gates, top, bottom = frame(geometry, corner, points[scope], length)
@@ -141,4 +144,5 @@ def _check_flavour(corner, flavour, geometry, models, points, data):
             worst = (float(errors[index]), length, float(points[scope][index]))
     if not judged:
         raise NgspiceError(f"{flavour} at {corner.name}: no chain point within the fold's scope")
-    return StackResult(flavour, geometry, worst[0], paper_worst, worst[1], worst[2], judged, outside)
+    return StackResult(flavour, geometry, worst[0], paper_worst, worst[1], worst[2], judged, outside,
+                       judged_by_length=tuple(by_length))

@@ -77,14 +77,15 @@ def device_lines(corner, results, stack_results):
         lines += report.format_histogram(f"{flavour} {corner.name} refined", report.histogram(errors))
     lines.append(f"stacks at {corner.name} (chains of 1 to 4, mid-grid VVG)")
     lines.append(f"  {'flavour':16} {'geometry':10} {'refined %':>9} {'paper %':>9} {'worst at':>14} "
-                 f"{'judged':>6} {'junction':>8}")
+                 f"{'judged':>6} {'junction':>8}  judged n=1/2/3/4")
     for s in stack_results:
         geometry = f"{s.geometry.w:g}/{s.geometry.l:g}"
         if s.failure:
             lines.append(f"  {s.flavour:16} {geometry:10} fold failed, no figure: {s.failure}")
             continue
         lines.append(f"  {s.flavour:16} {geometry:10} {s.refined_worst_pct:9.3f} {s.paper_worst_pct:9.2f}   "
-                     f"n={s.worst_length} {s.worst_vvg:+.3f} V {s.judged:6d} {s.outside:8d}")
+                     f"n={s.worst_length} {s.worst_vvg:+.3f} V {s.judged:6d} {s.outside:8d}  "
+                     f"{'/'.join(str(n) for n in s.judged_by_length)}")
     return lines
 
 

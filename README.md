@@ -14,7 +14,7 @@ installs the package, extracts the cells' netlists, characterises every corner, 
 
 installs the package and runs the tests.
 
-The Python packages are numpy, scipy and lmfit, with pytest for the tests, all from PyPI. ngspice 45's shared library (libngspice.so.0) and the sky130A kit at $PDK_ROOT are expected on the machine. `.ci/run` does the same set-up, checks for these, and then runs the tests, the models and the sign-off.
+The Python packages are numpy, scipy and lmfit, with pytest for the tests, all from PyPI. ngspice 45's shared library (libngspice.so.0) and the sky130A kit at $PDK_ROOT are expected on the machine. `.ci/run` does the same set-up, checks for these, and then runs the tests and the sign-off, whose benches characterise every corner again.
 
 ## Package
 
@@ -33,6 +33,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `pieces` | piecewise two-parameter models of a current against VVG |
 | `cells` | the cell circuit and the characterised model per input vector |
 | `report` | worst and least pickers, histograms, figure lines for signoff |
+| `pending` | reading signoff/pending and refusing accuracy rows on it |
 
 The SPICE deck templates are in decks/, and the method is described in doc/method.md.
 
