@@ -25,7 +25,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-3
      - A device fit to terminal current minus body current is left with the small difference of two near-equal junction currents, 99 % low or negative in the off region.
      - serious
-     - The channel current is read from the BSIM4 instance. Junction and GIDL currents are read from the same instance as components of their own. At VS 0.1 V, VGS -0.3 V, VDS 1.2 V (tt) the instance reads 9.097 fA, while the junctions carry 10.0 and 9.04 fA.
+     - The channel current is read from the BSIM4 instance. Junction and GIDL currents are read from the same instance as components of their own. At VS 0.1 V, VGS -0.3 V, VDS 1.2 V (tt) the instance reads 9.097 fA, while the junctions carry 10.0 and 9.04 fA, as the test below measures.
      - ``tests/test_ngspice.py::test_channel_current_against_instance``
    * - DR-4
      - Below 0 V the footer's forward fit overstates its current up to ten times, and VVG runs ahead of ngspice while the footer carries the recovery from the sleep-entry kick.
@@ -93,12 +93,12 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - Look V0 up at the cells' capacitance alone and keep the footer drain in the solver's Q(V). Not built yet.
      - Not built yet: ``unbuilt:v0``.
    * - R-1
-     - The plan's 64 windows leave nfet_01v8 0.65/0.15 at about 9 % over the plan's domain (tt).
+     - The plan's 64 windows leave nfet_01v8 0.65/0.15 at about 9 % over the plan's domain (tt, a development run before commit aedb946).
      - serious
      - Up to 512 windows, and a split set that reads window faces and edges as well as interiors.
      - Devices bench rows ``FLAVOUR_worst_pct``.
    * - R-2
-     - A chain's inner junctions take over its current as VVG rises. In the nfet_01v8 two-high chain at 1.337 V (tt), the top device carries 2e-14 A by the model at ngspice's nodes and the bottom device 1.3e-16 A, so a channel-only fold has nothing to match there.
+     - A chain's inner junctions take over its current as VVG rises. In the nfet_01v8 two-high chain at 1.337 V (tt), the top device carries 2e-14 A by the model at ngspice's nodes and the bottom device 1.3e-16 A, so a channel-only fold has nothing to match there (a development run before commit aedb946).
      - serious
      - The stack check judges only points where the top and bottom channel currents agree within 1 %, and counts the rest in the report's junction column. The structural level with junctions is not built yet.
      - Devices bench rows ``stack_FLAVOUR_worst_pct``. Structural level: ``unbuilt:structural``.

@@ -169,6 +169,8 @@ def summary(result):
     for v in result.vectors:
         lines.append(f"  {v.vector:8} {v.current_at_zero * 1e12:10.4f} {v.model.piece_count:6d} "
                      f"{v.model.flagged:6d} {v.worst_pct:8.3f} {v.worst_vvg:7.3f}")
+    worst, runner_up = report.pick_worst_vector({v.vector: v.current_at_zero for v in result.vectors})
+    lines.append(f"  highest current at VVG = 0: {worst}, then {runner_up}")
     errors = np.concatenate([v.errors_pct for v in result.vectors])
     lines += report.format_histogram(f"{result.cell} {result.corner} characterised",
                                      report.histogram(errors))

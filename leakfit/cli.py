@@ -1,5 +1,4 @@
 import argparse
-import json
 import multiprocessing
 import os
 import sys
@@ -16,7 +15,6 @@ from .model import save_models
 from .netlist import NetlistError, read
 from .ngspice import NgspiceError
 
-ROOT = Path(__file__).resolve().parent.parent
 CHARACTERISED = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nor2_2"]
 GEOMETRY_ONLY = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o211ai_1", "sky130_fd_sc_hd__mux2_1",
                  "sky130_fd_sc_hd__xor2_1"]

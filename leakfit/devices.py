@@ -8,7 +8,7 @@ import numpy as np
 
 from . import fitting, report
 from .cache import simulate
-from .netlist import FLAVOURS, PREFIX
+from .netlist import FLAVOURS, PREFIX, polarity_of
 from .ngspice import NgspiceError, Sweep
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -50,7 +50,7 @@ class Geometry:
 
     @property
     def polarity(self):
-        return "p" if self.flavour.startswith("pfet") else "n"
+        return polarity_of(self.flavour)
 
     @property
     def name(self):
@@ -70,13 +70,12 @@ def device_geometries(cells):
     used = {(t.flavour, t.w, t.l) for cell in cells.values() for t in cell.transistors}
     by_polarity = {"n": set(), "p": set()}
     for flavour, w, l in used:
-        by_polarity["p" if flavour.startswith("pfet") else "n"].add((w, l))
+        by_polarity[polarity_of(flavour)].add((w, l))
     found = set(used)
     for flavour in FLAVOURS:
         if flavour == FOOTER_FLAVOUR or any(f == flavour for f, _, _ in used):
             continue
-        polarity = "p" if flavour.startswith("pfet") else "n"
-        found |= {(flavour, w, l) for w, l in by_polarity[polarity]}
+        found |= {(flavour, w, l) for w, l in by_polarity[polarity_of(flavour)]}
     found.add((FOOTER_FLAVOUR, FOOTER_W, FOOTER_L))
     return [Geometry(*g) for g in sorted(found)]
 
@@ -88,9 +87,8 @@ def stack_geometries(cells):
         if flavour == FOOTER_FLAVOUR:
             chosen[flavour] = Geometry(flavour, FOOTER_W, FOOTER_L)
             continue
-        polarity = "p" if flavour.startswith("pfet") else "n"
         own = [(n, g) for g, n in counts.items() if g[0] == flavour]
-        twins = [(n, g) for g, n in counts.items() if (g[0].startswith("pfet")) == (polarity == "p")]
+        twins = [(n, g) for g, n in counts.items() if polarity_of(g[0]) == polarity_of(flavour)]
         pool = own or twins
         if not pool:
             raise NgspiceError(f"no cell geometry to build a {flavour} stack from")

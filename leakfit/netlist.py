@@ -15,6 +15,10 @@ class NetlistError(Exception):
     pass
 
 
+def polarity_of(flavour):
+    return "p" if flavour.startswith("pfet") else "n"
+
+
 def spice_number(text):
     """A SPICE value with its scale suffix: 0.65, 650000u and 6.5e+05u are one width."""
     match = NUMBER.match(text.strip())
@@ -38,7 +42,7 @@ class Transistor:
 
     @property
     def polarity(self):
-        return "p" if self.flavour.startswith("pfet") else "n"
+        return polarity_of(self.flavour)
 
 
 @dataclass

@@ -12,14 +12,14 @@ BAR_WIDTH = 40
 # Equal values go to the key whose text sorts first, so a pick never depends
 # on the order in which the measurements arrived.
 
-def _ranked(values, highest_first):
+def _ranked(values):
+    """Keys from the highest value down."""
     if not values:
         raise ValueError("nothing to pick from")
     for key, value in values.items():
         if not math.isfinite(value):
             raise ValueError(f"non-finite value {value} for {key}")
-    sign = -1 if highest_first else 1
-    return sorted(values, key=lambda key: (sign * values[key], str(key)))
+    return sorted(values, key=lambda key: (-values[key], str(key)))
 
 
 def _magnitudes(errors):
@@ -29,13 +29,7 @@ def _magnitudes(errors):
 
 
 def worst(errors):
-    key = _ranked(errors, highest_first=True)[0]
-    _magnitudes(errors)
-    return key, errors[key]
-
-
-def least(errors):
-    key = _ranked(errors, highest_first=False)[0]
+    key = _ranked(errors)[0]
     _magnitudes(errors)
     return key, errors[key]
 
@@ -44,7 +38,7 @@ def pick_worst_vector(currents_at_zero):
     """The two vectors with the highest current at VVG = 0, highest first."""
     if len(currents_at_zero) < 2:
         raise ValueError(f"{len(currents_at_zero)} vectors, a worst and a runner-up need two")
-    ranked = _ranked(currents_at_zero, highest_first=True)
+    ranked = _ranked(currents_at_zero)
     return ranked[0], ranked[1]
 
 

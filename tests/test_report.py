@@ -3,40 +3,31 @@ import math
 import numpy as np
 import pytest
 
-from leakfit.report import (decide, figure_line, format_histogram, histogram, least,
-                            pick_worst_vector, worst)
+from leakfit.report import decide, figure_line, format_histogram, histogram, pick_worst_vector, worst
 
 
-# WORST AND LEAST
+# WORST
 
 def test_worst_in_both_orders():
     assert worst({"nand3_1": 3.2, "nor2_2": 4.7}) == ("nor2_2", 4.7)
     assert worst({"nor2_2": 4.7, "nand3_1": 3.2}) == ("nor2_2", 4.7)
 
 
-def test_least_in_both_orders():
-    assert least({"nand3_1": 3.2, "nor2_2": 4.7}) == ("nand3_1", 3.2)
-    assert least({"nor2_2": 4.7, "nand3_1": 3.2}) == ("nand3_1", 3.2)
-
-
 def test_tie_goes_to_the_key_that_sorts_first():
     # Equal errors pick the key whose text sorts first, whatever the order.
     assert worst({"b": 2.0, "a": 2.0, "c": 1.0}) == ("a", 2.0)
     assert worst({"c": 1.0, "a": 2.0, "b": 2.0}) == ("a", 2.0)
-    assert least({"b": 1.0, "a": 1.0, "c": 2.0}) == ("a", 1.0)
-    assert least({"c": 2.0, "a": 1.0, "b": 1.0}) == ("a", 1.0)
 
 
-@pytest.mark.parametrize("pick", [worst, least])
 @pytest.mark.parametrize("errors", [
     {},
     {"a": 1.0, "b": math.nan},
     {"a": math.inf},
     {"a": 1.0, "b": -0.5},
 ])
-def test_pickers_reject_garbled_errors(pick, errors):
+def test_worst_rejects_garbled_errors(errors):
     with pytest.raises(ValueError):
-        pick(errors)
+        worst(errors)
 
 
 # WORST VECTOR

@@ -49,9 +49,9 @@ The domain is a box in frame voltages. Points whose gate would lie outside the r
 | MAX_WINDOWS | 512 | windows a device |
 | BLEND | 0.05 V | blend width at a shared face |
 
-The refined level's domain reaches down to vT/4, where the bottom devices of stacks sit. The paper level keeps 4 vT, as published. The factor alone does not carry a fit made above 4 vT down to there. Fitted only above 4 vT, nfet_g5v0d10v5 at tt read 10 to 13 % high at 0.25 to 0.5 vT.
+The refined level's domain reaches down to vT/4, where the bottom devices of stacks sit. The paper level keeps 4 vT, as published. The factor alone does not carry a fit made above 4 vT down to there. Fitted only above 4 vT, nfet_g5v0d10v5 at tt read 10 to 13 % high at 0.25 to 0.5 vT (a development run before commit aedb946).
 
-A point more than FLOOR_DECADES decades below the device's off current (VS = 0, VGS = 0, VDS = VDD) leaves that device's domain in every set. BSIM4 clamps its subthreshold exponent there. At tt, nfet_g5v0d10v5 reads a flat 1.15e-20 A below VGS = -1.2 V at VS = 1.15 V.
+A point more than FLOOR_DECADES decades below the device's off current (VS = 0, VGS = 0, VDS = VDD) leaves that device's domain in every set. BSIM4 clamps its subthreshold exponent there. At tt, nfet_g5v0d10v5 reads a flat 1.15e-20 A below VGS = -1.2 V at VS = 1.15 V (a development run before commit aedb946).
 
 - The fit grid's lines are GRID_STEP apart on each axis, with every domain end of either polarity added, and both polarities share them. Below 4 vT the VDS lines halve, at 4, 2, 1, 0.5 and 0.25 vT. A grid point is kept where it lies in either polarity's domain.
 - The split set is the fit grid's half-step lattice without the fit points. Its points lie half a step off the grid in one, two or all three axes, so it reads window faces and edges as well as interiors.
@@ -72,7 +72,7 @@ The refined level starts from one window over the domain. While the split set re
 - A window that cannot split on any axis is remembered and skipped, and the next worst window is tried.
 - Splitting stops when every window is within SPLIT_PCT, when MAX_WINDOWS is reached, or when no window over the target can split.
 
-The split target lies below LIMIT_PCT because the split set's worst points sit on the domain's cut edges, while the write decision reads the staggered points. MAX_WINDOWS departs from the plan's 64 windows, which left nfet_01v8 0.65/0.15 at about 9 % at tt over the plan's domain.
+The split target lies below LIMIT_PCT because the split set's worst points sit on the domain's cut edges, while the write decision reads the staggered points. MAX_WINDOWS departs from the plan's 64 windows, which left nfet_01v8 0.65/0.15 at about 9 % at tt over the plan's domain (a development run before commit aedb946).
 
 A point takes the exponents of the window that holds it. Within BLEND of a shared face, they are averaged with those of the neighbouring windows, each weighted down linearly with the point's distance outside it, so the current has no step at the face. A step would leave a stack's node solve with no root. A point outside the fitted box is first moved onto it. The scalar path (`_point_exponents`) applies the same law to one point for the solves that call it point by point.
 
@@ -130,7 +130,7 @@ The model is piecewise, each piece passing through the measured current at both 
 - A piece steeper than SLOPE_LIMIT = 100 /V lies beside a zero crossing and is written as a flagged line. So is a piece whose Ii would leave the double range (|Ki*V| of 600 or more).
 - Relative errors are taken against the larger of the measured current and a floor of 1 % of the vector's current at VVG = 0, so a zero crossing does not blow them up. A vector with no current at VVG = 0 fails.
 
-The step is this fine because a 25 mV grid missed nand3_1 001 at tt by 407 % at 13 mV, beside a zero crossing where that floor is small.
+The step is this fine because a 25 mV grid missed nand3_1 001 at tt by 407 % at 13 mV, beside a zero crossing where that floor is small (a development run before commit aedb946).
 
 The summary prints, per vector, the current at VVG = 0, the piece count, the flagged count and the worst check error with its VVG. Every cell is written in amperes to cells/, one file a cell (nand3_1.json). A cell whose check misses LIMIT_PCT stands on the miss list.
 

@@ -1,11 +1,12 @@
 # Results
 
-These are the figures of the device fits, stack folds and characterised cell models at the three corners. Every figure comes from one of the runs below, all on commit 75d1dbd, and the two characterisations agree to the last printed digit.
+These are the figures of the device fits, stack folds and characterised cell models at the three corners. Every figure comes from one of the runs below, on commit 75d1dbd unless named otherwise. The benches and the main job characterise separately and agree to the last printed digit.
 
 | run | command | gives |
 |---|---|---|
 | S | `signoff run signoff/leakfit.toml` (benches devices and cells, one run a corner) | the gated and stretch figures |
 | M | `python3 -m leakfit run` (the main job, three corner workers) | windows, staggered errors, per-vector tables, wall times |
+| M2 | the main job again, on commit 0375368, whose report also counts judged stack points per chain length | those counts; every other figure equal to run M |
 | T | `python3 -m pytest -s tests/test_timing.py` | DC timing of each corner circuit |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
@@ -42,18 +43,28 @@ Per device, run M. A device is written when its staggered error is within 5 %.
 
 ## Stacks
 
-Worst error of the refined fold against direct chains of one to four devices, run S. The paper column is the closed form with paper-level fits. The last two columns, from run M at tt, count the VVG points judged and those left out because the inner junctions carry more than 1 % of the chain current.
+Worst error of the refined fold against direct chains of one to four devices, run S. The paper column is the closed form with paper-level fits.
 
-| flavour | tt | ss | ff | paper tt / ss / ff | judged / left out at tt |
-|---|---|---|---|---|---|
-| nfet_01v8 0.65/0.15 | 3.52 | 3.42 | 3.13 | 82.0 / 92.7 / 67.3 | 86 / 230 |
-| nfet_01v8_lvt 0.65/0.15 | 2.88 | 3.25 | 3.36 | 95.3 / 88.2 / 222 | 132 / 184 |
-| nfet_g5v0d10v5 8/0.5 | 3.14 | 2.80 | 3.59 | 224 / 204 / 239 | 172 / 144 |
-| pfet_01v8 1/0.15 (stretch) | 6.67 | 2.06 | 8.25 | 96.6 / 96.1 / 98.4 | 316 / 0 |
-| pfet_01v8_hvt 1/0.15 (stretch) | 3.17 | 4.47 | 4.68 | 69.8 / 59.8 / 88.4 | 158 / 158 |
+| flavour | tt | ss | ff | paper tt / ss / ff |
+|---|---|---|---|---|
+| nfet_01v8 0.65/0.15 | 3.52 | 3.42 | 3.13 | 82.0 / 92.7 / 67.3 |
+| nfet_01v8_lvt 0.65/0.15 | 2.88 | 3.25 | 3.36 | 95.3 / 88.2 / 222 |
+| nfet_g5v0d10v5 8/0.5 | 3.14 | 2.80 | 3.59 | 224 / 204 / 239 |
+| pfet_01v8 1/0.15 (stretch) | 6.67 | 2.06 | 8.25 | 96.6 / 96.1 / 98.4 |
+| pfet_01v8_hvt 1/0.15 (stretch) | 3.17 | 4.47 | 4.68 | 69.8 / 59.8 / 88.4 |
+
+A point is judged only where the chain's top and bottom devices carry the same channel current within 1 %. Judged points per chain length (1/2/3/4 devices, of 79 VVG points at tt, 71 at ss and 85 at ff), run M2:
+
+| flavour | tt | ss | ff |
+|---|---|---|---|
+| nfet_01v8 | 79/5/1/1 | 71/2/0/1 | 85/14/3/1 |
+| nfet_01v8_lvt | 79/35/13/5 | 71/10/2/1 | 85/85/57/27 |
+| nfet_g5v0d10v5 | 79/44/28/21 | 71/33/21/14 | 85/54/39/29 |
+| pfet_01v8 | 79/79/79/79 | 71/71/71/71 | 85/85/85/84 |
+| pfet_01v8_hvt | 79/79/0/0 | 71/0/0/0 | 85/85/85/85 |
 
 - The worst NMOS stack points are single devices at the edges of the VVG range. With the refined domain cut at 4 vT, nfet_g5v0d10v5 chains of four read 7.2 % at tt (a development run before commit aedb946), because their bottom devices sit at 0.5 vT. The refined domain now reaches vT/4.
-- Most points above VVG of about 0.3 V are left out for the NMOS chains. There the inner nodes' junctions take over the chain current, and the structural level, not built yet, has to add them.
+- For nfet_01v8 the inner junctions carry more than 1 % of a chain's current almost everywhere, so its stack row checks chains of two to four at only a few points near VVG = 0. This weakness stands on signoff/pending as weak:stack-scope until the structural level adds the junctions.
 
 ## Cells
 
