@@ -26,8 +26,7 @@ GATE_SEED = 2008
 # BSIM4 clamps its subthreshold exponent far below a device's off current: the
 # nfet_g5v0d10v5 reads a flat 1.15e-20 A below VGS = -1.2 V at VS = 1.15 V.
 # Points more than this many decades under the off current (VS = 0, VGS = 0,
-# VDS = VDD) leave the domain. A four-high stack of the cells at VVG = VDD - 4 vT
-# stays within about four decades of it.
+# VDS = VDD) leave the domain.
 FLOOR_DECADES = 9
 LIMIT_PCT = 5.0
 
@@ -271,7 +270,7 @@ def characterise(corner, header, geometries, folder, cache, log=print):
     # GATE SET
     # Drawn after the splits and read by no fit: seeded points over the domain,
     # shared by the devices of a polarity, and points on each device's own
-    # window faces. One sweep measures them all.
+    # window faces. Each polarity's points are measured together.
     own = {}
     for g in geometries:
         lo, hi = domain(corner, g.polarity)
@@ -285,6 +284,10 @@ def characterise(corner, header, geometries, folder, cache, log=print):
             continue
         union = tuple(np.concatenate([own[g][a] for g in group]) for a in range(3))
         measured = measure(corner, header, group, union, folder, cache)
+        for g in group:
+            if len(measured[g][0].vs) != len(union[0]):
+                raise ValueError(f"{g.name}: {len(union[0]) - len(measured[g][0].vs)} gate points fell "
+                                 "outside the domain they were drawn in")
         offset = 0
         for g in group:
             part = slice(offset, offset + len(own[g][0]))

@@ -191,8 +191,9 @@ def _mismatch(devices, gates, v_top, v_bottom, ln_is):
     nodes, side = _nodes_below(devices, gates, v_top, v_bottom, ln_is)
     source = nodes[0] if nodes else v_bottom
     value = np.asarray(_ln_current(devices[0], gates[0], v_top, source), dtype=float) - ln_is
-    value = np.clip(np.where(np.isnan(value), 0.0, value), -MISMATCH_LIMIT, MISMATCH_LIMIT)
-    return np.where(side != 0, side * MISMATCH_LIMIT, value)
+    if np.any(np.isnan(value) & (side == 0)):
+        raise ValueError(f"the top device's current is not a number at ln Is = {ln_is[np.isnan(value)][0]}")
+    return np.where(side != 0, side * MISMATCH_LIMIT, np.clip(value, -MISMATCH_LIMIT, MISMATCH_LIMIT))
 
 
 def _bracket(mismatch, start, first):
