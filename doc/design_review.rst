@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, and rows R-1 and R-2 are findings of our own runs. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7 are findings from runs after the first landing that share no code with the project, and rows R-1 to R-4 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -100,5 +100,50 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - R-2
      - A chain's inner junctions take over its current as VVG rises. In the nfet_01v8 two-high chain at 1.337 V (tt), the top device carries 2e-14 A by the model at ngspice's nodes and the bottom device 1.3e-16 A, so a channel-only fold has nothing to match there (a development run before commit aedb946).
      - serious
-     - The stack check judges only points where the top and bottom channel currents agree within 1 %, and counts the rest in the report's junction column. The structural level with junctions is not built yet.
+     - Superseded by LR-5. The chains of the stack check are channel-only and every point is judged. Real junctions belong to the structural level, which is not built yet.
      - Devices bench rows ``stack_FLAVOUR_worst_pct``. Structural level: ``unbuilt:structural``.
+   * - LR-1
+     - Footer-gated blocks of nand3_1 and nor2_2 on the paper's footer sizing kick VVG to -0.30 to -0.37 V at every corner, below the lowest VVG of -0.3 V, so every block's V0 would lie outside the characterised range.
+     - serious
+     - The lowest VVG is -0.45 V for devices, chains and cells. The footer takes it when it is built.
+     - ``tests/test_devices.py::test_domain_edges`` (-0.45 V inside, -0.46 V outside) and the cells bench rows, whose grid starts at -0.45 V. The V0 half: ``unbuilt:v0`` and ``unbuilt:block``.
+   * - LR-2
+     - With the trapezoidal rule a ten-cell block at ff ended 6.1 mV above its DC balance, and a step of a thousandth of the stop time read up to 4.5 mV off near 1 us.
+     - serious
+     - Block transients use gear and a step of at most a ten-thousandth of the stop time, and each block's first vector is repeated finer. The block is not built yet.
+     - Not built yet: ``unbuilt:block``.
+   * - LR-3
+     - A settle test of 1 mV over the last tenth of the run stopped 0.3 to 3 mV short of the end point at tt and ss.
+     - serious
+     - The end point is the DC balance with SLEEP low. The block is not built yet.
+     - Not built yet: ``unbuilt:block``.
+   * - LR-4
+     - The PMOS fits missed at every corner even at 512 windows. Along VGS, ln I bends by 35 to 42 /V^2 in moderate inversion, 4 to 5 % over one 0.1 V gate step, and a window of a few points under the VD ceiling could not split.
+     - serious
+     - Each polarity's grid lines are refined where the measured sag between two lines exceeds 1.5 %, and every gate or drain line added is mirrored onto VS across the domain's VG floor or VD ceiling. A window whose box holds too few fit points borrows its nearest ones, and a window splits along the axis whose halves read the least worst error. The domain is not cut.
+     - Devices bench rows ``pfet_01v8_worst_pct`` and ``pfet_01v8_hvt_worst_pct``, gated at every corner. ``tests/test_devices.py`` (bend lines) and ``tests/test_fitting.py::test_window_under_the_ceiling_splits_on_borrowed_points``.
+   * - LR-5
+     - Chains placed without junction geometry get BSIM4's default junction current at each inner node, so a three-high nfet_01v8 chain at 0.1 V carries 9.4 % more in its top device than in its bottom one.
+     - serious
+     - Every chain device has junctions of negligible area and perimeter, the stack deck lowers gmin and tightens reltol so that the chain carries one current, and every point is judged.
+     - Devices bench rows ``stack_FLAVOUR_worst_pct`` with points judged per chain length, and ``tests/test_chains.py``.
+   * - LR-6
+     - The cells bench's figure and the written model came from the same deck, so a reversed pin source or a factor of 2 in the deck would pass every test.
+     - serious
+     - A second deck, built in the test with fixed input sources and VGND on its own source, reads nand3_1 111 and 000 at 0.4123 V against the written model with its sign, and one channel current of each flavour against the device deck.
+     - ``tests/test_second_simulation.py``
+   * - LR-7
+     - Transients of mapped c499 and c1908 blocks stall at the end of the SLEEP edge without an error line.
+     - serious
+     - Every transient is bounded by a count of accepted steps and by a stall rule. The block is not built yet.
+     - Not built yet: ``unbuilt:block``.
+   * - R-3
+     - A cell whose check missed its limit was written to cells/ and only flagged.
+     - serious
+     - A cell that misses is left out, and an earlier file of it is removed. It stands on the miss list with its error.
+     - ``tests/test_cell_writing.py``
+   * - R-4
+     - The DR-6 chain test passed where the written nfet_01v8 model read +5.6 % on nand3_1 000 at 0.2 V, because its chains had default junctions and because pytest's ``approx`` with only ``rel`` keeps a default absolute tolerance of 1e-12 A, larger than every chain current. Several other tests compared sub-pA currents the same way.
+     - serious
+     - The chain test uses the model that the characterisation writes, on channel-only chains, with ``abs=0``. Every ``approx`` on a current sets ``abs=0``.
+     - ``tests/test_chains.py``, ``tests/test_ngspice.py``, ``tests/test_pieces.py`` and ``tests/test_stacks.py``

@@ -154,12 +154,25 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
     return CellResult(cell.name, corner.name, results, time.monotonic() - start)
 
 
+def model_path(result, folder):
+    return Path(folder) / f"{result.cell.split('__', 1)[-1]}.json"
+
+
 def write(result, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{result.cell.split('__', 1)[-1]}.json"
+    path = model_path(result, folder)
     path.write_text(json.dumps(result.model_dict(), indent=1))
     return path
+
+
+def write_if_passing(result, folder):
+    """Write a cell within LIMIT_PCT and return its path. A cell that misses is
+    left out, and its file from an earlier run is removed, so None comes back."""
+    if result.passes:
+        return write(result, folder)
+    model_path(result, folder).unlink(missing_ok=True)
+    return None
 
 
 def summary(result):

@@ -15,11 +15,11 @@ from .ngspice import NgspiceError, Sweep
 LENGTHS = (1, 2, 3, 4)
 CHECK_STEP = 0.025
 
-# The fold carries one channel current down the chain. Where the inner nodes'
-# junctions take more than this share of it, ngspice's top and bottom devices
-# carry different currents and there is no single current to compare; such
-# points are counted and left to the structural level, which adds junctions.
-JUNCTION_SHARE = 0.01
+# Chain devices get junctions of negligible area and perimeter. Placed without
+# any, BSIM4 gives each inner node a junction current that no cell has, and a
+# three-high nfet_01v8 chain at 0.1 V carries 9.4 % more in its top device than
+# in its bottom one. Real junctions belong to the structural cell level.
+CHANNEL_ONLY = "ad=1e-9 as=1e-9 pd=1e-9 ps=1e-9"
 
 
 def mid_grid(corner):
@@ -49,7 +49,7 @@ def chain_lines(geometry, length):
         drain = top if index == 1 else f"c_{geometry.flavour}_{length}_{index - 1}"
         source = bottom if index == length else f"c_{geometry.flavour}_{length}_{index}"
         lines.append(f"{_instance(geometry, length, index)} {drain} {gate} {source} {bulk} "
-                     f"{PREFIX}{geometry.flavour} w={geometry.w:g} l={geometry.l:g}")
+                     f"{PREFIX}{geometry.flavour} w={geometry.w:g} l={geometry.l:g} {CHANNEL_ONLY}")
     return lines
 
 
@@ -72,9 +72,10 @@ def frame(geometry, corner, vvg, length):
     return [np.zeros_like(vvg)] * length, corner.vdd - vvg, np.zeros_like(vvg)
 
 
-def in_scope(top_current, bottom_current):
-    """Points where the chain carries one channel current, to within JUNCTION_SHARE."""
-    return np.abs(np.asarray(top_current) / np.asarray(bottom_current) - 1) <= JUNCTION_SHARE
+def disagreement_pct(top_current, bottom_current):
+    """How far the chain's top device current strays from its bottom one, in %."""
+    top_current, bottom_current = np.asarray(top_current), np.asarray(bottom_current)
+    return float(np.max(np.abs(top_current / bottom_current - 1)) * 100)
 
 
 @dataclass
@@ -86,7 +87,7 @@ class StackResult:
     worst_length: int
     worst_vvg: float
     judged: int
-    outside: int
+    chain_pct: float
     failure: str = ""
     judged_by_length: tuple = ()
 
@@ -108,41 +109,37 @@ def check(corner, header, chosen, models, folder, cache):
         try:
             results.append(_check_flavour(corner, flavour, geometry, models[flavour], points, data))
         except ValueError as error:
-            results.append(StackResult(flavour, geometry, None, None, 0, math.nan, 0, 0, str(error)))
+            results.append(StackResult(flavour, geometry, None, None, 0, math.nan, 0, math.nan, str(error)))
     return results
 
 
 def _check_flavour(corner, flavour, geometry, models, points, data):
-    """One flavour's chains. A fold with no solution raises ValueError, which
-    leaves that flavour without a figure rather than ending the whole check."""
+    """One flavour's chains, judged at every point against the bottom device's
+    channel current. A fold with no solution raises ValueError, which leaves
+    that flavour without a figure rather than ending the whole check."""
     paper_model, refined_model = models
     worst = (0.0, 0, math.nan)
     paper_worst = 0.0
-    judged = outside = 0
+    chain_pct = 0.0
     by_length = []
     for length in LENGTHS:
         top_current = data[_vector(geometry, length, 1)]
         reference = data[_vector(geometry, length, length)]
         for values in (top_current, reference):
-            if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            if len(values) != len(points) or not np.all(np.isfinite(values)) or np.any(values <= 0):
                 raise NgspiceError(f"{flavour} chain of {length} at {corner.name}: "
-                                   "channel current not positive")
-        scope = in_scope(top_current, reference)
-        judged += int(scope.sum())
-        outside += int((~scope).sum())
-        by_length.append(int(scope.sum()))
-        if not scope.any():
-            continue
-        gates, top, bottom = frame(geometry, corner, points[scope], length)
+                                   "channel current not positive at every point")
+        chain_pct = max(chain_pct, disagreement_pct(top_current, reference))
+        by_length.append(len(points))
+
+        gates, top, bottom = frame(geometry, corner, points, length)
         ln_is, _ = stacks.bracketed_many([refined_model] * length, gates, top, bottom)
-        errors = np.abs(np.exp(ln_is) / reference[scope] - 1) * 100
+        errors = np.abs(np.exp(ln_is) / reference - 1) * 100
         paper = np.array([stacks.fold([paper_model] * length, [g[i] for g in gates], top[i], bottom[i],
-                                      "paper").current for i in range(int(scope.sum()))])
-        paper_worst = max(paper_worst, float(np.max(np.abs(paper / reference[scope] - 1) * 100)))
+                                      "paper").current for i in range(len(points))])
+        paper_worst = max(paper_worst, float(np.max(np.abs(paper / reference - 1) * 100)))
         index = int(np.argmax(errors))
         if errors[index] > worst[0]:
-            worst = (float(errors[index]), length, float(points[scope][index]))
-    if not judged:
-        raise NgspiceError(f"{flavour} at {corner.name}: no chain point within the fold's scope")
-    return StackResult(flavour, geometry, worst[0], paper_worst, worst[1], worst[2], judged, outside,
+            worst = (float(errors[index]), length, float(points[index]))
+    return StackResult(flavour, geometry, worst[0], paper_worst, worst[1], worst[2], sum(by_length), chain_pct,
                        judged_by_length=tuple(by_length))

@@ -53,7 +53,7 @@ def flavour_figures(results):
 
 def run_devices(corner, header, geometry_cells, folder, cache, log):
     geometries = devices.device_geometries(geometry_cells)
-    results, components = devices.characterise(corner, header, geometries, folder, cache, log)
+    results, components, grid = devices.characterise(corner, header, geometries, folder, cache, log)
     chosen = devices.stack_geometries(geometry_cells)
     models = {}
     for result in results:
@@ -61,11 +61,11 @@ def run_devices(corner, header, geometry_cells, folder, cache, log):
             if result.geometry == geometry:
                 models[flavour] = (result.paper, result.refined)
     stack_results = chains.check(corner, header, chosen, models, folder, cache)
-    return results, components, stack_results
+    return results, components, grid, stack_results
 
 
-def device_lines(corner, results, stack_results):
-    lines = [f"devices at {corner.name}",
+def device_lines(corner, results, grid, stack_results):
+    lines = [f"devices at {corner.name}, {grid.points} grid points measured"] + grid.summary() + [
              f"  {'device':32} {'windows':>7} {'stagger %':>9} {'unseen %':>9} {'paper %':>8} written"]
     for r in results:
         lines.append(f"  {r.geometry.name:32} {r.windows:7d} {r.refined_split_pct:9.3f} "
@@ -73,17 +73,18 @@ def device_lines(corner, results, stack_results):
     for flavour in sorted({r.geometry.flavour for r in results}):
         errors = np.concatenate([r.gate_errors_pct for r in results if r.geometry.flavour == flavour])
         lines += report.format_histogram(f"{flavour} {corner.name} refined", report.histogram(errors))
-    lines.append(f"stacks at {corner.name} (chains of 1 to 4, mid-grid VVG)")
+    lines.append(f"stacks at {corner.name} (channel-only chains of 1 to 4, every mid-grid VVG judged)")
     lines.append(f"  {'flavour':16} {'geometry':10} {'refined %':>9} {'paper %':>9} {'worst at':>14} "
-                 f"{'judged':>6} {'junction':>8}  judged n=1/2/3/4")
+                 f"{'judged':>6} {'chain %':>8}  judged n=1/2/3/4")
     for s in stack_results:
         geometry = f"{s.geometry.w:g}/{s.geometry.l:g}"
         if s.failure:
             lines.append(f"  {s.flavour:16} {geometry:10} fold failed, no figure: {s.failure}")
             continue
         lines.append(f"  {s.flavour:16} {geometry:10} {s.refined_worst_pct:9.3f} {s.paper_worst_pct:9.2f}   "
-                     f"n={s.worst_length} {s.worst_vvg:+.3f} V {s.judged:6d} {s.outside:8d}  "
+                     f"n={s.worst_length} {s.worst_vvg:+.3f} V {s.judged:6d} {s.chain_pct:8.3f}  "
                      f"{'/'.join(str(n) for n in s.judged_by_length)}")
+    lines.append("  chain %: worst disagreement of a chain's top and bottom channel currents in ngspice")
     return lines
 
 
@@ -102,24 +103,26 @@ def corner_job(arguments):
     _, geometry_cells = folder_netlists(netlists, CHARACTERISED + GEOMETRY_ONLY)
     start = time.monotonic()
 
-    results, components, stack_results = run_devices(corner, header, geometry_cells, run, cache, lines.append)
+    results, components, grid, stack_results = run_devices(corner, header, geometry_cells, run, cache,
+                                                           lines.append)
     folder = Path(out) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     save_models(folder / "devices.json", [r.refined for r in results if r.written])
     save_models(folder / "devices_paper.json", [r.paper for r in results])
     np.savez(folder / "components.npz", **{f"{g.name}/{name}": values for g, parts in components.items()
                                           for name, values in parts.items()})
-    lines += device_lines(corner, results, stack_results)
-    misses = [f"miss:{r.geometry.name}/{corner.name}  staggered error {r.refined_split_pct:.2f} %, unseen "
-              f"{r.refined_worst_pct:.2f} %, over {r.windows} windows" for r in results if not r.written]
+    lines += device_lines(corner, results, grid, stack_results)
+    misses = [f"miss:{r.geometry.name}/{corner.name}  left out of devices.json: staggered error "
+              f"{r.refined_split_pct:.2f} %, unseen {r.refined_worst_pct:.2f} %, over {r.windows} windows, "
+              f"limit {devices.LIMIT_PCT:g} %" for r in results if not r.written]
 
     for name, cell in characterised.items():
         netlist = Path(netlists) / f"{name}.spice"
         result = cells.characterise(corner, header, netlist, cell, run, cache)
         lines += cells.summary(result)
-        cells.write(result, folder / "cells")
-        if not result.passes:
-            misses.append(f"miss:{cell.short_name}/{corner.name}  worst {result.worst_pct:.2f} % at unseen VVG")
+        if cells.write_if_passing(result, folder / "cells") is None:
+            misses.append(f"miss:{cell.short_name}/{corner.name}  left out of cells/: worst "
+                          f"{result.worst_pct:.2f} % at unseen VVG, limit {cells.LIMIT_PCT:g} %")
     lines.append(f"corner {corner.name} done in {time.monotonic() - start:.1f} s")
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return lines, misses
@@ -186,8 +189,8 @@ def bench_devices(log):
     corner, header, netlist, folder = bench_environment()
     geometry_cells = netlist_cells([netlist], CHARACTERISED + GEOMETRY_ONLY)
     start = time.monotonic()
-    results, _, stack_results = run_devices(corner, header, geometry_cells, folder, default_cache(), log)
-    for line in device_lines(corner, results, stack_results):
+    results, _, grid, stack_results = run_devices(corner, header, geometry_cells, folder, default_cache(), log)
+    for line in device_lines(corner, results, grid, stack_results):
         log(line)
     log(f"devices bench {corner.name}: {time.monotonic() - start:.1f} s wall")
     return device_figures(results, stack_results)

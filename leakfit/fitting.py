@@ -5,7 +5,7 @@ import lmfit
 import numpy as np
 from scipy.optimize import linprog
 
-from leakfit.model import DeviceModel, Window
+from leakfit.model import DeviceModel, Window, ln_law
 
 AXES = ("vs", "vgs", "vds")
 COEFFICIENTS = ("ln_i0", "k1", "k2", "k3")
@@ -21,6 +21,9 @@ EDGE = 1e-12
 
 # Grid lines closer than this are one line.
 LINE_TOLERANCE = 1e-9
+
+# Cuts whose worst errors differ by less than this share are equal.
+TIE = 1e-9
 
 DRAW_BATCH = 64
 DRAW_ROUNDS = 1000
@@ -47,6 +50,15 @@ class DeviceData:
     @property
     def vg(self):
         return self.vs + self.vgs
+
+    @property
+    def by_vs(self):
+        """Rows in rising VS and the VS values in that order, kept for box searches."""
+        cached = self.__dict__.get("_by_vs")
+        if cached is None or cached[0] is not self.vs:
+            order = np.argsort(self.vs, kind="stable")
+            cached = self._by_vs = (self.vs, order, self.vs[order])
+        return cached[1:]
 
     @property
     def vd(self):
@@ -108,14 +120,36 @@ def _points(data):
     return np.stack([data.vs, data.vgs, data.vds], axis=-1)
 
 
+def _box_rows(data, lo, hi, slack):
+    """Rows within the box, grown by slack (shrunk where it is negative)."""
+    order, sorted_vs = data.by_vs
+    start = np.searchsorted(sorted_vs, lo[0] - slack, side="left")
+    stop = np.searchsorted(sorted_vs, hi[0] + slack, side="right")
+    rows = order[start:stop]
+    keep = np.ones(len(rows), dtype=bool)
+    for values, low, high in ((data.vs, lo[0], hi[0]), (data.vgs, lo[1], hi[1]), (data.vds, lo[2], hi[2])):
+        chosen = values[rows]
+        if slack >= 0:
+            keep &= (chosen >= low - slack) & (chosen <= high + slack)
+        else:
+            keep &= (chosen > low - slack) & (chosen < high + slack)
+    mask = np.zeros(len(data.vs), dtype=bool)
+    mask[rows[keep]] = True
+    return mask
+
+
 def _inside(data, lo, hi):
-    point = _points(data)
-    return np.all((point >= np.array(lo) - EDGE) & (point <= np.array(hi) + EDGE), axis=-1)
+    return _box_rows(data, lo, hi, EDGE)
 
 
-def _fit_mask(data, lo, hi, vt, factor=True):
+def _within(data, lo, hi):
+    """Inside the box and on none of its faces, so that no other window shares the point."""
+    return _box_rows(data, lo, hi, -LINE_TOLERANCE)
+
+
+def _usable(data, vt, factor=True):
     level = "refined" if factor else "paper"
-    return _inside(data, lo, hi) & (data.vds >= LOWEST_VDS_IN_VT[level] * vt - EDGE)
+    return data.vds >= LOWEST_VDS_IN_VT[level] * vt - EDGE
 
 
 def _design(data, mask):
@@ -123,12 +157,41 @@ def _design(data, mask):
     return np.column_stack([np.ones_like(vs), data.vg[mask], data.vd[mask], -vs])
 
 
+def _spans(data, mask):
+    return np.linalg.matrix_rank(_design(data, mask)) == len(COEFFICIENTS)
+
+
+def _fit_mask(data, lo, hi, vt, factor=True):
+    """The fit points of a box: those inside it, topped up with the nearest
+    points outside until MIN_POINTS of them span VS, VGS and VDS.
+
+    A box under the domain's VD ceiling can hold a staircase of a few points,
+    too few to fit, and without the top-up such a window could never split."""
+    usable = _usable(data, vt, factor)
+    mask = _inside(data, lo, hi) & usable
+    if mask.sum() >= MIN_POINTS and _spans(data, mask):
+        return mask
+
+    point = _points(data)
+    distance = np.sqrt(np.sum((np.maximum(np.array(lo) - point, 0) + np.maximum(point - np.array(hi), 0)) ** 2,
+                              axis=-1))
+    order = [int(i) for i in np.argsort(np.where(usable, distance, np.inf), kind="stable") if usable[i]]
+    count = max(int(mask.sum()), MIN_POINTS)
+    while count <= len(order):
+        mask = np.zeros(len(point), dtype=bool)
+        mask[order[:count]] = True
+        if _spans(data, mask):
+            return mask
+        count += 1
+    return mask
+
+
 def _fit_problem(data, lo, hi, vt, factor=True):
     mask = _fit_mask(data, lo, hi, vt, factor)
     count = int(mask.sum())
     if count < MIN_POINTS:
         return f"box {lo} to {hi} holds {count} fit points, fewer than {MIN_POINTS}"
-    if np.linalg.matrix_rank(_design(data, mask)) < len(COEFFICIENTS):
+    if not _spans(data, mask):
         return f"box {lo} to {hi} does not span VS, VGS and VDS"
     return None
 
@@ -202,9 +265,9 @@ def _model(meta, level, vt, factor, windows):
                        level=level, vt=vt, factor=factor, windows=windows)
 
 
-def errors_pct(model, data):
+def errors_pct(model, data, chosen=None):
     _check_data(data, "reference")
-    predicted = model.current(data.vg, data.vd, data.vs)
+    predicted = model.current(data.vg, data.vd, data.vs, chosen)
     if not np.all(np.isfinite(predicted)):
         raise ValueError(f"{model.name} gives a non-finite current inside the reference set")
     return np.abs(predicted / data.current - 1) * 100
@@ -228,35 +291,45 @@ def _grid_lines(data):
     return lines
 
 
-def _split(window, fit_grid, staggered, lines, vt):
+def _box_worst_pct(window, data, vt):
+    """Worst error of one window's own law over the points inside its box."""
+    inside = _inside(data, window.lo, window.hi)
+    ln_model = ln_law(window.ln_i0, window.k1, window.k2, window.k3, data.vg[inside], data.vd[inside],
+                      data.vs[inside], vt)
+    return float(np.max(np.abs(np.expm1(ln_model - np.log(data.current[inside])))) * 100)
+
+
+def _split(window, fit_grid, split_set, lines, vt):
     lo, hi = window.lo, window.hi
 
     # The domain is cut by VD <= VDD, so a box can be partly empty. Axes are
-    # measured over the grid lines that hold fit points inside the box.
-    held = _points(fit_grid)[_fit_mask(fit_grid, lo, hi, vt)]
-    populated = []
-    for axis, line in enumerate(lines):
-        used = (line >= held[:, axis].min() - LINE_TOLERANCE) & (line <= held[:, axis].max() + LINE_TOLERANCE)
-        populated.append(line[used])
-    steps = [len(line) - 1 for line in populated]
+    # measured over the grid lines that lie between the points inside the box.
+    held = np.concatenate([_points(fit_grid)[_inside(fit_grid, lo, hi)],
+                           _points(split_set)[_inside(split_set, lo, hi)]])
+    inner = [line[(line > held[:, axis].min() + LINE_TOLERANCE) & (line < held[:, axis].max() - LINE_TOLERANCE)]
+             for axis, line in enumerate(lines)]
 
-    # Longest axis first, counted in grid steps
-    for axis in sorted(range(len(AXES)), key=lambda a: -steps[a]):
-        line = populated[axis]
-        inner = line[(line > line[0] + LINE_TOLERANCE) & (line < line[-1] - LINE_TOLERANCE)]
-        if not inner.size:
+    # Each axis is cut at the line nearest the middle of its points (the lower
+    # line on a tie), and the cut whose halves read the least worst error on
+    # the split set wins. Equal cuts go to the axis with more grid steps.
+    best = None
+    for axis in sorted(range(len(AXES)), key=lambda a: -len(inner[a])):
+        if not inner[axis].size:
             continue
-
-        # Nearest the middle, the lower line on a tie
-        distance = np.abs(inner - (line[0] + line[-1]) / 2)
-        at = float(inner[np.flatnonzero(distance <= distance.min() + LINE_TOLERANCE)[0]])
+        middle = (held[:, axis].min() + held[:, axis].max()) / 2
+        distance = np.abs(inner[axis] - middle)
+        at = float(inner[axis][np.flatnonzero(distance <= distance.min() + LINE_TOLERANCE)[0]])
 
         lower_hi = hi[:axis] + (at,) + hi[axis + 1:]
         upper_lo = lo[:axis] + (at,) + lo[axis + 1:]
         halves = ((lo, lower_hi), (upper_lo, hi))
-        if all(_fit_problem(fit_grid, a, b, vt) is None and _inside(staggered, a, b).any() for a, b in halves):
-            return [fit_window(fit_grid, a, b, vt, factor=True) for a, b in halves], axis, at
-    return None
+        if not all(_fit_problem(fit_grid, a, b, vt) is None and _within(split_set, a, b).any() for a, b in halves):
+            continue
+        windows = [fit_window(fit_grid, a, b, vt, factor=True) for a, b in halves]
+        worst = max(_box_worst_pct(w, split_set, vt) for w in windows)
+        if best is None or worst < best[0] * (1 - TIE):
+            best = (worst, windows, axis, at)
+    return best[1:] if best else None
 
 
 def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5.0, max_windows=64):
@@ -307,12 +380,17 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
         model.windows[index:index + 1] = halves
         owner[owner > index] += 1
 
-        # Only points within the blend of the old window see a new law.
+        # Only points within the blend of the old window see a new law, and
+        # only windows within the blend of those points weigh on them.
         reach = model.blend + EDGE
         near = np.all((points >= np.array(old.lo) - reach) & (points <= np.array(old.hi) + reach), axis=-1)
         subset = DeviceData(staggered.vs[near], staggered.vgs[near], staggered.vds[near], staggered.current[near])
-        errors[near] = errors_pct(model, subset)
-        owner[near] = model.window_index(subset.vg, subset.vd, subset.vs)
+        lows = np.array([w.lo for w in model.windows])
+        highs = np.array([w.hi for w in model.windows])
+        chosen = np.flatnonzero(np.all((lows <= np.array(old.hi) + 2 * reach)
+                                       & (highs >= np.array(old.lo) - 2 * reach), axis=-1))
+        errors[near] = errors_pct(model, subset, chosen)
+        owner[near] = model.window_index(subset.vg, subset.vd, subset.vs, chosen)
 
     return model, SplitLog(splits, stop, worst)
 

@@ -50,7 +50,7 @@ class Window:
 # neighbour's, weighted by distance, so the current has no step there. A step
 # would leave a stack's node solve no root.
 
-BLEND = 0.05
+BLEND = 0.02
 
 @dataclass
 class DeviceModel:
@@ -79,37 +79,55 @@ class DeviceModel:
             cached = self._cached = (key, lo, hi, table, lo.min(axis=0), hi.max(axis=0))
         return cached[1:]
 
-    def _outside(self, vg, vd, vs):
+    def _outside(self, vg, vd, vs, chosen=None):
         vg, vd, vs = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, vd, vs)))
         lo, hi, _, box_lo, box_hi = self._tables()
+        if chosen is not None:
+            lo, hi = lo[chosen], hi[chosen]
 
         # Outside the fitted box the point is first moved onto it, so the
         # window weights stay continuous there too.
         point = np.clip(np.stack([vs, vg - vs, vd - vs], axis=-1), box_lo, box_hi)[..., None, :]
         return np.maximum(lo - point, 0) + np.maximum(point - hi, 0)
 
-    def window_index(self, vg, vd, vs):
-        return np.argmin(np.sum(self._outside(vg, vd, vs) ** 2, axis=-1), axis=-1)
+    def _spread(self, values, chosen):
+        if chosen is None:
+            return values
+        full = np.zeros(values.shape[:-1] + (len(self.windows),))
+        full[..., chosen] = values
+        return full
 
-    def weights(self, vg, vd, vs):
-        outside = self._outside(vg, vd, vs)
+    def window_index(self, vg, vd, vs, chosen=None):
+        """The window that holds each point. chosen, ascending window numbers,
+        limits the search to windows known to hold every point."""
+        nearest = np.argmin(np.sum(self._outside(vg, vd, vs, chosen) ** 2, axis=-1), axis=-1)
+        return nearest if chosen is None else np.asarray(chosen)[nearest]
+
+    def weights(self, vg, vd, vs, chosen=None):
+        """Blend weights of every window at each point. chosen, ascending window
+        numbers, limits the work to windows known to reach every point within
+        the blend; the rest are zero, and the sums run in the same order."""
+        outside = self._outside(vg, vd, vs, chosen)
         if self.blend > 0 and len(self.windows) > 1:
-            weight = np.prod(np.clip(1 - outside / self.blend, 0, 1), axis=-1)
+            weight = self._spread(np.prod(np.clip(1 - outside / self.blend, 0, 1), axis=-1), chosen)
             total = np.sum(weight, axis=-1, keepdims=True)
             if np.all(total > 0):
                 return weight / total
-        nearest = np.argmin(np.sum(outside ** 2, axis=-1), axis=-1)
-        own = np.zeros(outside.shape[:-1])
+        outside = self._spread(np.sqrt(np.sum(outside ** 2, axis=-1)), chosen)
+        if chosen is not None:
+            outside[..., np.setdiff1d(np.arange(len(self.windows)), chosen)] = np.inf
+        nearest = np.argmin(outside, axis=-1)
+        own = np.zeros(outside.shape)
         np.put_along_axis(own, nearest[..., None], 1.0, axis=-1)
         if self.blend <= 0 or len(self.windows) == 1:
             return own
         return np.where(total > 0, weight / np.where(total > 0, total, 1), own)
 
-    def exponents(self, vg, vd, vs):
-        if np.ndim(vg) == 0 and np.ndim(vd) == 0 and np.ndim(vs) == 0:
+    def exponents(self, vg, vd, vs, chosen=None):
+        if chosen is None and np.ndim(vg) == 0 and np.ndim(vd) == 0 and np.ndim(vs) == 0:
             return self._point_exponents(float(vg), float(vd), float(vs))
         table = self._tables()[2]
-        blended = self.weights(vg, vd, vs) @ table
+        blended = self.weights(vg, vd, vs, chosen) @ table
         return blended[..., 0], blended[..., 1], blended[..., 2], blended[..., 3]
 
     def _point_exponents(self, vg, vd, vs):
@@ -125,12 +143,12 @@ class DeviceModel:
                 return tuple((weight @ table) / total)
         return tuple(table[np.argmin(np.sum(outside * outside, axis=1))])
 
-    def ln_current(self, vg, vd, vs):
+    def ln_current(self, vg, vd, vs, chosen=None):
         vg, vd, vs = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, vd, vs)))
-        return ln_law(*self.exponents(vg, vd, vs), vg, vd, vs, self.vt if self.factor else None)
+        return ln_law(*self.exponents(vg, vd, vs, chosen), vg, vd, vs, self.vt if self.factor else None)
 
-    def current(self, vg, vd, vs):
-        return np.exp(self.ln_current(vg, vd, vs))
+    def current(self, vg, vd, vs, chosen=None):
+        return np.exp(self.ln_current(vg, vd, vs, chosen))
 
     def to_dict(self):
         return asdict(self)

@@ -18,9 +18,10 @@ STEPS = (20, 3, 3)
 
 # SYNTHETIC DEVICE
 
-def law(vs, vgs, vds, factor=True, curvature=0.0):
+def law(vs, vgs, vds, factor=True, curvature=0.0, bends=(0.0, 0.0, 0.0)):
     vg, vd = vs + vgs, vs + vds
-    current = np.exp(LN_I0 + K1 * vg + K2 * vd - K3 * vs - curvature * vs ** 2)
+    bend = bends[0] * vs ** 2 + bends[1] * vgs ** 2 + bends[2] * vds ** 2
+    current = np.exp(LN_I0 + K1 * vg + K2 * vd - K3 * vs - curvature * vs ** 2 - bend)
     if factor:
         current = current * -np.expm1(-vds / VT)
     return current
@@ -133,15 +134,44 @@ def test_split_picks_worst_window(lower, upper, picked):
     assert second.worst_pct == pytest.approx(100 * (max(lower, upper) - 1), rel=1e-6)
 
 
+@pytest.mark.parametrize("bends, axis", [((0.0, 0.0, 40.0), "vds"), ((0.0, 40.0, 0.0), "vgs"),
+                                         ((40.0, 0.0, 0.0), "vs")])
+def test_split_takes_the_axis_that_reads_least(bends, axis):
+    lo, hi, steps = (0.0, -1.0, 4 * VT), (0.4, 0.5, 1.0), (8, 4, 6)
+    fit_grid = device(lo, hi, steps, bends=bends)
+    staggered = device(lo, hi, steps, staggered=True, bends=bends)
+
+    _, log = fit_refined(fit_grid, staggered, lo, hi, VT, META, max_windows=2)
+
+    assert [split.axis for split in log.splits] == [axis]
+
+
 @pytest.mark.parametrize("steps, axis", [((8, 2, 4), "vs"), ((4, 2, 8), "vds"), ((2, 8, 4), "vgs")])
-def test_split_takes_longest_axis_in_grid_steps(steps, axis):
+def test_equal_cuts_go_to_the_longest_axis(steps, axis):
     lo, hi = (0.0, -1.0, 4 * VT), (0.4, 0.5, 1.0)
     staggered = device(lo, hi, steps, staggered=True)
-    staggered = scaled(staggered, 0, 1.2)
+    staggered = scaled(staggered, slice(None), 1.2)
 
     _, log = fit_refined(device(lo, hi, steps), staggered, lo, hi, VT, META, max_windows=2)
 
     assert [split.axis for split in log.splits] == [axis]
+
+
+def test_window_under_the_ceiling_splits_on_borrowed_points():
+    # Under VD <= VDD a box in the corner holds a staircase of fit points, too
+    # few to fit on their own; each half borrows its nearest points outside.
+    lo, hi, steps = (0.0, -0.5, 4 * VT), (1.0, 0.0, 1.8 - 4 * VT), (10, 1, 10)
+    fit_grid = device(lo, hi, steps, curvature=8.0)
+    staggered = device(lo, hi, steps, staggered=True, curvature=8.0)
+    corner_lo = (0.7, -0.5, 0.9)
+    held = (fit_grid.vs >= 0.7 - 1e-9) & (fit_grid.vds >= 0.9 - 1e-9)
+    assert held.sum() == 6
+
+    window = fit_window(fit_grid, corner_lo, hi, VT, factor=True)
+    assert np.all(np.isfinite([window.ln_i0, window.k1, window.k2, window.k3]))
+    model, log = fit_refined(fit_grid, staggered, lo, hi, VT, META, max_windows=256)
+    assert log.stop == "within limit"
+    assert errors_pct(model, staggered).max() <= 5.0
 
 
 def test_unsplittable_worst_window_passes_to_next():
@@ -265,9 +295,17 @@ def test_box_with_seven_points_raises_and_eight_fits():
         fit_window(seven, lo, hi, VT, factor=True)
 
 
-def test_flat_box_raises():
+def test_flat_box_takes_the_nearest_points_outside():
+    window = fit_window(device(), (0.5, -1.0, 4 * VT), (0.5, 0.5, 0.8), VT, factor=True)
+    for fitted, true in zip((window.ln_i0, window.k1, window.k2, window.k3), (LN_I0, K1, K2, K3)):
+        assert fitted == pytest.approx(true, rel=1e-6)
+
+
+def test_flat_data_raises():
+    data = device()
+    flat = DeviceData(np.full_like(data.vs, 0.5), data.vgs, data.vds, data.current)
     with pytest.raises(ValueError, match="does not span"):
-        fit_window(device(), (0.5, -1.0, 4 * VT), (0.5, 0.5, 0.8), VT, factor=True)
+        fit_window(flat, LO, HI, VT, factor=True)
 
 
 @pytest.mark.parametrize("bad", [math.nan, -1e-15, 0.0, math.inf])

@@ -76,3 +76,25 @@ def test_models_round_trip(tmp_path):
     again = load_models(tmp_path / "devices.json")[0]
     assert again == model
     assert at(again, 0.49, -0.1, 0.5) == at(model, 0.49, -0.1, 0.5)
+
+
+def row_of_windows(count=6, blend=0.05):
+    windows = [Window((0.2 * k, -1.0, 0.1), (0.2 * (k + 1), 0.5, 1.5), -30.0 + 0.3 * k, 20.0 + 0.1 * k,
+                      2.0 - 0.05 * k, 27.0 + 0.2 * k) for k in range(count)]
+    return DeviceModel("nfet_01v8", 0.65, 0.15, "tt_110C_1v80", "refined", VT, True, windows, blend)
+
+
+def test_chosen_windows_give_the_same_bits():
+    model = row_of_windows()
+    vs = np.array([0.37, 0.4, 0.41, 0.43, 0.55])
+    vg, vd = vs - 0.3, vs + 0.7
+    chosen = np.array([1, 2, 3])
+    assert np.array_equal(model.ln_current(vg, vd, vs, chosen), model.ln_current(vg, vd, vs))
+    assert np.array_equal(model.window_index(vg, vd, vs, chosen), model.window_index(vg, vd, vs))
+
+
+def test_chosen_windows_without_a_blend_pick_the_nearest():
+    model = row_of_windows(blend=0.0)
+    vs = np.array([0.39, 0.41, 0.59])
+    vg, vd = vs - 0.3, vs + 0.7
+    assert np.array_equal(model.weights(vg, vd, vs, np.array([1, 2])), model.weights(vg, vd, vs))

@@ -69,10 +69,10 @@ def test_channel_current_against_instance(tt, tmp_path):
     channel = data[f"{NFET}[id]"][0]
     drain_terminal = -data["i(vd)"][0]
     junctions = data[f"{NFET}[ibd]"][0]
-    assert channel == pytest.approx(9.10e-15, rel=0.01)
-    assert abs(junctions) == pytest.approx(10.0e-15, rel=0.01)
-    assert abs(data[f"{NFET}[ibs]"][0]) == pytest.approx(9.04e-15, rel=0.01)
-    assert drain_terminal == pytest.approx(channel + abs(junctions) + data[f"{NFET}[igidl]"][0], rel=0.01)
+    assert channel == pytest.approx(9.10e-15, rel=0.01, abs=0)
+    assert abs(junctions) == pytest.approx(10.0e-15, rel=0.01, abs=0)
+    assert abs(data[f"{NFET}[ibs]"][0]) == pytest.approx(9.04e-15, rel=0.01, abs=0)
+    assert drain_terminal == pytest.approx(channel + abs(junctions) + data[f"{NFET}[igidl]"][0], rel=0.01, abs=0)
     terminal_difference = drain_terminal - abs(junctions) - abs(data[f"{NFET}[ibs]"][0])
     assert abs(terminal_difference / channel - 1) > 0.5
 

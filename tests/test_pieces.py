@@ -41,7 +41,7 @@ def test_pure_exponential_is_one_piece():
     assert model.flagged == 0
     piece = model.pieces[0]
     assert piece.kind == "exponential"
-    assert piece.ii == pytest.approx(2e-12, rel=1e-12)
+    assert piece.ii == pytest.approx(2e-12, rel=1e-12, abs=0)
     assert piece.ki == pytest.approx(3.5, rel=1e-12)
     assert (piece.v_lo, piece.v_hi) == (v[0], v[-1])
 
@@ -52,7 +52,7 @@ def test_negative_exponential_keeps_its_sign():
     model = fit_pieces(v, i, floor_of(v, i))
 
     assert model.piece_count == 1
-    assert model.pieces[0].ii == pytest.approx(-4e-13, rel=1e-12)
+    assert model.pieces[0].ii == pytest.approx(-4e-13, rel=1e-12, abs=0)
     assert model.pieces[0].ki == pytest.approx(2.0, rel=1e-12)
 
 
@@ -162,10 +162,10 @@ def test_model_passes_through_every_piece_end():
 
     assert model.piece_count >= 3
     for piece, i_lo, i_hi in measured_ends(model, v, i):
-        assert piece.current(piece.v_lo) == pytest.approx(i_lo, rel=1e-12)
-        assert piece.current(piece.v_hi) == pytest.approx(i_hi, rel=1e-12)
-        assert model.current(piece.v_lo) == pytest.approx(i_lo, rel=1e-12)
-        assert model.current(piece.v_hi) == pytest.approx(i_hi, rel=1e-12)
+        assert piece.current(piece.v_lo) == pytest.approx(i_lo, rel=1e-12, abs=0)
+        assert piece.current(piece.v_hi) == pytest.approx(i_hi, rel=1e-12, abs=0)
+        assert model.current(piece.v_lo) == pytest.approx(i_lo, rel=1e-12, abs=0)
+        assert model.current(piece.v_hi) == pytest.approx(i_hi, rel=1e-12, abs=0)
 
 
 def test_interpolation_off_grid_and_at_range_ends():
@@ -187,8 +187,8 @@ def test_interpolation_off_grid_and_at_range_ends():
         v[-1],
     ])
     np.testing.assert_allclose(model.current(points), [expected(x) for x in points], rtol=1e-12)
-    assert model.current(v[0]) == pytest.approx(i[0], rel=1e-12)
-    assert model.current(v[-1]) == pytest.approx(i[-1], rel=1e-12)
+    assert model.current(v[0]) == pytest.approx(i[0], rel=1e-12, abs=0)
+    assert model.current(v[-1]) == pytest.approx(i[-1], rel=1e-12, abs=0)
 
 
 def test_scalar_in_scalar_out():
@@ -202,8 +202,8 @@ def test_range_slack():
     v, i = smooth_sweep()
     model = fit_pieces(v, i, floor_of(v, i))
 
-    assert model.current(v[-1] + 5e-10) == pytest.approx(i[-1], rel=1e-8)
-    assert model.current(v[0] - 5e-10) == pytest.approx(i[0], rel=1e-8)
+    assert model.current(v[-1] + 5e-10) == pytest.approx(i[-1], rel=1e-8, abs=0)
+    assert model.current(v[0] - 5e-10) == pytest.approx(i[0], rel=1e-8, abs=0)
     with pytest.raises(ValueError):
         model.current(v[-1] + 2e-9)
     with pytest.raises(ValueError):

@@ -195,7 +195,7 @@ def test_refined_below_paper(shape, v_bottom):
     paper = fold(shape, gates, VDD, v_bottom, "paper")
     refined = fold(shape, gates, VDD, v_bottom, "refined")
     assert refined.current < paper.current
-    assert refined.current == pytest.approx(math.exp(refined.ln_is))
+    assert refined.current == pytest.approx(math.exp(refined.ln_is), abs=0)
 
 
 def test_single_device_factor():

@@ -1,0 +1,93 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from leakfit.cells import LIMIT_PCT, CellResult, VectorResult, model_path, write, write_if_passing
+from leakfit.pieces import PiecewiseModel, fit_pieces
+
+CELL = "sky130_fd_sc_hd__nand3_1"
+CORNER = "tt_110C_1v80"
+
+
+def vector(name, worst_pct, current=2e-12):
+    v = -0.3 + 0.025 * np.arange(85)
+    model = fit_pieces(v, current * np.exp(-3.5 * v), 0.01 * current)
+    return VectorResult(name, model, current, worst_pct, 0.0125, np.array([worst_pct]))
+
+
+def cell(*vectors):
+    return CellResult(CELL, CORNER, list(vectors), 0.0)
+
+
+def read_back(path):
+    data = json.loads(path.read_text())
+    return data, {name: PiecewiseModel.from_dict(model) for name, model in data["vectors"].items()}
+
+
+# AT THE LIMIT
+
+def test_limit_is_five_percent():
+    assert LIMIT_PCT == 5.0
+
+
+@pytest.mark.parametrize("worst_pct", [4.99, 5.0])
+def test_cell_just_inside_is_written_and_reads_back(tmp_path, worst_pct):
+    result = cell(vector("000", worst_pct), vector("111", 1.0, current=6.5e-12))
+    path = write_if_passing(result, tmp_path / "cells")
+
+    assert path == tmp_path / "cells" / "nand3_1.json"
+    data, models = read_back(path)
+    assert (data["cell"], data["corner"], data["unit"]) == (CELL, CORNER, "A")
+    assert models == {v.vector: v.model for v in result.vectors}
+
+
+def test_cell_just_past_is_not_written(tmp_path):
+    folder = tmp_path / "cells"
+    assert write_if_passing(cell(vector("000", 5.01)), folder) is None
+    assert not (folder / "nand3_1.json").exists()
+
+
+def test_cell_just_past_removes_its_earlier_file(tmp_path):
+    folder = tmp_path / "cells"
+    earlier = write(cell(vector("000", 1.0)), folder)
+    other = write(CellResult("sky130_fd_sc_hd__nor2_2", CORNER, [vector("00", 1.0)], 0.0), folder)
+
+    assert write_if_passing(cell(vector("000", 5.01)), folder) is None
+    assert not earlier.exists()
+    assert other.exists()
+
+
+# WORST VECTOR DECIDES
+
+@pytest.mark.parametrize("errors", [(5.01, 0.5), (0.5, 5.01)])
+def test_worse_vector_past_the_limit_leaves_the_cell_out(tmp_path, errors):
+    result = cell(vector("000", errors[0]), vector("111", errors[1]))
+    assert result.worst_pct == 5.01
+    assert write_if_passing(result, tmp_path) is None
+    assert not model_path(result, tmp_path).exists()
+
+
+@pytest.mark.parametrize("errors", [(4.99, 0.5), (0.5, 4.99)])
+def test_worse_vector_inside_the_limit_writes_the_cell(tmp_path, errors):
+    result = cell(vector("000", errors[0]), vector("111", errors[1]))
+    assert result.worst_pct == 4.99
+    path = write_if_passing(result, tmp_path)
+    assert set(read_back(path)[1]) == {"000", "111"}
+
+
+# GARBLED RESULTS
+
+@pytest.mark.parametrize("vectors", [
+    [vector("000", math.nan)],
+    [vector("000", math.inf)],
+    [vector("000", 1.0), vector("111", math.nan)],
+    [vector("000", -1.0)],
+    [],
+])
+def test_garbled_result_raises_and_writes_nothing(tmp_path, vectors):
+    folder = tmp_path / "cells"
+    with pytest.raises(ValueError):
+        write_if_passing(cell(*vectors), folder)
+    assert not folder.exists() or not any(folder.iterdir())

@@ -44,13 +44,13 @@ The SPICE deck templates are in decks/, and the method is described in doc/metho
 | build/netlists/ | the extracted cell netlists |
 | build/models/CORNER/devices.json | refined device models within 5 % at their staggered points |
 | build/models/CORNER/devices_paper.json | paper-level device models, every device |
-| build/models/CORNER/cells/ | characterised cell models, one file a cell, per input vector |
+| build/models/CORNER/cells/ | characterised models of the cells that pass their check, one file a cell, per input vector |
 | build/models/CORNER/components.npz | junction and GIDL currents of every device on the fit grid |
 | build/models/CORNER/report.txt | the corner's report |
 | build/run/CORNER/ | the decks and header of the last run |
 | build/cache/ | cached ngspice results (`LEAKFIT_CACHE` moves it) |
 
-A device that misses its limit is not written, and a cell whose check misses is written but flagged. Both are named on the miss list with their errors.
+A device that misses its limit is not written, and neither is a cell whose check misses. A file of that cell from an earlier run is removed from cells/. Both are named on the miss list with their errors.
 
 ## Sign-off
 

@@ -37,26 +37,43 @@ The domain is a box in frame voltages. Points whose gate would lie outside the r
 
 | constant | value | use |
 |---|---|---|
-| LOWEST_VVG | -0.3 V | deepest VVG of any table |
+| LOWEST_VVG | -0.45 V | deepest VVG of any table |
 | LOWEST_VDS | vT/4 refined, 4 vT paper | lowest VDS of the domain |
 | GRID_STEP | 0.1 V | fit grid step |
 | VGS_HIGH | +0.5 V | a pass device near threshold |
-| FLOOR_DECADES | 9 | domain floor below the off current |
+| FLOOR_DECADES | 8 | domain floor below the off current |
 | POINT_CHUNK | 2000 | points a device deck |
 | GATE_SEED | 2008 | seed of the NMOS gate set |
+| BEND_PCT | 1.5 % | sag between two lines that adds a mid-line |
+| BEND_LEVELS | 2 | rounds of mid-lines |
 | SPLIT_PCT | 4 % | split target on the split set |
 | LIMIT_PCT | 5 % | device, stack and cell limit |
-| MAX_WINDOWS | 512 | windows a device |
+| MAX_WINDOWS | 2048 | windows a device |
 | BLEND | 0.05 V | blend width at a shared face |
+
+The lowest VVG lies below the deepest sleep-entry kick with margin. Blocks of nand3_1 and nor2_2 with the paper's footer sizing kick VVG to -0.30 to -0.37 V at every corner, so a range that starts at -0.3 V would leave every such block's V0 outside it. Below about -0.3 V the sources and drains on VGND are forward biased against the grounded bulk, and the cells' pin current carries that forward junction current as measured.
 
 The refined level's domain reaches down to vT/4, where the bottom devices of stacks sit. The paper level keeps 4 vT, as published. The factor alone does not carry a fit made above 4 vT down to there. Fitted only above 4 vT, nfet_g5v0d10v5 at tt read 10 to 13 % high at 0.25 to 0.5 vT (a development run before commit aedb946).
 
 A point more than FLOOR_DECADES decades below the device's off current (VS = 0, VGS = 0, VDS = VDD) leaves that device's domain in every set. BSIM4 clamps its subthreshold exponent there. At tt, nfet_g5v0d10v5 reads a flat 1.15e-20 A below VGS = -1.2 V at VS = 1.15 V (a development run before commit aedb946).
 
-- The fit grid's lines are GRID_STEP apart on each axis, with every domain end of either polarity added, and both polarities share them. Below 4 vT the VDS lines halve, at 4, 2, 1, 0.5 and 0.25 vT. A grid point is kept where it lies in either polarity's domain.
-- The split set is the fit grid's half-step lattice without the fit points. Its points lie half a step off the grid in one, two or all three axes, so it reads window faces and edges as well as interiors.
+ln I bends into that clamp over the decade above it. With the floor at 9 decades, pfet_01v8_hvt 0.42/0.15 at ss read 6.19 % at a staggered point 8.69 decades below its off current, and pfet_01v8 0.42/0.15 read 6.28 % at 8.89 decades, while no staggered point of either above 8 decades read more than 4.00 % (development runs of this grid, before the floor moved to 8 decades). Such currents lie near 1e-21 A, far below the 1 % of a cell's current at VVG = 0 that the cell checks use as their floor.
+
+- The base lines are GRID_STEP apart on each axis, with every domain end of either polarity added. Below 4 vT the VDS lines halve, at 4, 2, 1, 0.5 and 0.25 vT.
+- Each polarity then refines its own lines where ln I bends (below). A polarity's fit grid is every crossing of its lines that lies in its domain.
+- The split set is the polarity's half-step lattice without the fit points. Its points lie half a step off the grid in one, two or all three axes, so it reads window faces and edges as well as interiors.
 - The staggered points are the part of the split set that lies half a step off in all three axes.
 - The gate set is drawn for each device after its splits, and no fit reads it. It holds 256 points uniform over the domain, seeded with GATE_SEED for NMOS and GATE_SEED + 1 for PMOS and shared by the devices of a polarity, and 4 points on the faces of each of the device's own windows. The gate points of a polarity are measured in one sweep.
+
+## Grid lines that follow the bend
+
+At 110 C, ln I of the PMOS bends by 35 to 42 /V^2 along VGS in moderate inversion, a sag of 4 to 5 % over one 0.1 V step. No log-linear window can take out a bend that lies between two grid lines, and the cells bias their PMOS there, so the domain is not cut. Instead each polarity's lines follow the bend where it is measured.
+
+- Every point half a step off the lines in one axis, with the other two on lines, is a probe. Its sag is ln I at the probe less the mean of ln I at the two neighbouring line points, with the factor (1 - exp(-VDS/vT)) divided out. A polarity reads the worst sag over its devices, at points above each device's floor.
+- An interval whose sag exceeds BEND_PCT gets its mid-line, and its two halves are probed again. There are at most BEND_LEVELS rounds, so a 0.1 V step halves at most twice.
+- The domain's VG floor and VD ceiling cut the VS-VGS and VS-VDS cells along a diagonal. Along it the source moves while the gate or drain stays put, and a window near the edge has only the diagonal's nodes to fit. Each gate line added is therefore mirrored onto VS across the VG floor (VS = floor - VGS), and each drain line across the VD ceiling (VS = ceiling - VDS), where that VS lies in the domain and is not a line yet.
+
+Every point set of a corner goes through one point store, so a point that two sets share is simulated once. The report prints each polarity's line counts and the lines that the bend added.
 
 ## The two levels
 
@@ -67,12 +84,14 @@ Both levels fit ln I against (1, VG, VD, -VS) in each window.
 
 The refined level starts from one window over the domain. While the split set reads above SPLIT_PCT, the worst window splits.
 
-- A window splits along its longest populated axis, counted in grid steps over the lines that hold its fit points, at the line nearest the middle of the populated extent.
-- Each half must hold at least 8 fit points that span all three axes and at least one split point, or the next axis is tried.
+- On each axis a window is cut at the grid line nearest the middle of the points inside it, the lower line on a tie. Only lines that lie strictly between the box's points count.
+- Each half must hold a split point strictly inside it, on none of its faces, so that the half is judged.
+- Of the cuts that qualify, the one whose two halves read the least worst error on the split set wins, each half judged by its own law without the blend. Cuts within a part in 1e9 of each other are equal, and an equal cut goes to the axis with more grid steps.
+- A window's fit points are the fit grid's points inside its box. Where fewer than 8 of them span all three axes, as in a box under the VD ceiling that holds a staircase of a few points, they are topped up with the nearest points outside the box, one at a time, until 8 or more span the axes.
 - A window that cannot split on any axis is remembered and skipped, and the next worst window is tried.
 - Splitting stops when every window is within SPLIT_PCT, when MAX_WINDOWS is reached, or when no window over the target can split.
 
-The split target lies below LIMIT_PCT because the split set's worst points sit on the domain's cut edges, while the write decision reads the staggered points. MAX_WINDOWS departs from the plan's 64 windows, which left nfet_01v8 0.65/0.15 at about 9 % at tt over the plan's domain (a development run before commit aedb946).
+The split target lies below LIMIT_PCT because the split set's worst points sit on the domain's cut edges, while the write decision reads the staggered points. MAX_WINDOWS departs from the plan's 64 windows, which left nfet_01v8 0.65/0.15 at about 9 % at tt over the plan's domain (a development run before commit aedb946). pfet_01v8 needs the most windows, because it sits in moderate inversion over much of the domain at 110 C.
 
 A point takes the exponents of the window that holds it. Within BLEND of a shared face, they are averaged with those of the neighbouring windows, each weighted down linearly with the point's distance outside it, so the current has no step at the face. A step would leave a stack's node solve with no root. A point outside the fitted box is first moved onto it. The scalar path (`_point_exponents`) applies the same law to one point for the solves that call it point by point.
 
@@ -111,11 +130,17 @@ The stack circuit holds, per flavour, chains of one to four off devices of one g
 - An NMOS chain runs from VDD down to VVG with every gate at VVG and the bulk at ground.
 - A PMOS chain runs from VDD down to an output held at VVG with every gate and the bulk at VDD.
 
-VVG is swept over points 12.5 mV off a 25 mV grid (CHECK_STEP) across the cells' range. The reference is the bottom device's channel current.
+VVG is swept over points 12.5 mV off a 25 mV grid (CHECK_STEP) across the cells' range, and every point of every chain is judged. The reference is the bottom device's channel current.
 
-A point is judged only where the chain's top and bottom channel currents agree within JUNCTION_SHARE = 1 %. Elsewhere the inner nodes' junctions carry the difference, and there is no single chain current for a channel-only fold to match. Such points are counted in the report's junction column and left to the structural level, which is not built yet. A flavour with no judged point fails.
+The chains are channel-only, so that the fold, which carries one channel current down the chain, has one current to match.
 
-For each flavour we print the worst refined and paper errors over the judged points of the four lengths, the length and VVG of the refined worst, and the judged and junction counts. `stack_FLAVOUR_worst_pct` is the gated figure, printed for flavours whose stack-geometry device is written. `stack_FLAVOUR_all_worst_pct` gives the same error for every flavour, and `stack_FLAVOUR_paper_worst_pct` the paper level's.
+- Every chain device has junctions of area and perimeter 1e-9 (in the kit's um units). Placed without any, BSIM4 gives each inner node a default junction current that no cell has, and a three-high nfet_01v8 chain at 0.1 V then carries 9.4 % more in its top device than in its bottom one.
+- The stack deck sets gmin to 1e-21 S. The project's 1e-18 S puts 1.8e-18 A across each junction at VDD, which took 2.7 % of a four-high nfet_01v8 chain's current near 1.6 V at tt.
+- The stack deck sets reltol to 1e-4. At the default 1e-3 the inner nodes carry the current only to within a fraction of a percent of their voltage, and the top and bottom of a four-high chain read up to 1.8 % apart. At 1e-5 the sweep no longer converges.
+
+The report prints, per flavour, the worst disagreement of a chain's top and bottom channel currents over all points, so the reference's own spread stands beside each figure. Real junctions come into the structural level, which takes them from the extracted cell netlists and is not built yet.
+
+For each flavour we print the worst refined and paper errors over all points of the four lengths, the length and VVG of the refined worst, and the points judged per length. `stack_FLAVOUR_worst_pct` is the gated figure, printed for flavours whose stack-geometry device is written. `stack_FLAVOUR_all_worst_pct` gives the same error for every flavour, and `stack_FLAVOUR_paper_worst_pct` the paper level's.
 
 ## Characterised cell model
 
@@ -132,7 +157,7 @@ The model is piecewise, each piece passing through the measured current at both 
 
 The step is this fine because a 25 mV grid missed nand3_1 001 at tt by 407 % at 13 mV, beside a zero crossing where that floor is small (a development run before commit aedb946).
 
-The summary prints, per vector, the current at VVG = 0, the piece count, the flagged count and the worst check error with its VVG. Every cell is written in amperes to cells/, one file a cell (nand3_1.json). A cell whose check misses LIMIT_PCT stands on the miss list.
+The summary prints, per vector, the current at VVG = 0, the piece count, the flagged count and the worst check error with its VVG. A cell is written in amperes to cells/, one file a cell (nand3_1.json), when its worst check error over all its vectors is within LIMIT_PCT. A cell that misses is left out, and its file from an earlier run is removed, so cells/ never holds a missed cell. It stands on the miss list with its worst error.
 
 ## Cell check
 
@@ -147,7 +172,7 @@ The main job writes one folder a corner, build/models/CORNER.
 | devices.json | refined models of the written devices |
 | devices_paper.json | paper-level models of every device |
 | components.npz | junction and GIDL currents on the fit grid, not fitted yet |
-| cells/CELL.json | characterised cell models, in amperes |
+| cells/CELL.json | characterised models of the written cells, in amperes |
 | report.txt | the corner's printout |
 
 ## ngspice runner
