@@ -120,8 +120,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - LR-4
      - The PMOS fits missed at every corner even at 512 windows. Along VGS, ln I bends by 35 to 42 /V^2 in moderate inversion, 4 to 5 % over one 0.1 V gate step, and a window of a few points under the VD ceiling could not split.
      - serious
-     - Each polarity's grid lines are refined where the measured sag between two lines exceeds 1.5 %, and every gate or drain line added is mirrored onto VS across the domain's VG floor or VD ceiling. A window whose box holds too few fit points borrows its nearest ones, and a window splits along the axis whose halves read the least worst error. The domain is not cut.
-     - Devices bench rows ``pfet_01v8_worst_pct`` and ``pfet_01v8_hvt_worst_pct``, gated at every corner. ``tests/test_devices.py`` (bend lines) and ``tests/test_fitting.py::test_window_under_the_ceiling_splits_on_borrowed_points``.
+     - Each polarity's grid lines are refined where the measured sag between two lines exceeds 1.5 %, and every gate or drain line added is mirrored onto VS across the domain's VG floor or VD ceiling. A window whose box holds too few fit points to span the axes is fitted on its box grown line by line until it does, and a window splits along the axis whose halves read the least worst error. The domain is not cut for the bend. The current floor moved from 9 to 8 decades below the off current, because ln I bends into BSIM4's clamp over the last decade.
+     - Devices bench rows ``pfet_01v8_worst_pct`` and ``pfet_01v8_hvt_worst_pct``, gated at every corner. ``tests/test_devices.py`` (bend lines) and ``tests/test_fitting.py::test_window_under_the_ceiling_splits_on_borrowed_points`` and ``::test_flat_box_grows_to_the_next_lines``.
    * - LR-5
      - Chains placed without junction geometry get BSIM4's default junction current at each inner node, so a three-high nfet_01v8 chain at 0.1 V carries 9.4 % more in its top device than in its bottom one.
      - serious

@@ -52,6 +52,14 @@ class DeviceData:
         return self.vs + self.vgs
 
     @property
+    def lines(self):
+        """The distinct values of each axis, the grid lines of a fit grid."""
+        cached = self.__dict__.get("_lines")
+        if cached is None or cached[0] is not self.vs:
+            cached = self._lines = (self.vs, _grid_lines(self))
+        return cached[1]
+
+    @property
     def by_vs(self):
         """Rows in rising VS and the VS values in that order, kept for box searches."""
         cached = self.__dict__.get("_by_vs")
@@ -162,28 +170,30 @@ def _spans(data, mask):
 
 
 def _fit_mask(data, lo, hi, vt, factor=True):
-    """The fit points of a box: those inside it, topped up with the nearest
-    points outside until MIN_POINTS of them span VS, VGS and VDS.
+    """The fit points of a box: those inside it, or, where fewer than
+    MIN_POINTS of them span VS, VGS and VDS, those inside the box grown by one
+    grid line on every side, as often as it takes.
 
-    A box under the domain's VD ceiling can hold a staircase of a few points,
-    too few to fit, and without the top-up such a window could never split."""
+    A box cut by the domain's VD ceiling, VG floor or current floor can hold a
+    few points on one line, too few to fit, and without the growth such a
+    window could never split."""
     usable = _usable(data, vt, factor)
-    mask = _inside(data, lo, hi) & usable
-    if mask.sum() >= MIN_POINTS and _spans(data, mask):
-        return mask
-
-    point = _points(data)
-    distance = np.sqrt(np.sum((np.maximum(np.array(lo) - point, 0) + np.maximum(point - np.array(hi), 0)) ** 2,
-                              axis=-1))
-    order = [int(i) for i in np.argsort(np.where(usable, distance, np.inf), kind="stable") if usable[i]]
-    count = max(int(mask.sum()), MIN_POINTS)
-    while count <= len(order):
-        mask = np.zeros(len(point), dtype=bool)
-        mask[order[:count]] = True
-        if _spans(data, mask):
+    lines = data.lines
+    lo, hi = list(lo), list(hi)
+    while True:
+        mask = _inside(data, lo, hi) & usable
+        if mask.sum() >= MIN_POINTS and _spans(data, mask):
             return mask
-        count += 1
-    return mask
+        grown = False
+        for axis, line in enumerate(lines):
+            below = line[line < lo[axis] - LINE_TOLERANCE]
+            above = line[line > hi[axis] + LINE_TOLERANCE]
+            if below.size:
+                lo[axis], grown = float(below[-1]), True
+            if above.size:
+                hi[axis], grown = float(above[0]), True
+        if not grown:
+            return mask
 
 
 def _fit_problem(data, lo, hi, vt, factor=True):
@@ -343,7 +353,7 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
     if outside:
         raise ValueError(f"{outside} staggered points lie outside the domain {domain_lo} to {domain_hi}")
 
-    lines = _grid_lines(fit_grid)
+    lines = fit_grid.lines
     window = fit_window(fit_grid, domain_lo, domain_hi, vt, factor=True)
     model = _model(meta, "refined", vt, True, [window])
     splits = []

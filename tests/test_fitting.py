@@ -159,7 +159,7 @@ def test_equal_cuts_go_to_the_longest_axis(steps, axis):
 
 def test_window_under_the_ceiling_splits_on_borrowed_points():
     # Under VD <= VDD a box in the corner holds a staircase of fit points, too
-    # few to fit on their own; each half borrows its nearest points outside.
+    # few to fit on their own, so its box grows until it holds enough.
     lo, hi, steps = (0.0, -0.5, 4 * VT), (1.0, 0.0, 1.8 - 4 * VT), (10, 1, 10)
     fit_grid = device(lo, hi, steps, curvature=8.0)
     staggered = device(lo, hi, steps, staggered=True, curvature=8.0)
@@ -295,7 +295,7 @@ def test_box_with_seven_points_raises_and_eight_fits():
         fit_window(seven, lo, hi, VT, factor=True)
 
 
-def test_flat_box_takes_the_nearest_points_outside():
+def test_flat_box_grows_to_the_next_lines():
     window = fit_window(device(), (0.5, -1.0, 4 * VT), (0.5, 0.5, 0.8), VT, factor=True)
     for fitted, true in zip((window.ln_i0, window.k1, window.k2, window.k3), (LN_I0, K1, K2, K3)):
         assert fitted == pytest.approx(true, rel=1e-6)

@@ -87,7 +87,7 @@ The refined level starts from one window over the domain. While the split set re
 - On each axis a window is cut at the grid line nearest the middle of the points inside it, the lower line on a tie. Only lines that lie strictly between the box's points count.
 - Each half must hold a split point strictly inside it, on none of its faces, so that the half is judged.
 - Of the cuts that qualify, the one whose two halves read the least worst error on the split set wins, each half judged by its own law without the blend. Cuts within a part in 1e9 of each other are equal, and an equal cut goes to the axis with more grid steps.
-- A window's fit points are the fit grid's points inside its box. Where fewer than 8 of them span all three axes, as in a box under the VD ceiling that holds a staircase of a few points, they are topped up with the nearest points outside the box, one at a time, until 8 or more span the axes.
+- A window's fit points are the fit grid's points inside its box. Where fewer than 8 of them span all three axes, the box is grown by one grid line on every side, as often as it takes, and the points inside the grown box are fitted. A box cut by the VD ceiling, the VG floor or the current floor can hold a few points on one line, too few to fit, and without the growth such a window could never split. The window's own box stays as it was.
 - A window that cannot split on any axis is remembered and skipped, and the next worst window is tried.
 - Splitting stops when every window is within SPLIT_PCT, when MAX_WINDOWS is reached, or when no window over the target can split.
 
