@@ -66,10 +66,10 @@ def run_devices(corner, header, geometry_cells, folder, cache, log):
 
 def device_lines(corner, results, grid, stack_results):
     lines = [f"devices at {corner.name}, {grid.points} grid points measured"] + grid.summary() + [
-             f"  {'device':32} {'windows':>7} {'stagger %':>9} {'unseen %':>9} {'paper %':>8} written"]
+             f"  {'device':32} {'windows':>7} {'stagger %':>9} {'unseen %':>9} {'paper %':>8} written  splits stopped"]
     for r in results:
         lines.append(f"  {r.geometry.name:32} {r.windows:7d} {r.refined_split_pct:9.3f} "
-                     f"{r.refined_worst_pct:9.3f} {r.paper_worst_pct:8.2f} {'yes' if r.written else 'no'}")
+                     f"{r.refined_worst_pct:9.3f} {r.paper_worst_pct:8.2f} {'yes' if r.written else 'no':7}  {r.stop}")
     for flavour in sorted({r.geometry.flavour for r in results}):
         errors = np.concatenate([r.gate_errors_pct for r in results if r.geometry.flavour == flavour])
         lines += report.format_histogram(f"{flavour} {corner.name} refined", report.histogram(errors))

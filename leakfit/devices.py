@@ -428,6 +428,7 @@ class DeviceResult:
     gate_errors_pct: object
     paper_errors_pct: object
     windows: int
+    stop: str = ""
 
     @property
     def written(self):
@@ -451,9 +452,9 @@ def characterise(corner, header, geometries, folder, cache, log=print):
         components[g] = {name: values[keep] for name, values in extra.items()}
         split_grid, _ = above_floor(store.data(g, polarity_points(corner, g.polarity, own, split=True))[0], off[g])
         paper = fitting.fit_paper(fit_grid, *domain(corner, g.polarity, "paper"), corner.vt, meta)
-        refined, _ = fitting.fit_refined(fit_grid, split_grid, lo, hi, corner.vt, meta,
-                                         limit_pct=SPLIT_PCT, max_windows=MAX_WINDOWS)
-        fits[g] = (paper, refined, split_grid)
+        refined, split_log = fitting.fit_refined(fit_grid, split_grid, lo, hi, corner.vt, meta,
+                                                 limit_pct=SPLIT_PCT, max_windows=MAX_WINDOWS)
+        fits[g] = (paper, refined, split_grid, split_log.stop)
         log(f"device {g.name} at {corner.name}: {len(refined.windows)} windows, "
             f"{time.monotonic() - start:.1f} s")
 
@@ -487,7 +488,7 @@ def characterise(corner, header, geometries, folder, cache, log=print):
 
     results = []
     for g in geometries:
-        paper, refined, split_grid = fits[g]
+        paper, refined, split_grid, stop = fits[g]
         reference, _ = above_floor(gate[g], off[g])
         gate_errors = fitting.errors_pct(refined, reference)
         paper_domain = in_domain(corner, g.polarity, reference.vs, reference.vgs, reference.vds, "paper")
@@ -497,7 +498,7 @@ def characterise(corner, header, geometries, folder, cache, log=print):
         split_errors = fitting.errors_pct(refined, staggered_part(polarity_lines[g.polarity], split_grid))
         results.append(DeviceResult(g, paper, refined, float(np.max(paper_errors)),
                                     float(np.max(gate_errors)), float(np.max(split_errors)),
-                                    gate_errors, paper_errors, len(refined.windows)))
+                                    gate_errors, paper_errors, len(refined.windows), stop))
     count = sum(len(points[0]) for points in own.values())
     log(f"devices {corner.name}: {len(geometries)} geometries, {count} gate points, "
         f"{len(store.rows)} grid points, {time.monotonic() - start:.1f} s")

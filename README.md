@@ -27,9 +27,9 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `cache` | ngspice results under build/cache, keyed by deck content |
 | `model` | the device model and its windows |
 | `fitting` | the paper and refined device fits, window splitting, the gate set |
-| `devices` | the device circuit, fit domain and grids, device characterisation per corner |
+| `devices` | the device circuit, fit domain, grid lines that follow the bend, the point store, device characterisation per corner |
 | `stacks` | the series fold: closed form and bracketed solve |
-| `chains` | the stack circuit and the fold checked against direct chains |
+| `chains` | the stack circuit of channel-only chains and the fold checked against them |
 | `pieces` | piecewise two-parameter models of a current against VVG |
 | `cells` | the cell circuit and the characterised model per input vector |
 | `report` | worst and least pickers, histograms, figure lines for signoff |

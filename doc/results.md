@@ -1,106 +1,138 @@
 # Results
 
-These are the figures of the device fits, stack folds and characterised cell models at the three corners. Every figure comes from one of the runs below, on commit 75d1dbd unless named otherwise. The benches and the main job characterise separately and agree to the last printed digit.
+These are the figures of the device fits, stack folds and characterised cell models at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
 
 | run | command | gives |
 |---|---|---|
-| S | `signoff run signoff/leakfit.toml` (benches devices and cells, one run a corner) | the gated and stretch figures |
-| M | `python3 -m leakfit run` (the main job, three corner workers) | windows, staggered errors, per-vector tables, wall times |
-| M2 | the main job again, on commit 0375368, whose report also counts judged stack points per chain length | those counts; every other figure equal to run M |
-| T | `python3 -m pytest -s tests/test_timing.py` | DC timing of each corner circuit |
+| M | `python3 -m leakfit run` (the main job, three corner workers) | every table below but the last |
+| R | the main job's tt corner (`cli.corner_job`) with LOWEST_VVG set to -0.3 V in the running copy, beside run M on the same machine | the cost of the deeper range |
+| T | `python3 -m pytest tests/test_second_simulation.py` | the second simulation of cell and device currents |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
 
 ## Devices
 
-Worst unseen error of each flavour, run S. The refined figure covers the written devices. A PMOS flavour has no written device, so its refined figure covers every device and stands on a stretch row.
+Worst unseen error of each flavour, run M. Every device of every flavour is written at every corner, so the refined figure covers all of them and is the gated figure.
 
 | flavour | tt refined | ss refined | ff refined | tt paper | ss paper | ff paper |
 |---|---|---|---|---|---|---|
-| nfet_01v8 | 4.55 | 4.47 | 4.09 | 172 | 156 | 169 |
-| nfet_01v8_lvt | 4.36 | 4.06 | 4.49 | 92.9 | 78.5 | 80.5 |
-| nfet_g5v0d10v5 | 3.75 | 3.93 | 3.53 | 60.7 | 55.7 | 65.0 |
-| pfet_01v8 (not written) | 10.45 | 7.05 | 13.21 | 201 | 155 | 186 |
-| pfet_01v8_hvt (not written) | 5.06 | 4.96 | 6.79 | 160 | 111 | 170 |
+| nfet_01v8 | 4.00 | 3.96 | 4.18 | 151 | 119 | 157 |
+| nfet_01v8_lvt | 4.09 | 4.01 | 3.89 | 107 | 82 | 85 |
+| nfet_g5v0d10v5 | 4.38 | 4.46 | 3.83 | 69 | 72 | 74 |
+| pfet_01v8 | 4.03 | 4.51 | 4.60 | 235 | 199 | 272 |
+| pfet_01v8_hvt | 4.00 | 4.01 | 4.02 | 150 | 75 | 175 |
 
 Per device, run M. A device is written when its staggered error is within 5 %.
 
-| device | windows tt / ss / ff | staggered % tt / ss / ff | unseen % tt / ss / ff |
-|---|---|---|---|
-| nfet_01v8 0.42/0.15 | 403 / 332 / 481 | 3.97 / 3.93 / 3.98 | 4.22 / 4.08 / 4.05 |
-| nfet_01v8 0.65/0.15 | 393 / 342 / 456 | 3.90 / 3.97 / 3.91 | 4.55 / 4.47 / 4.09 |
-| nfet_01v8_lvt 0.42/0.15 | 431 / 349 / 478 | 3.91 / 3.96 / 3.97 | 4.30 / 4.06 / 4.49 |
-| nfet_01v8_lvt 0.65/0.15 | 428 / 356 / 457 | 3.83 / 3.96 / 3.96 | 4.36 / 4.04 / 4.15 |
-| nfet_g5v0d10v5 8/0.5 | 206 / 170 / 255 | 3.97 / 3.83 / 3.86 | 3.75 / 3.93 / 3.53 |
-| pfet_01v8 0.42/0.15 | 512 / 512 / 512 | 7.25 / 6.40 / 21.72 | 8.26 / 6.49 / 13.21 |
-| pfet_01v8 1/0.15 | 512 / 512 / 512 | 11.45 / 6.62 / 22.17 | 10.45 / 7.05 / 13.09 |
-| pfet_01v8_hvt 0.42/0.15 | 512 / 339 / 512 | 5.98 / 5.43 / 6.09 | 5.06 / 4.20 / 6.79 |
-| pfet_01v8_hvt 1/0.15 | 512 / 386 / 512 | 6.27 / 5.95 / 6.61 | 4.69 / 4.96 / 6.39 |
+| device | windows tt / ss / ff | staggered % tt / ss / ff | unseen % tt / ss / ff | paper % tt / ss / ff |
+|---|---|---|---|---|
+| nfet_01v8 0.42/0.15 | 348 / 289 / 371 | 3.98 / 3.97 / 3.91 | 3.81 / 3.92 / 3.92 | 151 / 99 / 157 |
+| nfet_01v8 0.65/0.15 | 320 / 260 / 336 | 3.99 / 3.99 / 4.14 | 4.00 / 3.96 / 4.18 | 149 / 119 / 154 |
+| nfet_01v8_lvt 0.42/0.15 | 455 / 443 / 460 | 3.96 / 3.98 / 3.96 | 4.09 / 3.72 / 3.89 | 107 / 81 / 85 |
+| nfet_01v8_lvt 0.65/0.15 | 505 / 473 / 482 | 3.96 / 3.96 / 3.90 | 3.80 / 4.01 / 3.88 | 88 / 82 / 84 |
+| nfet_g5v0d10v5 8/0.5 | 178 / 176 / 195 | 3.87 / 3.92 / 3.94 | 4.38 / 4.46 / 3.83 | 69 / 72 / 74 |
+| pfet_01v8 0.42/0.15 | 1180 / 729 / 1291 | 3.99 / 4.03 / 4.55 | 4.01 / 4.51 / 4.60 | 235 / 199 / 213 |
+| pfet_01v8 1/0.15 | 1088 / 884 / 1074 | 3.99 / 4.72 / 3.99 | 4.03 / 3.93 / 3.99 | 198 / 173 / 272 |
+| pfet_01v8_hvt 0.42/0.15 | 628 / 664 / 710 | 3.98 / 3.98 / 4.00 | 4.00 / 4.01 / 4.02 | 150 / 68 / 156 |
+| pfet_01v8_hvt 1/0.15 | 177 / 185 / 281 | 3.92 / 3.97 / 3.98 | 3.78 / 3.73 / 3.97 | 123 / 75 / 175 |
 
-- The NMOS flavours are written at every corner. No PMOS device meets 5 % at its staggered points within 512 windows, so none is written, and each stands on signoff/pending with its errors.
-- The paper level, one window over the domain with the factor dropped, misses by 56 to 201 % across the whole domain. It is a study figure.
-- Before commit aedb946 the refined fit split on the staggered points to 5 % and the gate set drew face points from every device's windows. A development run at tt of that code read 6.3 to 8.1 % unseen on the NMOS devices that its staggered points had passed, which is the second review's case on devices. The split set now reads window faces and edges, and the split target is 4 %.
+- pfet_01v8 needs the most windows, 730 to 1,290, because it sits in moderate inversion over much of the domain at 110 C. pfet_01v8_hvt, the PMOS that the cells use, needs 180 to 710. This is far from the paper's few numbers per device, and signoff/pending lists it as a weakness.
+- pfet_01v8 at ss and ff has the least margin, 4.5 to 4.7 % against the 5 % limit.
+- The paper level, one window over the domain with the factor dropped, misses by 68 to 272 %. It is a study figure.
+
+The grid lines that each polarity added for the bend, run M. The base grid has 22 to 24 lines an axis.
+
+| corner | NMOS lines VS / VGS / VDS | PMOS lines VS / VGS / VDS | PMOS gate lines added |
+|---|---|---|---|
+| tt | 26 / 29 / 30 | 26 / 32 / 31 | -0.25 to +0.45 V, every 0.1 V |
+| ss | 24 / 27 / 28 | 23 / 29 / 27 | -0.15 to +0.45 V, every 0.1 V |
+| ff | 26 / 30 / 31 | 29 / 36 / 34 | -0.45 to +0.45 V, every 0.1 V |
+
+- The gate lines follow the bend as measured, and they reach down to VGS = -0.45 V only at ff. The drain lines added near 1.8 to 2.35 V are mirrors of the VS lines that the gate lines brought onto the VG floor.
+- Before the grid followed the bend and before a sparse window could grow its box, every PMOS device stopped at the 512-window cap at 5.4 to 22 % staggered (the main job on commit 75d1dbd). At ff, pfet_01v8 1/0.15 then reached 1,199 windows and stopped with no split left at 6.34 %, at a point on the VG floor that lay between grid nodes (a development run of this grid before the base lines met the domain's edges).
 
 ## Stacks
 
-Worst error of the refined fold against direct chains of one to four devices, run S. The paper column is the closed form with paper-level fits.
+Worst error of the refined fold against direct channel-only chains of one to four devices, run M. Every VVG point of every chain is judged. The chain column is the worst disagreement of a chain's top and bottom channel currents in ngspice, the reference's own spread.
 
-| flavour | tt | ss | ff | paper tt / ss / ff |
+| flavour | refined % tt / ss / ff | paper % tt / ss / ff | chain % tt / ss / ff | points per length tt / ss / ff |
 |---|---|---|---|---|
-| nfet_01v8 0.65/0.15 | 3.52 | 3.42 | 3.13 | 82.0 / 92.7 / 67.3 |
-| nfet_01v8_lvt 0.65/0.15 | 2.88 | 3.25 | 3.36 | 95.3 / 88.2 / 222 |
-| nfet_g5v0d10v5 8/0.5 | 3.14 | 2.80 | 3.59 | 224 / 204 / 239 |
-| pfet_01v8 1/0.15 (stretch) | 6.67 | 2.06 | 8.25 | 96.6 / 96.1 / 98.4 |
-| pfet_01v8_hvt 1/0.15 (stretch) | 3.17 | 4.47 | 4.68 | 69.8 / 59.8 / 88.4 |
+| nfet_01v8 0.65/0.15 | 2.78 / 3.12 / 2.86 | 336 / 319 / 394 | 0.880 / 1.591 / 0.176 | 85 / 77 / 91 |
+| nfet_01v8_lvt 0.65/0.15 | 1.94 / 2.75 / 2.42 | 271 / 280 / 262 | 0.007 / 0.017 / 0.006 | 85 / 77 / 91 |
+| pfet_01v8 1/0.15 | 3.17 / 3.10 / 3.09 | 96 / 96 / 98 | 0.002 / 0.001 / 0.002 | 85 / 77 / 91 |
+| pfet_01v8_hvt 1/0.15 | 3.38 / 3.36 / 3.70 | 71 / 80 / 84 | 0.001 / 0.002 / 0.001 | 85 / 77 / 91 |
+| nfet_g5v0d10v5 8/0.5 | 2.75 / 2.17 / 2.50 | 250 / 245 / 265 | 0.182 / 0.256 / 0.154 | 85 / 77 / 91 |
 
-A point is judged only where the chain's top and bottom devices carry the same channel current within 1 %. Judged points per chain length (1/2/3/4 devices, of 79 VVG points at tt, 71 at ss and 85 at ff), run M2:
-
-| flavour | tt | ss | ff |
-|---|---|---|---|
-| nfet_01v8 | 79/5/1/1 | 71/2/0/1 | 85/14/3/1 |
-| nfet_01v8_lvt | 79/35/13/5 | 71/10/2/1 | 85/85/57/27 |
-| nfet_g5v0d10v5 | 79/44/28/21 | 71/33/21/14 | 85/54/39/29 |
-| pfet_01v8 | 79/79/79/79 | 71/71/71/71 | 85/85/85/84 |
-| pfet_01v8_hvt | 79/79/0/0 | 71/0/0/0 | 85/85/85/85 |
-
-- The worst NMOS stack points are single devices at the edges of the VVG range. With the refined domain cut at 4 vT, nfet_g5v0d10v5 chains of four read 7.2 % at tt (a development run before commit aedb946), because their bottom devices sit at 0.5 vT. The refined domain now reaches vT/4.
-- For nfet_01v8 the inner junctions carry more than 1 % of a chain's current almost everywhere, so its stack row checks chains of two to four at only a few points near VVG = 0. This weakness stands on signoff/pending as weak:stack-scope until the structural level adds the junctions.
+- Chains of two to four are judged at every point, as single devices are. With default junctions the nfet_01v8 chains of two to four were judged at only 1 to 14 of 71 to 85 points (commit 0375368).
+- The nfet_01v8 chain of four still reads 1.59 % apart top to bottom at ss near 1.2 V, where it carries about 3e-16 A. signoff/pending lists this spread.
+- The DR-6 chains of nand3_1 and o211ai_1, folded with the model that characterisation writes for nfet_01v8 0.65/0.15, read within 1.63 % of channel-only ngspice chains at 0, 0.1 and 0.2 V (`tests/test_chains.py`, in a development run of this grid). The same model on the old default-junction chains read +5.58 % on nand3_1 000 at 0.2 V, and the fit that the old test made read the same to three decimals, so the default junctions, not the model, made that figure. The old test still passed because pytest's `approx` with only `rel` keeps an absolute tolerance of 1e-12 A, larger than every chain current.
 
 ## Cells
 
-Worst error of the characterised model over every 0/1 vector, run S.
+Worst error of the characterised model over every 0/1 vector, run M.
 
 | cell | tt | ss | ff |
 |---|---|---|---|
-| nand3_1 | 4.48 | 1.28 | 1.02 |
-| nor2_2 | 1.09 | 1.68 | 1.00 |
+| nand3_1 | 4.48 | 1.28 | 1.05 |
+| nor2_2 | 1.08 | 1.68 | 1.05 |
 
 Per vector at tt, run M. I(0) is the VGND pin current at VVG = 0.
 
 | cell | vector | I(0) pA | pieces | linear | worst % | at VVG |
 |---|---|---|---|---|---|---|
 | nand3_1 | 000 | 0.4285 | 29 | 8 | 4.48 | 0.006 |
-| nand3_1 | 001 | 1.3136 | 32 | 9 | 1.00 | 1.052 |
+| nand3_1 | 001 | 1.3136 | 32 | 8 | 1.00 | 1.054 |
 | nand3_1 | 010 | 1.1854 | 31 | 7 | 1.01 | 0.009 |
-| nand3_1 | 011 | 13.2098 | 34 | 4 | 1.00 | 1.045 |
-| nand3_1 | 100 | 1.2737 | 31 | 8 | 1.00 | 1.431 |
-| nand3_1 | 101 | 10.3836 | 32 | 4 | 1.00 | 0.960 |
-| nand3_1 | 110 | 10.0259 | 36 | 3 | 1.00 | 0.966 |
-| nand3_1 | 111 | 45.1453 | 38 | 4 | 1.00 | 0.904 |
-| nor2_2 | 00 | 52.8452 | 36 | 2 | 1.00 | 0.825 |
-| nor2_2 | 01 | 27.9895 | 36 | 1 | 1.00 | 0.835 |
-| nor2_2 | 10 | 29.1401 | 34 | 3 | 1.09 | 1.518 |
+| nand3_1 | 011 | 13.2098 | 34 | 4 | 1.00 | 1.044 |
+| nand3_1 | 100 | 1.2737 | 31 | 8 | 1.00 | 1.429 |
+| nand3_1 | 101 | 10.3836 | 33 | 4 | 1.00 | 0.960 |
+| nand3_1 | 110 | 10.0259 | 37 | 3 | 1.00 | 0.966 |
+| nand3_1 | 111 | 45.1453 | 38 | 4 | 1.00 | -0.005 |
+| nor2_2 | 00 | 52.8452 | 37 | 2 | 1.00 | 0.826 |
+| nor2_2 | 01 | 27.9895 | 38 | 1 | 1.00 | -0.279 |
+| nor2_2 | 10 | 29.1401 | 35 | 4 | 1.00 | 0.539 |
 | nor2_2 | 11 | 12.3965 | 30 | 5 | 1.08 | 0.099 |
 
 - The nand3_1 vectors with a single high input, and 000, change sign near VVG = 0. Their error floor is 1 % of a small I(0), so they set the cell's worst figure. On the plan's 25 mV grid, nand3_1 001 read 407 % at 13 mV (a development run at tt before commit aedb946). The 1 mV grid and lines for pieces steeper than 100 /V hold it to 1 %.
 - At ff the pin currents at VVG = 0 are 3 to 31 times those at tt (nand3_1 111 reads 1406 pA).
+- A cell that misses is no longer written. No cell missed at any corner in run M.
 
-## Wall time and DC timing
+## Second simulation
 
-| corner | devices bench, run S | main job corner, run M |
+Run T builds its own decks and reads them against the written models (tt, VVG = 0.4123 V for the cell). The cell's current is positive out of the VGND pin.
+
+| item | second deck | written model or device deck | difference |
+|---|---|---|---|
+| nand3_1 111 | +21.0517 pA | +21.0050 pA | -0.22 % |
+| nand3_1 000 | -3.95328 pA | -3.92118 pA | -0.81 % |
+| nfet_01v8 0.65/0.15 channel | 2.765189e-13 A | 2.765189e-13 A | below 1e-15 |
+| nfet_01v8_lvt 0.65/0.15 channel | 3.230785e-12 A | 3.230785e-12 A | 0 |
+| pfet_01v8 1/0.15 channel | 3.932275e-10 A | 3.932275e-10 A | 0 |
+| pfet_01v8_hvt 1/0.15 channel | 1.809189e-13 A | 1.809189e-13 A | below 1e-14 |
+| nfet_g5v0d10v5 8/0.5 channel | 2.240058e-11 A | 2.240058e-11 A | 0 |
+
+The device points sit at VS = 0.2 V, VGS = -0.1 V and VDS = 1.0 V in the frame. The second cell deck agrees with an earlier separate deck's readings (+21.05 and -3.95 pA) within 0.1 %. These figures come from a development run of run T on the same cell and device decks, before commit bd56189.
+
+## Cost of the deeper range
+
+The lowest VVG moved from -0.3 to -0.45 V. Runs M and R give the cost at tt.
+
+| item | -0.3 V (run R) | -0.45 V (run M) |
 |---|---|---|
-| tt_110C_1v80 | 247 s | 243 s |
-| ss_110C_1v60 | 177 s | 178 s |
-| ff_110C_1v95 | 319 s | 324 s |
+| device grid points measured | 71,523 | 99,237 |
+| windows, all nine devices | 4,347 | 4,879 |
+| cell fine-grid points a vector | 1,969 | 2,119 |
+| stack check points a chain | 79 | 85 |
+| tt corner wall time | 387 s | 483 s |
 
-The cells bench took about 2 s a corner in run S, because run M had left its ngspice results in the cache. Run T loads each corner circuit and runs 100 DC points in 0.5 to 2.1 s, with the load included.
+Both runs shared the machine with other work and found ngspice's results partly in the cache, so the wall times compare roughly.
+
+## Wall time
+
+| corner | main job corner, run M | of which devices |
+|---|---|---|
+| tt_110C_1v80 | 483 s | 290 s |
+| ss_110C_1v60 | 381 s | 214 s |
+| ff_110C_1v95 | 540 s | 337 s |
+
+Most of the rest of each corner is the stack check, whose fold evaluates every window of the 1,000-window PMOS models at each step.
