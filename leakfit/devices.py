@@ -223,16 +223,13 @@ def mirrored(corner, polarity, own, added):
 
     def new(axis, values, lines_now):
         return sorted({round(float(v), 9) for v in values if lo[axis] < v < hi[axis]
-                       and np.min(np.abs(lines_now - v)) > LINE_TOLERANCE})
+                       and np.min(np.abs(lines_now - v)) > fitting.LINE_TOLERANCE})
 
     source = new(0, [floor - v for v in added[1]] + [ceiling - v for v in added[2]], own[0])
     every = list(added[0]) + source
     gate = new(1, [floor - v for v in every], own[1])
     drain = new(2, [ceiling - v for v in every], own[2])
     return source, gate, drain
-
-
-LINE_TOLERANCE = 1e-9
 
 
 def bend_sags(corner, store, group, off, probes):

@@ -49,7 +49,7 @@ The domain is a box in frame voltages. Points whose gate would lie outside the r
 | SPLIT_PCT | 4 % | split target on the split set |
 | LIMIT_PCT | 5 % | device, stack and cell limit |
 | MAX_WINDOWS | 2048 | windows a device |
-| BLEND | 0.05 V | blend width at a shared face |
+| BLEND | 0.02 V | blend width at a shared face |
 
 The lowest VVG lies below the deepest sleep-entry kick with margin. Blocks of nand3_1 and nor2_2 with the paper's footer sizing kick VVG to -0.30 to -0.37 V at every corner, so a range that starts at -0.3 V would leave every such block's V0 outside it. Below about -0.3 V the sources and drains on VGND are forward biased against the grounded bulk, and the cells' pin current carries that forward junction current as measured.
 
@@ -94,6 +94,8 @@ The refined level starts from one window over the domain. While the split set re
 The split target lies below LIMIT_PCT because the split set's worst points sit on the domain's cut edges, while the write decision reads the staggered points. MAX_WINDOWS departs from the plan's 64 windows, which left nfet_01v8 0.65/0.15 at about 9 % at tt over the plan's domain (a development run before commit aedb946). pfet_01v8 needs the most windows, because it sits in moderate inversion over much of the domain at 110 C.
 
 A point takes the exponents of the window that holds it. Within BLEND of a shared face, they are averaged with those of the neighbouring windows, each weighted down linearly with the point's distance outside it, so the current has no step at the face. A step would leave a stack's node solve with no root. A point outside the fitted box is first moved onto it. The scalar path (`_point_exponents`) applies the same law to one point for the solves that call it point by point.
+
+BLEND was 0.05 V while windows were a grid step or more wide. The bend lines make windows as narrow as 0.025 V, and a 0.05 V blend then mixes in the laws of windows two or three steps away, each extrapolated past its box. On the same windows of pfet_01v8_hvt 1/0.15 at tt, the gate set read 5.43 % with a 0.05 V blend, 4.16 % with 0.02 V and 6.77 % with none (a development run of this grid with the floor at 9 decades).
 
 ## Writing a device and its gated figure
 

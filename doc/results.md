@@ -38,6 +38,7 @@ Per device, run M. A device is written when its staggered error is within 5 %.
 
 - pfet_01v8 needs the most windows, 730 to 1,290, because it sits in moderate inversion over much of the domain at 110 C. pfet_01v8_hvt, the PMOS that the cells use, needs 180 to 710. This is far from the paper's few numbers per device, and signoff/pending lists it as a weakness.
 - pfet_01v8 at ss and ff has the least margin, 4.5 to 4.7 % against the 5 % limit.
+- Choosing the cut by the halves' worst error, rather than always along the longest axis, roughly halved the windows: pfet_01v8_hvt 1/0.15 at ff reached the split target with 298 windows instead of 623 (development runs of an earlier grid, the same data for both).
 - The paper level, one window over the domain with the factor dropped, misses by 68 to 272 %. It is a study figure.
 
 The grid lines that each polarity added for the bend, run M. The base grid has 22 to 24 lines an axis.
