@@ -145,5 +145,5 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - R-4
      - The DR-6 chain test passed where the written nfet_01v8 model read +5.6 % on nand3_1 000 at 0.2 V, because its chains had default junctions and because pytest's ``approx`` with only ``rel`` keeps a default absolute tolerance of 1e-12 A, larger than every chain current. Several other tests compared sub-pA currents the same way.
      - serious
-     - The chain test uses the model that the characterisation writes, on channel-only chains, with ``abs=0``. Every ``approx`` on a current sets ``abs=0``.
+     - The chain test uses the model that the characterisation writes, on channel-only chains, with ``abs=0``. Every ``approx`` on a leakage current sets ``abs=0``.
      - ``tests/test_chains.py``, ``tests/test_ngspice.py``, ``tests/test_pieces.py`` and ``tests/test_stacks.py``

@@ -66,7 +66,11 @@ Worst error of the refined fold against direct channel-only chains of one to fou
 
 - Chains of two to four are judged at every point, as single devices are. With default junctions the nfet_01v8 chains of two to four were judged at only 1 to 14 of 71 to 85 points (commit 0375368).
 - The nfet_01v8 chain of four still reads 1.59 % apart top to bottom at ss near 1.2 V, where it carries about 3e-16 A. signoff/pending lists this spread.
-- The DR-6 chains of nand3_1 and o211ai_1, folded with the model that characterisation writes for nfet_01v8 0.65/0.15, read within 1.63 % of channel-only ngspice chains at 0, 0.1 and 0.2 V (`tests/test_chains.py`, in a development run of this grid). The same model on the old default-junction chains read +5.58 % on nand3_1 000 at 0.2 V, and the fit that the old test made read the same to three decimals, so the default junctions, not the model, made that figure. The old test still passed because pytest's `approx` with only `rel` keeps an absolute tolerance of 1e-12 A, larger than every chain current.
+- The DR-6 chains of nand3_1 and o211ai_1, folded with the model that characterisation writes for nfet_01v8 0.65/0.15, read within 1.55 and 1.63 % of channel-only ngspice chains at 0, 0.1 and 0.2 V in two development runs of `tests/test_chains.py` on earlier grids. On the grid of commit 114cfa2 the test passes its 5 % bound, and its figures were not printed. The same model on the old default-junction chains read +5.58 % on nand3_1 000 at 0.2 V, and the fit that the old test made read the same to three decimals, so the default junctions, not the model, made that figure. The old test still passed because pytest's `approx` with only `rel` keeps an absolute tolerance of 1e-12 A, larger than every chain current.
+
+## Planted fault
+
+The fault fold_k2_k3_swapped exchanges K2 and K3 in the series fold. In the two-core CI run of commit 2d287a8, the nfet_01v8 fold under the fault found no balanced chain at any corner and printed no stack figure. signoff counted that as caught, but not on a value. The nfet_01v8_lvt stack row read 2.9e32 % at tt, 3.8e30 % at ss and 1.0e33 % at ff, so the fault is now judged on that row.
 
 ## Cells
 
