@@ -59,7 +59,7 @@ A point more than FLOOR_DECADES decades below the device's off current (VS = 0, 
 
 ln I bends into that clamp over the decade above it. With the floor at 9 decades, pfet_01v8_hvt 0.42/0.15 at ss read 6.19 % at a staggered point 8.69 decades below its off current, and pfet_01v8 0.42/0.15 read 6.28 % at 8.89 decades, while no staggered point of either above 8 decades read more than 4.00 % (development runs of this grid, before the floor moved to 8 decades). Such currents lie near 1e-21 A, far below the 1 % of a cell's current at VVG = 0 that the cell checks use as their floor.
 
-- The base lines are GRID_STEP apart on each axis, with every domain end of either polarity added. Below 4 vT the VDS lines halve, at 4, 2, 1, 0.5 and 0.25 vT.
+- Each polarity has base lines GRID_STEP apart, with its domain's ends added. VS lines run up from the low rail, VGS lines sit on multiples of GRID_STEP, and VDS lines run down from the rail span (high rail less low rail), so the VG floor (VS + VGS = low rail) and the VD ceiling (VS + VDS = high rail) pass through grid nodes. Below 4 vT the VDS lines halve, at 4, 2, 1, 0.5 and 0.25 vT.
 - Each polarity then refines its own lines where ln I bends (below). A polarity's fit grid is every crossing of its lines that lies in its domain.
 - The split set is the polarity's half-step lattice without the fit points. Its points lie half a step off the grid in one, two or all three axes, so it reads window faces and edges as well as interiors.
 - The staggered points are the part of the split set that lies half a step off in all three axes.
@@ -71,7 +71,7 @@ At 110 C, ln I of the PMOS bends by 35 to 42 /V^2 along VGS in moderate inversio
 
 - Every point half a step off the lines in one axis, with the other two on lines, is a probe. Its sag is ln I at the probe less the mean of ln I at the two neighbouring line points, with the factor (1 - exp(-VDS/vT)) divided out. A polarity reads the worst sag over its devices, at points above each device's floor.
 - An interval whose sag exceeds BEND_PCT gets its mid-line, and its two halves are probed again. There are at most BEND_LEVELS rounds, so a 0.1 V step halves at most twice.
-- The domain's VG floor and VD ceiling cut the VS-VGS and VS-VDS cells along a diagonal. Along it the source moves while the gate or drain stays put, and a window near the edge has only the diagonal's nodes to fit. Each gate line added is therefore mirrored onto VS across the VG floor (VS = floor - VGS), and each drain line across the VD ceiling (VS = ceiling - VDS), where that VS lies in the domain and is not a line yet.
+- The domain's VG floor and VD ceiling cut the VS-VGS and VS-VDS cells along a diagonal. Along it the source moves while the gate or drain stays put, and a window near the edge has only the diagonal's nodes to fit. Every line added is therefore mirrored across both edges: a gate line onto VS across the VG floor (VS = low rail - VGS), a drain line onto VS across the VD ceiling (VS = high rail - VDS), and every VS line added, by the bend or by a mirror, onto VGS and VDS the same way, where the mirror lies in the domain and is not a line yet. Without mirrored lines, pfet_01v8 1/0.15 at ff stopped with no split left at 6.34 % staggered, on a point of the VG floor that lay between nodes (a development run with splits along the longest axis).
 
 Every point set of a corner goes through one point store, so a point that two sets share is simulated once. The report prints each polarity's line counts and the lines that the bend added.
 

@@ -50,7 +50,7 @@ The grid lines that each polarity added for the bend, run M. The base grid has 2
 | ff | 26 / 30 / 31 | 29 / 36 / 34 | -0.45 to +0.45 V, every 0.1 V |
 
 - The gate lines follow the bend as measured, and they reach down to VGS = -0.45 V only at ff. The drain lines added near 1.8 to 2.35 V are mirrors of the VS lines that the gate lines brought onto the VG floor.
-- Before the grid followed the bend and before a sparse window could grow its box, every PMOS device stopped at the 512-window cap at 5.4 to 22 % staggered (the main job on commit 75d1dbd). At ff, pfet_01v8 1/0.15 then reached 1,199 windows and stopped with no split left at 6.34 %, at a point on the VG floor that lay between grid nodes (a development run of this grid before the base lines met the domain's edges).
+- Before the grid followed the bend and before a sparse window could grow its box, every PMOS device stopped at the 512-window cap at 5.4 to 22 % staggered (the main job on commit 75d1dbd). With the gate lines refined but not yet mirrored, pfet_01v8 1/0.15 at ff reached 1,199 windows and stopped with no split left at 6.34 %, at a point on the VG floor that lay between grid nodes (a development run with splits along the longest axis).
 
 ## Stacks
 
