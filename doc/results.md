@@ -41,7 +41,7 @@ Per device, run M. A device is written when its staggered error is within 5 %.
 - Choosing the cut by the halves' worst error, rather than always along the longest axis, roughly halved the windows: pfet_01v8_hvt 1/0.15 at ff reached the split target with 298 windows instead of 623 (development runs of an earlier grid, the same data for both).
 - The paper level, one window over the domain with the factor dropped, misses by 68 to 272 %. It is a study figure.
 
-The grid lines that each polarity added for the bend, run M. The base grid has 22 to 24 lines an axis.
+The grid lines that each polarity added for the bend, run M. The base grid has 21 to 28 lines an axis (21, 22 and 25 at ss; 24, 26 and 28 at ff).
 
 | corner | NMOS lines VS / VGS / VDS | PMOS lines VS / VGS / VDS | PMOS gate lines added |
 |---|---|---|---|
@@ -49,7 +49,7 @@ The grid lines that each polarity added for the bend, run M. The base grid has 2
 | ss | 24 / 27 / 28 | 23 / 29 / 27 | -0.15 to +0.45 V, every 0.1 V |
 | ff | 26 / 30 / 31 | 29 / 36 / 34 | -0.45 to +0.45 V, every 0.1 V |
 
-- The gate lines follow the bend as measured, and they reach down to VGS = -0.45 V only at ff. The drain lines added near 1.8 to 2.35 V are mirrors of the VS lines that the gate lines brought onto the VG floor.
+- The gate lines follow the bend as measured, and they reach down to VGS = -0.45 V only at ff. The drain lines added near 1.8 to 2.35 V are mirrors, across the VD ceiling, of the VS lines that the bend added or that the gate lines brought onto the VG floor.
 - Before the grid followed the bend and before a sparse window could grow its box, every PMOS device stopped at the 512-window cap at 5.4 to 22 % staggered (the main job on commit 75d1dbd). With the gate lines refined but not yet mirrored, pfet_01v8 1/0.15 at ff reached 1,199 windows and stopped with no split left at 6.34 %, at a point on the VG floor that lay between grid nodes (a development run with splits along the longest axis).
 
 ## Stacks
