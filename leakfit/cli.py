@@ -89,6 +89,14 @@ def device_lines(corner, results, grid, stack_results):
 
 
 # MAIN JOB
+# Each corner runs in its own worker, which prints a line as each device,
+# the stack check and each cell finishes, so a long run shows where it is.
+
+def progress(corner_name, out=sys.stdout):
+    def say(line):
+        print(f"progress {corner_name}: {line}", file=out, flush=True)
+    return say
+
 
 def corner_job(arguments):
     corner_name, netlists, out = arguments
@@ -102,9 +110,14 @@ def corner_job(arguments):
     _, characterised = folder_netlists(netlists, CHARACTERISED)
     _, geometry_cells = folder_netlists(netlists, CHARACTERISED + GEOMETRY_ONLY)
     start = time.monotonic()
+    say = progress(corner.name)
 
-    results, components, grid, stack_results = run_devices(corner, header, geometry_cells, run, cache,
-                                                           lines.append)
+    def log(line):
+        lines.append(line)
+        say(line)
+
+    results, components, grid, stack_results = run_devices(corner, header, geometry_cells, run, cache, log)
+    say(f"stacks checked, {time.monotonic() - start:.1f} s")
     folder = Path(out) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     save_models(folder / "devices.json", [r.refined for r in results if r.written])
@@ -119,6 +132,7 @@ def corner_job(arguments):
     for name, cell in characterised.items():
         netlist = Path(netlists) / f"{name}.spice"
         result = cells.characterise(corner, header, netlist, cell, run, cache)
+        say(f"cell {cell.short_name}: worst {result.worst_pct:.3f} %, {time.monotonic() - start:.1f} s")
         lines += cells.summary(result)
         if cells.write_if_passing(result, folder / "cells") is None:
             misses.append(f"miss:{cell.short_name}/{corner.name}  left out of cells/: worst "

@@ -1,3 +1,4 @@
+import hashlib
 import time
 from collections import Counter
 from dataclasses import dataclass
@@ -362,16 +363,17 @@ class PointStore:
         self.saves = [g.vector() for g in self.geometries] + [g.vector(q) for g in self.geometries
                                                                for q in COMPONENTS]
         self.rows = {}
+        self.found = {}
         self.values = {name: np.empty(0) for name in self.saves}
 
     @staticmethod
     def _keys(points):
         return [tuple(p) for p in np.round(np.stack(points, axis=-1), 9).tolist()]
 
-    def add(self, points):
+    def add(self, points, keys=None):
         points = tuple(np.asarray(p, dtype=float) for p in points)
         new = {}
-        for index, key in enumerate(self._keys(points)):
+        for index, key in enumerate(keys or self._keys(points)):
             if key not in self.rows and key not in new:
                 new[key] = index
         if not new:
@@ -387,9 +389,17 @@ class PointStore:
 
     def data(self, geometry, points, components=False):
         points = tuple(np.asarray(p, dtype=float) for p in points)
-        self.add(points)
-        rows = np.array([self.rows[key] for key in self._keys(points)], dtype=int)
-        raw = {name: values[rows] for name, values in self.values.items()}
+
+        # The devices of a polarity read the same point sets, so each set's
+        # rows are looked up once.
+        digest = hashlib.sha256(np.stack(points).tobytes()).digest()
+        rows = self.found.get(digest)
+        if rows is None:
+            keys = self._keys(points)
+            self.add(points, keys)
+            rows = self.found[digest] = np.array([self.rows[key] for key in keys], dtype=int)
+        names = [geometry.vector()] + ([geometry.vector(q) for q in COMPONENTS] if components else [])
+        raw = {name: self.values[name][rows] for name in names}
         return _device_data(self.corner, geometry, points, raw, components)
 
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import lmfit
 import numpy as np
-from scipy.optimize import linprog
+from scipy.optimize._highspy import _core as highs
 
 from leakfit.model import DeviceModel, Window, ln_law
 
@@ -49,7 +49,10 @@ class DeviceData:
 
     @property
     def vg(self):
-        return self.vs + self.vgs
+        cached = self.__dict__.get("_vg")
+        if cached is None or cached[0] is not self.vs or cached[1] is not self.vgs:
+            cached = self._vg = (self.vs, self.vgs, self.vs + self.vgs)
+        return cached[2]
 
     @property
     def lines(self):
@@ -69,8 +72,21 @@ class DeviceData:
         return cached[1:]
 
     @property
+    def lattice(self):
+        """Each axis's distinct values and a dense array of row numbers over
+        them (-1 where no point lies), kept for box searches; None where two
+        rows share a point."""
+        cached = self.__dict__.get("_lattice")
+        if cached is None or cached[0] is not self.vs:
+            cached = self._lattice = (self.vs, _lattice(self))
+        return cached[1]
+
+    @property
     def vd(self):
-        return self.vs + self.vds
+        cached = self.__dict__.get("_vd")
+        if cached is None or cached[0] is not self.vs or cached[1] is not self.vds:
+            cached = self._vd = (self.vs, self.vds, self.vs + self.vds)
+        return cached[2]
 
 
 @dataclass
@@ -128,22 +144,43 @@ def _points(data):
     return np.stack([data.vs, data.vgs, data.vds], axis=-1)
 
 
+def _lattice(data):
+    axes, index = [], []
+    for values in (data.vs, data.vgs, data.vds):
+        unique, position = np.unique(values, return_inverse=True)
+        axes.append(unique)
+        index.append(position)
+    rows = np.full(tuple(len(a) for a in axes), -1, dtype=np.int64)
+    rows[tuple(index)] = np.arange(len(data.vs))
+    if np.count_nonzero(rows >= 0) != len(data.vs):
+        return None
+    return axes, rows
+
+
 def _box_rows(data, lo, hi, slack):
-    """Rows within the box, grown by slack (shrunk where it is negative)."""
-    order, sorted_vs = data.by_vs
-    start = np.searchsorted(sorted_vs, lo[0] - slack, side="left")
-    stop = np.searchsorted(sorted_vs, hi[0] + slack, side="right")
-    rows = order[start:stop]
-    keep = np.ones(len(rows), dtype=bool)
+    """Row numbers, rising, of the points within the box grown by slack
+    (shrunk where it is negative, and then its faces left out)."""
+    lattice = data.lattice
+    if lattice is None:
+        return np.flatnonzero(_box_mask(data, lo, hi, slack))
+    axes, rows = lattice
+    first, last = ("left", "right") if slack >= 0 else ("right", "left")
+    block = []
+    for axis in range(3):
+        values = axes[axis]
+        block.append(slice(values.searchsorted(lo[axis] - slack, first), values.searchsorted(hi[axis] + slack, last)))
+    found = rows[tuple(block)]
+    return np.sort(found[found >= 0])
+
+
+def _box_mask(data, lo, hi, slack):
+    keep = np.ones(len(data.vs), dtype=bool)
     for values, low, high in ((data.vs, lo[0], hi[0]), (data.vgs, lo[1], hi[1]), (data.vds, lo[2], hi[2])):
-        chosen = values[rows]
         if slack >= 0:
-            keep &= (chosen >= low - slack) & (chosen <= high + slack)
+            keep &= (values >= low - slack) & (values <= high + slack)
         else:
-            keep &= (chosen > low - slack) & (chosen < high + slack)
-    mask = np.zeros(len(data.vs), dtype=bool)
-    mask[rows[keep]] = True
-    return mask
+            keep &= (values > low - slack) & (values < high + slack)
+    return keep
 
 
 def _inside(data, lo, hi):
@@ -160,19 +197,20 @@ def _usable(data, vt, factor=True):
     return data.vds >= LOWEST_VDS_IN_VT[level] * vt - EDGE
 
 
-def _design(data, mask):
-    vs = data.vs[mask]
-    return np.column_stack([np.ones_like(vs), data.vg[mask], data.vd[mask], -vs])
+def _design(data, rows):
+    vs = data.vs[rows]
+    return np.column_stack([np.ones_like(vs), data.vg[rows], data.vd[rows], -vs])
 
 
-def _spans(data, mask):
-    return np.linalg.matrix_rank(_design(data, mask)) == len(COEFFICIENTS)
+def _spans(data, rows):
+    return np.linalg.matrix_rank(_design(data, rows)) == len(COEFFICIENTS)
 
 
-def _fit_mask(data, lo, hi, vt, factor=True):
-    """The fit points of a box: those inside it, or, where fewer than
-    MIN_POINTS of them span VS, VGS and VDS, those inside the box grown by one
-    grid line on every side, as often as it takes.
+def _fit_rows(data, lo, hi, vt, factor=True):
+    """The fit points of a box and what keeps them from a fit (None when
+    nothing does): the points inside the box, or, where fewer than MIN_POINTS
+    of them span VS, VGS and VDS, those inside the box grown by one grid line
+    on every side, as often as it takes.
 
     A box cut by the domain's VD ceiling, VG floor or current floor can hold a
     few points on one line, too few to fit, and without the growth such a
@@ -180,10 +218,13 @@ def _fit_mask(data, lo, hi, vt, factor=True):
     usable = _usable(data, vt, factor)
     lines = data.lines
     lo, hi = list(lo), list(hi)
+    box = (tuple(lo), tuple(hi))
     while True:
-        mask = _inside(data, lo, hi) & usable
-        if mask.sum() >= MIN_POINTS and _spans(data, mask):
-            return mask
+        rows = _inside(data, lo, hi)
+        rows = rows[usable[rows]]
+        enough = len(rows) >= MIN_POINTS
+        if enough and _spans(data, rows):
+            return rows, None
         grown = False
         for axis, line in enumerate(lines):
             below = line[line < lo[axis] - LINE_TOLERANCE]
@@ -193,17 +234,13 @@ def _fit_mask(data, lo, hi, vt, factor=True):
             if above.size:
                 hi[axis], grown = float(above[0]), True
         if not grown:
-            return mask
+            if not enough:
+                return rows, f"box {box[0]} to {box[1]} holds {len(rows)} fit points, fewer than {MIN_POINTS}"
+            return rows, f"box {box[0]} to {box[1]} does not span VS, VGS and VDS"
 
 
 def _fit_problem(data, lo, hi, vt, factor=True):
-    mask = _fit_mask(data, lo, hi, vt, factor)
-    count = int(mask.sum())
-    if count < MIN_POINTS:
-        return f"box {lo} to {hi} holds {count} fit points, fewer than {MIN_POINTS}"
-    if not _spans(data, mask):
-        return f"box {lo} to {hi} does not span VS, VGS and VDS"
-    return None
+    return _fit_rows(data, lo, hi, vt, factor)[1]
 
 
 def _worst_relative(design, target, coefficients):
@@ -231,33 +268,80 @@ def _refine(design, target, start):
     return refined
 
 
+# MINIMAX LINEAR PROGRAM
+# scipy's linprog spends about two thirds of each call on argument and option
+# checks, and a refined corner solves some 20,000 of these. So each window's
+# program goes to the HiGHS that scipy ships, with the model and the options
+# that linprog(method="highs") would pass it. A test holds the two equal bit
+# for bit, and fails if a scipy release moves this interface.
+
+def _highs_options():
+    options = highs.HighsOptions()
+    options.presolve = "on"
+    options.highs_debug_level = highs.HighsDebugLevel.kHighsDebugLevelNone
+    options.log_to_console = False
+    options.output_flag = False
+    options.simplex_strategy = highs.simplex_constants.SimplexStrategy.kSimplexStrategyDual
+    return options
+
+
+HIGHS_OPTIONS = _highs_options()
+
+
 def _minimax(design, target):
     """Coefficients that minimise the worst log-domain residual (a Chebyshev fit)."""
     count, width = design.shape
-    bound = np.vstack([np.hstack([design, -np.ones((count, 1))]), np.hstack([-design, -np.ones((count, 1))])])
-    limits = np.concatenate([target, -target])
     cost = np.zeros(width + 1)
     cost[-1] = 1.0
-    result = linprog(cost, A_ub=bound, b_ub=limits, bounds=[(None, None)] * width + [(0, None)],
-                     method="highs")
-    if not result.success:
-        raise RuntimeError(f"minimax fit failed: {result.message}")
-    return result.x[:width]
+    limits = np.concatenate([target, -target])
+
+    # The bound matrix [design, -1; -design, -1] in column-wise sparse form
+    # without its zeros, as scipy's csc_array builds it. HiGHS drops entries
+    # below 1e-9 itself (VG can be 6e-17 where VS + VGS should be 0), as it
+    # does on linprog's path.
+    index, value, start = [], [], [0]
+    for column in design.T:
+        rows = np.flatnonzero(column != 0)
+        index += [rows, rows + count]
+        value += [column[rows], -column[rows]]
+        start.append(start[-1] + 2 * len(rows))
+    index.append(np.arange(2 * count))
+    value.append(np.full(2 * count, -1.0))
+    start.append(start[-1] + 2 * count)
+    index, value = np.concatenate(index).astype(np.int32), np.concatenate(value)
+    columns, rows = width + 1, 2 * count
+    lower = np.concatenate([np.full(width, -highs.kHighsInf), [0.0]])
+
+    solver = highs._Highs()
+    solver.passOptions(HIGHS_OPTIONS)
+    passed = solver.passModel(columns, rows, len(value), int(highs.MatrixFormat.kColwise),
+                              int(highs.ObjSense.kMinimize), 0.0, cost, lower, np.full(columns, highs.kHighsInf),
+                              np.full(rows, -highs.kHighsInf), limits, np.array(start, dtype=np.int32), index,
+                              value, np.zeros(columns, dtype=np.int32))
+    if passed == highs.HighsStatus.kError:
+        raise RuntimeError("minimax fit failed: HiGHS refused the program")
+    solver.run()
+    status = solver.getModelStatus()
+    if status != highs.HighsModelStatus.kOptimal:
+        raise RuntimeError(f"minimax fit failed: {solver.modelStatusToString(status)}")
+    return np.array(solver.getSolution().col_value)[:width]
 
 
 def fit_window(data, lo, hi, vt, factor):
     _check_data(data, "fit grid")
     _check_vt(vt)
     lo, hi = _box(lo, hi)
-    problem = _fit_problem(data, lo, hi, vt, factor)
+    rows, problem = _fit_rows(data, lo, hi, vt, factor)
     if problem:
         raise ValueError(problem)
+    return _fit_on(data, rows, lo, hi, vt, factor)
 
-    mask = _fit_mask(data, lo, hi, vt, factor)
-    design = _design(data, mask)
-    target = np.log(data.current[mask])
+
+def _fit_on(data, rows, lo, hi, vt, factor):
+    design = _design(data, rows)
+    target = np.log(data.current[rows])
     if factor:
-        target = target - np.log(-np.expm1(-data.vds[mask] / vt))
+        target = target - np.log(-np.expm1(-data.vds[rows] / vt))
 
     # The paper fits by least squares. The refined level is held to a worst
     # error, so its windows are fitted for the least worst residual.
@@ -309,13 +393,17 @@ def _box_worst_pct(window, data, vt):
     return float(np.max(np.abs(np.expm1(ln_model - np.log(data.current[inside])))) * 100)
 
 
+def _rows_points(data, rows):
+    return np.stack([data.vs[rows], data.vgs[rows], data.vds[rows]], axis=-1)
+
+
 def _split(window, fit_grid, split_set, lines, vt):
     lo, hi = window.lo, window.hi
 
     # The domain is cut by VD <= VDD, so a box can be partly empty. Axes are
     # measured over the grid lines that lie between the points inside the box.
-    held = np.concatenate([_points(fit_grid)[_inside(fit_grid, lo, hi)],
-                           _points(split_set)[_inside(split_set, lo, hi)]])
+    held = np.concatenate([_rows_points(fit_grid, _inside(fit_grid, lo, hi)),
+                           _rows_points(split_set, _inside(split_set, lo, hi))])
     inner = [line[(line > held[:, axis].min() + LINE_TOLERANCE) & (line < held[:, axis].max() - LINE_TOLERANCE)]
              for axis, line in enumerate(lines)]
 
@@ -333,12 +421,24 @@ def _split(window, fit_grid, split_set, lines, vt):
         lower_hi = hi[:axis] + (at,) + hi[axis + 1:]
         upper_lo = lo[:axis] + (at,) + lo[axis + 1:]
         halves = ((lo, lower_hi), (upper_lo, hi))
-        if not all(_fit_problem(fit_grid, a, b, vt) is None and _within(split_set, a, b).any() for a, b in halves):
-            continue
-        windows = [fit_window(fit_grid, a, b, vt, factor=True) for a, b in halves]
-        worst = max(_box_worst_pct(w, split_set, vt) for w in windows)
-        if best is None or worst < best[0] * (1 - TIE):
-            best = (worst, windows, axis, at)
+        rows = []
+        for a, b in halves:
+            found, problem = _fit_rows(fit_grid, a, b, vt)
+            if problem or not len(_within(split_set, a, b)):
+                break
+            rows.append(found)
+        else:
+            # A cut loses once either half reads no better than the best cut
+            # so far, so the second half is fitted only when the first leaves
+            # the cut a chance.
+            windows, worst = [], -math.inf
+            for (a, b), found in zip(halves, rows):
+                windows.append(_fit_on(fit_grid, found, a, b, vt, True))
+                worst = max(worst, _box_worst_pct(windows[-1], split_set, vt))
+                if best is not None and not worst < best[0] * (1 - TIE):
+                    break
+            else:
+                best = (worst, windows, axis, at)
     return best[1:] if best else None
 
 
@@ -349,7 +449,7 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
         raise ValueError(f"at least one window is needed, got max_windows={max_windows}")
     domain_lo, domain_hi = _box(domain_lo, domain_hi)
     _check_data(staggered, "staggered grid")
-    outside = int(np.sum(~_inside(staggered, domain_lo, domain_hi)))
+    outside = len(staggered.vs) - len(_inside(staggered, domain_lo, domain_hi))
     if outside:
         raise ValueError(f"{outside} staggered points lie outside the domain {domain_lo} to {domain_hi}")
 
@@ -359,13 +459,12 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
     splits = []
     errors = errors_pct(model, staggered)
     owner = np.zeros(len(errors), dtype=int)
+    worst = _worst_by_window(model, errors, owner, np.full(1, -np.inf), np.zeros(1, dtype=int))
     unsplittable = set()
-    points = _points(staggered)
 
     # Split the worst splittable window
     while True:
-        worst = _worst_by_window(model, errors, owner)
-        over = [int(i) for i in np.argsort(-np.array(worst), kind="stable") if worst[i] > limit_pct]
+        over = [int(i) for i in np.argsort(-worst, kind="stable") if worst[i] > limit_pct]
         if not over:
             stop = "within limit"
             break
@@ -385,34 +484,47 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
             break
 
         halves, axis, at = split
-        splits.append(Split(index, worst[index], AXES[axis], at))
+        splits.append(Split(index, float(worst[index]), AXES[axis], at))
         old = model.windows[index]
-        model.windows[index:index + 1] = halves
+        model.split_window(index, halves)
         owner[owner > index] += 1
 
         # Only points within the blend of the old window see a new law, and
         # only windows within the blend of those points weigh on them.
         reach = model.blend + EDGE
-        near = np.all((points >= np.array(old.lo) - reach) & (points <= np.array(old.hi) + reach), axis=-1)
+        near = _box_rows(staggered, old.lo, old.hi, reach)
         subset = DeviceData(staggered.vs[near], staggered.vgs[near], staggered.vds[near], staggered.current[near])
-        lows = np.array([w.lo for w in model.windows])
-        highs = np.array([w.hi for w in model.windows])
+        lows, highs = model.bounds()
         chosen = np.flatnonzero(np.all((lows <= np.array(old.hi) + 2 * reach)
                                        & (highs >= np.array(old.lo) - 2 * reach), axis=-1))
-        errors[near] = errors_pct(model, subset, chosen)
-        owner[near] = model.window_index(subset.vg, subset.vd, subset.vs, chosen)
+        errors[near], owner[near] = _errors_and_windows(model, subset, chosen)
 
-    return model, SplitLog(splits, stop, worst)
+        # Those points kept to the chosen windows, so only their worst moves.
+        worst = np.insert(worst, index, worst[index])
+        worst = _worst_by_window(model, errors, owner, worst, chosen)
+
+    return model, SplitLog(splits, stop, [float(v) for v in worst])
 
 
-def _worst_by_window(model, errors, owner):
-    worst = np.full(len(model.windows), -np.inf)
-    np.maximum.at(worst, owner, errors)
-    for number, value in enumerate(worst):
-        if not np.isfinite(value):
-            window = model.windows[number]
-            raise ValueError(f"window {window.lo} to {window.hi} holds no staggered point")
-    return [float(v) for v in worst]
+def _errors_and_windows(model, data, chosen):
+    ln_current, owners = model.ln_current_and_window(data.vg, data.vd, data.vs, chosen)
+    predicted = np.exp(ln_current)
+    if not np.all(np.isfinite(predicted)):
+        raise ValueError(f"{model.name} gives a non-finite current inside the reference set")
+    return np.abs(predicted / data.current - 1) * 100, owners
+
+
+def _worst_by_window(model, errors, owner, worst, renewed):
+    """Worst error of each window, renewed for the window numbers given."""
+    worst = worst.copy()
+    worst[renewed] = -np.inf
+    held = np.isin(owner, renewed)
+    np.maximum.at(worst, owner[held], errors[held])
+    empty = renewed[~np.isfinite(worst[renewed])]
+    if empty.size:
+        window = model.windows[int(empty[0])]
+        raise ValueError(f"window {window.lo} to {window.hi} holds no staggered point")
+    return worst
 
 
 # GATE SET

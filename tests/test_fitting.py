@@ -3,6 +3,9 @@ import math
 import numpy as np
 import pytest
 
+from scipy.optimize import linprog
+
+from leakfit import fitting
 from leakfit.fitting import DeviceData, errors_pct, fit_paper, fit_refined, fit_window, gate_points
 from leakfit.model import DeviceModel, Window, thermal_voltage
 
@@ -327,6 +330,111 @@ def test_bad_reference_raises():
 def test_unequal_lengths_raise():
     with pytest.raises(ValueError, match="one length"):
         DeviceData([0.0, 0.1], [0.0, 0.0], [0.5, 0.5], [1e-12])
+
+
+# MINIMAX PROGRAM
+
+def linprog_minimax(design, target):
+    count, width = design.shape
+    bound = np.vstack([np.hstack([design, -np.ones((count, 1))]), np.hstack([-design, -np.ones((count, 1))])])
+    cost = np.zeros(width + 1)
+    cost[-1] = 1.0
+    result = linprog(cost, A_ub=bound, b_ub=np.concatenate([target, -target]),
+                     bounds=[(None, None)] * width + [(0, None)], method="highs")
+    assert result.success
+    return result.x[:width]
+
+
+@pytest.mark.parametrize("box", [(LO, HI), ((0.0, -1.0, 4 * VT), (0.2, 0.0, 0.3)),
+                                 ((0.5, -0.5, 0.3), (1.0, 0.5, 0.8)), ((0.3, -1.0, 0.4), (0.35, -0.4, 0.4))])
+def test_minimax_equals_linprog_bit_for_bit(box):
+    # Lines at 0 and 0.1 V steps give exact zeros and sums such as 0.3 - 0.3
+    # that leave 6e-17 in the design, which HiGHS drops on both paths.
+    data = device(curvature=2.0, bends=(0.0, 3.0, 1.0))
+    rows, problem = fitting._fit_rows(data, *box, VT)
+    assert problem is None
+    design = fitting._design(data, rows)
+    target = np.log(data.current[rows]) - np.log(-np.expm1(-data.vds[rows] / VT))
+
+    assert np.array_equal(fitting._minimax(design, target), linprog_minimax(design, target))
+
+
+def test_minimax_of_a_garbled_target_fails():
+    step = np.arange(8.0)
+    design = np.column_stack([np.ones(8), step, step ** 2, step ** 3])
+    target = np.zeros(8)
+    target[3] = np.nan
+    with pytest.raises(RuntimeError, match="minimax fit failed"):
+        fitting._minimax(design, target)
+
+
+# BOX SEARCH
+
+def random_boxes(count, seed):
+    rng = np.random.default_rng(seed)
+    for _ in range(count):
+        a, b = rng.uniform(LO, HI), rng.uniform(LO, HI)
+        yield tuple(np.minimum(a, b)), tuple(np.maximum(a, b))
+
+
+@pytest.mark.parametrize("slack", [fitting.EDGE, -fitting.LINE_TOLERANCE, 0.02])
+def test_lattice_search_equals_point_tests(slack):
+    data = device(staggered=False)
+    boxes = list(random_boxes(40, 7)) + [(LO, HI), ((0.05, -0.5, 0.2), (0.05, -0.5, 0.2)),
+                                         ((0.05, -0.5, 0.2), (0.1, 0.0, 0.3))]
+    for lo, hi in boxes:
+        assert np.array_equal(fitting._box_rows(data, lo, hi, slack),
+                              np.flatnonzero(fitting._box_mask(data, lo, hi, slack)))
+
+
+def test_repeated_points_fall_back_to_point_tests():
+    data = device()
+    doubled = DeviceData(*(np.concatenate([getattr(data, a), getattr(data, a)[:3]])
+                           for a in ("vs", "vgs", "vds", "current")))
+    assert doubled.lattice is None
+    rows = fitting._box_rows(doubled, LO, HI, fitting.EDGE)
+    assert len(rows) == len(doubled.vs)
+
+
+# WORST BY WINDOW
+
+@pytest.mark.parametrize("first, second", [(3.0, 4.0), (4.0, 3.0)])
+def test_worst_by_window_takes_each_windows_greatest(first, second):
+    model = fit_refined(device(), device(staggered=True), LO, HI, VT, META)[0]
+    model.windows = model.windows * 3
+    errors = np.array([first, second, 1.0, 2.0, 0.5])
+    owner = np.array([0, 0, 1, 1, 2])
+    stale = np.array([9.0, 9.0, 9.0])
+
+    worst = fitting._worst_by_window(model, errors, owner, stale, np.array([0, 2]))
+
+    assert worst.tolist() == [max(first, second), 9.0, 0.5]
+
+
+def test_worst_by_window_with_an_empty_window_raises():
+    model = fit_refined(device(), device(staggered=True), LO, HI, VT, META)[0]
+    model.windows = model.windows * 2
+    with pytest.raises(ValueError, match="holds no staggered point"):
+        fitting._worst_by_window(model, np.array([1.0]), np.array([0]), np.zeros(2), np.array([0, 1]))
+
+
+# CUTS LEFT EARLY
+
+def test_cut_whose_first_half_loses_is_not_fitted_further(monkeypatch):
+    lo, hi, steps = (0.0, -1.0, 4 * VT), (0.4, 0.5, 1.0), (8, 4, 6)
+    fit_grid = device(lo, hi, steps, bends=(40.0, 0.0, 0.0))
+    staggered = device(lo, hi, steps, staggered=True, bends=(40.0, 0.0, 0.0))
+    window = fit_window(fit_grid, lo, hi, VT, True)
+    fitted = []
+    minimax = fitting._minimax
+    monkeypatch.setattr(fitting, "_minimax", lambda d, t: fitted.append(len(d)) or minimax(d, t))
+
+    halves, axis, _ = fitting._split(window, fit_grid, staggered, fit_grid.lines, VT)
+
+    # VS, the longest axis, is cut first and reads best, so the VDS and VGS
+    # cuts stop after their first half.
+    assert fitting.AXES[axis] == "vs"
+    assert len(fitted) == 4
 
 
 # GATE SET

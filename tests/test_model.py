@@ -98,3 +98,101 @@ def test_chosen_windows_without_a_blend_pick_the_nearest():
     vs = np.array([0.39, 0.41, 0.59])
     vg, vd = vs - 0.3, vs + 0.7
     assert np.array_equal(model.weights(vg, vd, vs, np.array([1, 2])), model.weights(vg, vd, vs))
+
+
+# BUCKETS
+
+def tiled(counts=(5, 4, 3), blend=0.05, gap=False):
+    # A box tiled by windows of unequal widths, every window with its own law.
+    edges = [np.cumsum(np.r_[0, np.linspace(1, 2, n)]) for n in counts]
+    edges = [lo + (hi - lo) * e / e[-1] for e, lo, hi in zip(edges, (0.0, -1.0, 0.05), (1.0, 0.5, 1.5))]
+    windows = []
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            for k in range(counts[2]):
+                if gap and (i, j, k) == (1, 1, 1):
+                    continue
+                n = len(windows)
+                windows.append(Window((edges[0][i], edges[1][j], edges[2][k]),
+                                      (edges[0][i + 1], edges[1][j + 1], edges[2][k + 1]),
+                                      -30.0 + 0.11 * n, 20.0 + 0.07 * n, 2.0 - 0.013 * n, 27.0 + 0.05 * n))
+    return DeviceModel("nfet_01v8", 0.65, 0.15, "tt_110C_1v80", "refined", VT, True, windows, blend)
+
+
+def full_search(model, vg, vd, vs):
+    # The search of every window, as before the buckets.
+    outside = model._outside(vg, vd, vs)
+    weight = np.prod(np.clip(1 - outside / model.blend, 0, 1), axis=-1)
+    weight = weight / np.sum(weight, axis=-1, keepdims=True)
+    return weight, np.argmin(np.sum(outside ** 2, axis=-1), axis=-1)
+
+
+def probe_points(model, count=400, seed=3):
+    rng = np.random.default_rng(seed)
+    lo, hi = model._tables()[3:]
+    inside = rng.uniform(lo - 0.1, hi + 0.1, size=(count, 3))
+    faces = np.array([w.lo for w in model.windows] + [w.hi for w in model.windows], dtype=float)
+    near = faces + rng.uniform(-model.blend, model.blend, size=faces.shape)
+    points = np.concatenate([inside, faces, near])
+    vs, vgs, vds = points.T
+    return vs + vgs, vs + vds, vs
+
+
+@pytest.mark.parametrize("blend", [0.05, 0.02])
+def test_buckets_give_the_bits_of_a_full_search(blend):
+    model = tiled(blend=blend)
+    vg, vd, vs = probe_points(model)
+    weight, index = full_search(model, vg, vd, vs)
+
+    assert np.array_equal(model.weights(vg, vd, vs), weight)
+    assert np.array_equal(model.window_index(vg, vd, vs), index)
+
+    # One point sums the weights first and divides after, as it always has.
+    outside = model._outside(vg, vd, vs)
+    raw = np.prod(np.clip(1 - outside / model.blend, 0, 1), axis=-1)
+    for number in range(0, len(vs), 37):
+        own = tuple((raw[number] @ model._tables()[2]) / raw[number].sum())
+        assert model.exponents(float(vg[number]), float(vd[number]), float(vs[number])) == own
+
+
+def test_points_off_the_box_take_its_nearest_face_through_buckets():
+    model = tiled()
+    vs = np.array([-0.4, 1.7, 0.5])
+    vg, vd = vs + np.array([-1.6, 0.9, 0.0]), vs + np.array([0.01, 2.0, 0.7])
+    weight, index = full_search(model, vg, vd, vs)
+    assert np.array_equal(model.weights(vg, vd, vs), weight)
+    assert np.array_equal(model.window_index(vg, vd, vs), index)
+
+
+def test_a_box_with_a_hole_leaves_the_buckets_for_a_full_search():
+    model = tiled(counts=(3, 3, 3), gap=True)
+    assert not model._buckets()[0]
+    vg, vd, vs = probe_points(model, count=50)
+    chosen = np.arange(len(model.windows))
+    assert np.array_equal(model.ln_current(vg, vd, vs), model.ln_current(vg, vd, vs, chosen), equal_nan=True)
+
+
+def test_split_window_keeps_the_tables_of_a_rebuild():
+    model = tiled()
+    model._tables()
+    first = model.windows[7]
+    middle = (first.lo[0] + first.hi[0]) / 2
+    halves = [Window(first.lo, (middle,) + first.hi[1:], -31.0, 19.0, 2.5, 26.0),
+              Window((middle,) + first.lo[1:], first.hi, -29.0, 21.0, 1.5, 28.0)]
+
+    model.split_window(7, halves)
+    kept = model._tables()
+    rebuilt = tiled()
+    rebuilt.windows[7:8] = halves
+
+    for ours, theirs in zip(kept, rebuilt._tables()):
+        assert np.array_equal(ours, theirs)
+
+
+def test_one_search_gives_current_and_window():
+    model = tiled()
+    vg, vd, vs = probe_points(model, count=60)
+    chosen = np.arange(len(model.windows))
+    ln_current, index = model.ln_current_and_window(vg, vd, vs, chosen)
+    assert np.array_equal(ln_current, model.ln_current(vg, vd, vs, chosen), equal_nan=True)
+    assert np.array_equal(index, model.window_index(vg, vd, vs, chosen))

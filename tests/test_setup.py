@@ -1,3 +1,5 @@
+import io
+
 import pytest
 
 from conftest import CASES
@@ -79,3 +81,10 @@ def test_scaled_units_read_as_extracted_ones():
     cell = read(CASES / "scaled_units_cell.spice")["scaled_inv"]
     assert [(t.flavour, t.w, t.l) for t in cell.transistors] == [
         ("nfet_01v8", 0.65, 0.15), ("nfet_01v8", 0.65, 0.15), ("pfet_01v8_hvt", 1.0, 0.15)]
+
+
+def test_progress_line_names_its_corner():
+    stream = io.StringIO()
+    cli.progress("ss_110C_1v60", stream)("device pfet_01v8_w1_l0.15 at ss_110C_1v60: 884 windows, 61.2 s")
+    assert stream.getvalue() == ("progress ss_110C_1v60: device pfet_01v8_w1_l0.15 at ss_110C_1v60: "
+                                 "884 windows, 61.2 s\n")
