@@ -157,9 +157,9 @@ def _lattice(data):
     return axes, rows
 
 
-def _box_rows(data, lo, hi, slack):
-    """Row numbers, rising, of the points within the box grown by slack
-    (shrunk where it is negative, and then its faces left out)."""
+def _box_rows(data, lo, hi, slack, ordered=True):
+    """Row numbers of the points within the box grown by slack (shrunk where
+    it is negative, and then its faces left out), rising where ordered."""
     lattice = data.lattice
     if lattice is None:
         return np.flatnonzero(_box_mask(data, lo, hi, slack))
@@ -170,7 +170,8 @@ def _box_rows(data, lo, hi, slack):
         values = axes[axis]
         block.append(slice(values.searchsorted(lo[axis] - slack, first), values.searchsorted(hi[axis] + slack, last)))
     found = rows[tuple(block)]
-    return np.sort(found[found >= 0])
+    found = found[found >= 0]
+    return np.sort(found) if ordered else found.ravel()
 
 
 def _box_mask(data, lo, hi, slack):
@@ -183,13 +184,13 @@ def _box_mask(data, lo, hi, slack):
     return keep
 
 
-def _inside(data, lo, hi):
-    return _box_rows(data, lo, hi, EDGE)
+def _inside(data, lo, hi, ordered=True):
+    return _box_rows(data, lo, hi, EDGE, ordered)
 
 
 def _within(data, lo, hi):
     """Inside the box and on none of its faces, so that no other window shares the point."""
-    return _box_rows(data, lo, hi, -LINE_TOLERANCE)
+    return _box_rows(data, lo, hi, -LINE_TOLERANCE, ordered=False)
 
 
 def _usable(data, vt, factor=True):
@@ -272,12 +273,15 @@ def _refine(design, target, start):
 # scipy's linprog spends about two thirds of each call on argument and option
 # checks, and a refined corner solves some 20,000 of these. So each window's
 # program goes to the HiGHS that scipy ships, with the model and the options
-# that linprog(method="highs") would pass it. A test holds the two equal bit
-# for bit, and fails if a scipy release moves this interface.
+# that linprog(method="highs") would pass it, but for presolve. HiGHS's
+# presolve finds nothing to remove in these programs (its log says so for each
+# of the 1,849 programs of nfet_01v8 0.42/0.15 at tt) and then solves the
+# program as given, so we leave it out and save half of each solve. A test holds the result equal to
+# linprog's bit for bit, and fails if a scipy release moves this interface.
 
 def _highs_options():
     options = highs.HighsOptions()
-    options.presolve = "on"
+    options.presolve = "off"
     options.highs_debug_level = highs.HighsDebugLevel.kHighsDebugLevelNone
     options.log_to_console = False
     options.output_flag = False
@@ -286,6 +290,17 @@ def _highs_options():
 
 
 HIGHS_OPTIONS = _highs_options()
+_solver = []
+
+
+def _highs_solver():
+    # One solver a process: building one costs as much as a small solve, and
+    # clearSolver and passModel leave nothing of the last program behind.
+    if not _solver:
+        _solver.append(highs._Highs())
+        _solver[0].passOptions(HIGHS_OPTIONS)
+    _solver[0].clearSolver()
+    return _solver[0]
 
 
 def _minimax(design, target):
@@ -312,8 +327,7 @@ def _minimax(design, target):
     columns, rows = width + 1, 2 * count
     lower = np.concatenate([np.full(width, -highs.kHighsInf), [0.0]])
 
-    solver = highs._Highs()
-    solver.passOptions(HIGHS_OPTIONS)
+    solver = _highs_solver()
     passed = solver.passModel(columns, rows, len(value), int(highs.MatrixFormat.kColwise),
                               int(highs.ObjSense.kMinimize), 0.0, cost, lower, np.full(columns, highs.kHighsInf),
                               np.full(rows, -highs.kHighsInf), limits, np.array(start, dtype=np.int32), index,
@@ -387,7 +401,7 @@ def _grid_lines(data):
 
 def _box_worst_pct(window, data, vt):
     """Worst error of one window's own law over the points inside its box."""
-    inside = _inside(data, window.lo, window.hi)
+    inside = _inside(data, window.lo, window.hi, ordered=False)
     ln_model = ln_law(window.ln_i0, window.k1, window.k2, window.k3, data.vg[inside], data.vd[inside],
                       data.vs[inside], vt)
     return float(np.max(np.abs(np.expm1(ln_model - np.log(data.current[inside])))) * 100)
@@ -402,8 +416,8 @@ def _split(window, fit_grid, split_set, lines, vt):
 
     # The domain is cut by VD <= VDD, so a box can be partly empty. Axes are
     # measured over the grid lines that lie between the points inside the box.
-    held = np.concatenate([_rows_points(fit_grid, _inside(fit_grid, lo, hi)),
-                           _rows_points(split_set, _inside(split_set, lo, hi))])
+    held = np.concatenate([_rows_points(fit_grid, _inside(fit_grid, lo, hi, ordered=False)),
+                           _rows_points(split_set, _inside(split_set, lo, hi, ordered=False))])
     inner = [line[(line > held[:, axis].min() + LINE_TOLERANCE) & (line < held[:, axis].max() - LINE_TOLERANCE)]
              for axis, line in enumerate(lines)]
 
@@ -518,7 +532,9 @@ def _worst_by_window(model, errors, owner, worst, renewed):
     """Worst error of each window, renewed for the window numbers given."""
     worst = worst.copy()
     worst[renewed] = -np.inf
-    held = np.isin(owner, renewed)
+    marked = np.zeros(len(worst), dtype=bool)
+    marked[renewed] = True
+    held = marked[owner]
     np.maximum.at(worst, owner[held], errors[held])
     empty = renewed[~np.isfinite(worst[renewed])]
     if empty.size:

@@ -1,3 +1,4 @@
+import _ctypes
 import ctypes
 import re
 from dataclasses import dataclass, field
@@ -62,15 +63,32 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 # SHARED LIBRARY SESSION
 # libngspice keeps global state, so a process holds one session. Parallel work
 # runs in separate worker processes, one thread each.
+#
+# ngspice keeps something of every circuit it loads, and each load takes longer
+# than the last: a device deck loads in 0.39 s in a fresh library, 0.9 s after
+# 25 loads, and 2.2 s on average over the 75 of a cold tt corner. So after
+# LOADS_PER_SESSION loads the session quits, and the next one opens the library
+# afresh. The same deck gives the same bits in either.
+LOADS_PER_SESSION = 12
+
 
 class Session:
     _current = None
 
     @classmethod
     def get(cls):
+        if cls._current is not None and cls._current.loads >= LOADS_PER_SESSION:
+            cls._current.close()
+            cls._current = None
         if cls._current is None:
             cls._current = cls()
         return cls._current
+
+    def close(self):
+        # ngspice answers quit with a non-zero code and its exit callback, as
+        # it should, so neither is checked here.
+        self._lib.ngSpice_Command(b"quit")
+        _ctypes.dlclose(self._lib._handle)
 
     def __init__(self):
         try:
@@ -89,6 +107,7 @@ class Session:
             raise NgspiceError("libngspice printed no version banner", log=self._lines)
         self.version = match.group(1)
         self.deck = None
+        self.loads = 0
 
     def _on_char(self, text, ident, user):
         self._lines.append(text.decode(errors="replace"))
@@ -108,6 +127,7 @@ class Session:
 
     def load(self, deck_text, name):
         self.deck = name
+        self.loads += 1
         self._lines = []
         self._lib.ngSpice_Command(b"remcirc")
         self._lines = []

@@ -383,8 +383,9 @@ def test_lattice_search_equals_point_tests(slack):
     boxes = list(random_boxes(40, 7)) + [(LO, HI), ((0.05, -0.5, 0.2), (0.05, -0.5, 0.2)),
                                          ((0.05, -0.5, 0.2), (0.1, 0.0, 0.3))]
     for lo, hi in boxes:
-        assert np.array_equal(fitting._box_rows(data, lo, hi, slack),
-                              np.flatnonzero(fitting._box_mask(data, lo, hi, slack)))
+        expected = np.flatnonzero(fitting._box_mask(data, lo, hi, slack))
+        assert np.array_equal(fitting._box_rows(data, lo, hi, slack), expected)
+        assert np.array_equal(np.sort(fitting._box_rows(data, lo, hi, slack, ordered=False)), expected)
 
 
 def test_repeated_points_fall_back_to_point_tests():

@@ -3,6 +3,7 @@ import pytest
 
 from conftest import FIXTURES
 from leakfit.cache import simulate
+from leakfit import ngspice
 from leakfit.ngspice import NgspiceError, Sweep, problems, run_sweep
 
 NFET = "@m.xm1.msky130_fd_pr__nfet_01v8"
@@ -98,3 +99,16 @@ def test_ngspice_error_names_deck(tmp_path):
     with pytest.raises(NgspiceError) as raised:
         simulate(deck, tmp_path / "bad.sp", [Sweep("vd", 0, 1, 0.5)], ["i(vd)"])
     assert "bad.sp" in str(raised.value)
+
+
+def test_session_opens_afresh_after_its_loads(tt, tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "LOADS_PER_SESSION", 2)
+    ngspice.Session.get()
+    readings, sessions = [], []
+    for vd in (1.3, 1.2, 1.3, 1.2, 1.3):
+        deck = single_device_deck(tt, vd, -0.2, 0.1)
+        readings.append(simulate(deck, tmp_path / "one.sp", [Sweep("vd", vd, vd, 1.0)], [f"{NFET}[id]"])[0])
+        sessions.append(ngspice.Session.get())
+    assert sessions[0] is not sessions[2] and sessions[2] is not sessions[4]
+    assert all(np.array_equal(readings[0][f"{NFET}[id]"], r[f"{NFET}[id]"]) for r in readings[2::2])
+    assert not np.array_equal(readings[0][f"{NFET}[id]"], readings[1][f"{NFET}[id]"])

@@ -35,7 +35,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `report` | worst and least pickers, histograms, figure lines for signoff |
 | `pending` | reading signoff/pending and refusing accuracy rows on it |
 
-The SPICE deck templates are in decks/, and the method is described in doc/method.md.
+The SPICE deck templates are in decks/, and the method is described in doc/method.md. `python3 benchmarks/corner_steps.py` characterises one corner on one core, cold and then warm, and prints the wall time of each step.
 
 ## Results
 

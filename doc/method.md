@@ -80,7 +80,7 @@ Every point set of a corner goes through one point store, so a point that two se
 Both levels fit ln I against (1, VG, VD, -VS) in each window.
 
 - **Paper.** One window over the paper domain, with the factor (1 - exp(-VDS/vT)) dropped from the model. The window is fitted by least squares, then refined with lmfit on the relative error. The refinement is dropped where it raises the window's worst relative error, which least squares can do. This is the method as published, and we report it as a study.
-- **Refined.** The factor is divided out of the data before the fit and kept in the model. The level is held to a worst error, so each window is fitted for the least worst log residual, a Chebyshev fit solved as a linear program (scipy `linprog` with HiGHS).
+- **Refined.** The factor is divided out of the data before the fit and kept in the model. The level is held to a worst error, so each window is fitted for the least worst log residual, a Chebyshev fit solved as a linear program by HiGHS.
 
 The refined level starts from one window over the domain. While the split set reads above SPLIT_PCT, the worst window splits.
 
@@ -91,9 +91,19 @@ The refined level starts from one window over the domain. While the split set re
 - A window that cannot split on any axis is remembered and skipped, and the next worst window is tried.
 - Splitting stops when every window is within SPLIT_PCT, when MAX_WINDOWS is reached, or when no window over the target can split.
 
+A refined corner fits about 20,000 windows, most of them halves of cuts that lose, so the fit is built for speed. None of the following changes a figure, and a test holds a 64-window fit's windows, errors and chain currents to those of commit ef3c3c2.
+
+- Box searches index each point set as a dense array over its distinct axis values, so a box's points come from one slice.
+- A half's fit points are found once, and the half is checked and fitted on them.
+- A cut loses once either half reads no better than the best cut so far, so its second half is fitted only while the cut can still win.
+- Each window's program goes straight to the HiGHS that scipy ships, with the options that `linprog(method="highs")` passes, one solver a process. linprog's own checks took two thirds of each call. Presolve is off. HiGHS's presolve removes nothing from these programs, as its log says for each of the 1,849 programs of nfet_01v8 0.42/0.15 at tt, and then solves the program as given. A test holds the result equal to linprog's bit for bit.
+- After a split, only the split points within the blend of the old window are judged again, against the windows within reach of it.
+
 The split target lies below LIMIT_PCT because the split set's worst points sit on the domain's cut edges, while the write decision reads the staggered points. MAX_WINDOWS departs from the plan's 64 windows, which left nfet_01v8 0.65/0.15 at about 9 % at tt over the plan's domain (a development run before commit aedb946). pfet_01v8 needs the most windows, because it sits in moderate inversion over much of the domain at 110 C.
 
 A point takes the exponents of the window that holds it. Within BLEND of a shared face, they are averaged with those of the neighbouring windows, each weighted down linearly with the point's distance outside it, so the current has no step at the face. A step would leave a stack's node solve with no root. A point outside the fitted box is first moved onto it. The scalar path (`_point_exponents`) applies the same law to one point for the solves that call it point by point.
+
+A model keeps its windows in buckets, a 32 by 32 by 32 grid over the fitted box, each bucket listing the windows that reach it within BLEND. A point is weighed against its bucket's windows only. Its weights are then spread back over every window before they are summed and applied, so the sums run in the same order as a search of all windows and give the same bits. A model whose windows leave a bucket empty is searched whole.
 
 BLEND was 0.05 V while windows were a grid step or more wide. The bend lines make windows as narrow as 0.025 V, and a 0.05 V blend then mixes in the laws of windows two or three steps away, each extrapolated past its box. On the same windows of pfet_01v8_hvt 1/0.15 at tt, the gate set read 5.43 % with a 0.05 V blend, 4.16 % with 0.02 V and 6.77 % with none (a development run of this grid with the floor at 9 decades).
 
@@ -177,9 +187,13 @@ The main job writes one folder a corner, build/models/CORNER.
 | cells/CELL.json | characterised models of the written cells, in amperes |
 | report.txt | the corner's printout |
 
+While it runs, each corner's worker prints a progress line as each device is fitted, when the stack check is done and as each cell is characterised, each with the seconds since the corner began. The report follows when every corner has finished.
+
 ## ngspice runner
 
 We drive libngspice.so.0 through ctypes. libngspice keeps global state, so a process holds one session, and the main job runs each corner in its own worker process with `set num_threads=1`.
+
+ngspice keeps something of every circuit it loads, and each load takes longer than the last. A device deck loads in 0.39 s in a fresh library and in 0.9 s after 25 loads, and the 75 loads of a cold tt corner took 163 s (a profile of the devices step on commit 49d7e51). So after LOADS_PER_SESSION loads (12) the session quits ngspice and closes the library, and the next load opens it afresh. A deck gives the same bits in a fresh library as in a used one.
 
 - Every deck sets `gmin=1e-18` and `abstol=1e-18`. The defaults would swamp currents of a few fA with gmin's current across every junction and hide them below abstol.
 - Output is read for every analysis. A line of a fallback or a failed step (`transient op`, `gmin stepping failed`, `source stepping failed`, `singular matrix`, `timestep too small`, `no convergence`, `iteration limit`, `simulation(s) aborted`, `doanalyses`, `trouble with`) voids the sweep, and so does any error line. Where Newton, gmin stepping and source stepping all fail, ngspice can end in a short transient operating point and report success with wrong currents, which is why we refuse these lines.
