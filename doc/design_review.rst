@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7 are findings from runs after the first landing that share no code with the project, and rows R-1 to R-4 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7 are findings from runs after the first landing that share no code with the project, and rows R-1 to R-6 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,13 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - serious
      - The chain test uses the model that the characterisation writes, on channel-only chains, with ``abs=0``. Every ``approx`` on a leakage current sets ``abs=0``.
      - ``tests/test_chains.py``, ``tests/test_ngspice.py``, ``tests/test_pieces.py`` and ``tests/test_stacks.py``
+   * - R-5
+     - A cold corner spent most of its ngspice time loading decks. In one libngspice session each load took longer than the last, 0.39 s fresh and 0.9 s after 25 loads, and a cold tt corner spent 161 s in its 75 loads and their sweeps.
+     - moderate
+     - The session quits ngspice and closes the library after 12 loads, and the next load opens it afresh. A deck reads the same bits either way.
+     - ``tests/test_ngspice.py::test_session_opens_afresh_after_its_loads``, runs B and C in doc/results.md (60 s for the same loads, and written files that match those of commit ef3c3c2 byte for byte).
+   * - R-6
+     - Any shortcut in the fit's model evaluation can move a figure in its last digit. numpy's matrix product gives a row different bits when the same row sits in a product of a different row count (43 of 96 cases in a probe with random weights on this machine), and a sum gives different bits when its terms are taken in another order.
+     - moderate
+     - The fast paths keep every product and sum at the shape and order of the full search: buckets and chosen windows only pick whose weights to compute, and the weights are spread back over all windows before they are summed and applied.
+     - ``tests/test_fit_golden.py``, ``tests/test_model.py`` and runs C and W in doc/results.md.

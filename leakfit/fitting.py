@@ -270,14 +270,15 @@ def _refine(design, target, start):
 
 
 # MINIMAX LINEAR PROGRAM
-# scipy's linprog spends about two thirds of each call on argument and option
-# checks, and a refined corner solves some 20,000 of these. So each window's
+# scipy's linprog spends about half of each call on argument and option checks,
+# and a refined corner solves 18,000 to 20,000 of these. So each window's
 # program goes to the HiGHS that scipy ships, with the model and the options
 # that linprog(method="highs") would pass it, but for presolve. HiGHS's
 # presolve finds nothing to remove in these programs (its log says so for each
-# of the 1,849 programs of nfet_01v8 0.42/0.15 at tt) and then solves the
-# program as given, so we leave it out and save half of each solve. A test holds the result equal to
-# linprog's bit for bit, and fails if a scipy release moves this interface.
+# of the 1,849 programs of an nfet_01v8 0.42/0.15 fit at tt) and then solves
+# the program as given, so we leave it out and save half of each solve. A test
+# holds the result equal to linprog's bit for bit, and fails if a scipy release
+# moves this interface.
 
 def _highs_options():
     options = highs.HighsOptions()

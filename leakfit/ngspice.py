@@ -65,10 +65,9 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 # runs in separate worker processes, one thread each.
 #
 # ngspice keeps something of every circuit it loads, and each load takes longer
-# than the last: a device deck loads in 0.39 s in a fresh library, 0.9 s after
-# 25 loads, and 2.2 s on average over the 75 of a cold tt corner. So after
-# LOADS_PER_SESSION loads the session quits, and the next one opens the library
-# afresh. The same deck gives the same bits in either.
+# than the last: a device deck loads in 0.39 s in a fresh library and in 0.9 s
+# after 25 loads. So after LOADS_PER_SESSION loads the session quits, and the
+# next one opens the library afresh. The same deck gives the same bits in either.
 LOADS_PER_SESSION = 12
 
 

@@ -7,6 +7,10 @@ These are the figures of the device fits, stack folds and characterised cell mod
 | M | `python3 -m leakfit run` (the main job, three corner workers) | every table below but the last |
 | R | the main job's tt corner (`cli.corner_job`) with LOWEST_VVG set to -0.3 V in the running copy, beside run M on the same machine | the cost of the deeper range |
 | T | `python3 -m pytest tests/test_second_simulation.py` | the second simulation of cell and device currents |
+| P | `python3 -m leakfit run` on commit ef3c3c2 from an empty cache, three workers on three cores of an 8-core machine | the files that runs C and W are held to, and the wall time before the speed-up |
+| C | the same on commit e792568, from an empty cache | the wall time after it, cold |
+| W | the same on commit e792568, on run C's cache | the wall time after it, warm |
+| B | `python3 benchmarks/corner_steps.py --corner CORNER --cpu N`, once on commit ef3c3c2 (tt) and three times on commit e792568 (tt, ss, ff), the four at once on four cores of an 8-core machine | the wall time of each step on one core |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
 
@@ -134,10 +138,27 @@ Both runs shared the machine with other work and found ngspice's results partly 
 
 ## Wall time
 
-| corner | main job corner, run M | of which devices |
-|---|---|---|
-| tt_110C_1v80 | 483 s | 290 s |
-| ss_110C_1v60 | 381 s | 214 s |
-| ff_110C_1v95 | 540 s | 337 s |
+Run B characterises one corner on one core, first from an empty cache and then again on the cache it filled. It books the time inside ngspice runs and cache reads as devices, the rest of the device characterisation as fits, then the stack check and the two cells. Loads counts the decks that ngspice loaded for the devices.
 
-Most of the rest of each corner is the stack check, whose fold evaluates every window of the 1,000-window PMOS models at each step.
+| corner, commit | pass | devices | fits | stacks | cells | total | loads |
+|---|---|---|---|---|---|---|---|
+| tt, ef3c3c2 | cold | 161.1 s | 234.3 s | 144.1 s | 12.9 s | 552.4 s | 75 |
+| tt, ef3c3c2 | warm | 1.5 s | 210.1 s | 160.3 s | 1.1 s | 373.1 s | 0 |
+| tt, e792568 | cold | 60.3 s | 56.4 s | 22.1 s | 4.9 s | 143.7 s | 75 |
+| tt, e792568 | warm | 1.4 s | 55.4 s | 23.6 s | 1.1 s | 81.4 s | 0 |
+| ss, e792568 | cold | 44.2 s | 44.6 s | 20.0 s | 4.0 s | 112.7 s | 60 |
+| ss, e792568 | warm | 1.1 s | 43.8 s | 18.0 s | 1.7 s | 64.5 s | 0 |
+| ff, e792568 | cold | 65.7 s | 66.6 s | 21.6 s | 4.9 s | 158.8 s | 83 |
+| ff, e792568 | warm | 1.5 s | 66.7 s | 21.3 s | 1.2 s | 90.7 s | 0 |
+
+A warm corner's device characterisation (devices and fits) now takes 45 to 68 s on one core, and 63 to 90 s with the stack check. The same number of decks is loaded as before. Merging point sets into fewer decks would move ngspice's currents: the same 6,000 points read up to 7 parts in 10^12 apart when chunked by 6,000 instead of 2,000, from the first point past the old chunk's end (a probe on commit ef3c3c2). So the cold run saves its time by reopening ngspice instead (doc/method.md, ngspice runner).
+
+The main job runs the three corners at once, one worker each.
+
+| corner | run P, cold | run C, cold | run W, warm | devices in P / C / W |
+|---|---|---|---|---|
+| tt_110C_1v80 | 709.7 s | 131.8 s | 78.2 s | 493.2 / 108.4 / 55.2 s |
+| ss_110C_1v60 | 530.2 s | 109.2 s | 65.6 s | 340.0 / 85.8 / 43.1 s |
+| ff_110C_1v95 | 866.8 s | 148.5 s | 86.6 s | 622.8 / 124.0 / 64.4 s |
+
+Runs P, C and W wrote the same devices.json, devices_paper.json, components.npz and cells/ files at every corner, byte for byte. Their report.txt files differ only in the 13 lines that give seconds. tests/test_fit_golden.py holds a 64-window fit, its errors and a stack solve on it to what commit ef3c3c2 wrote in tests/cases/fit_golden.json.
