@@ -6,7 +6,7 @@ import tempfile
 import time
 from pathlib import Path
 
-# One BLAS thread, as in the main job's workers
+# One BLAS thread, as the run keeps to one core
 for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 

@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass
 
@@ -61,15 +62,6 @@ class DeviceData:
         if cached is None or cached[0] is not self.vs:
             cached = self._lines = (self.vs, _grid_lines(self))
         return cached[1]
-
-    @property
-    def by_vs(self):
-        """Rows in rising VS and the VS values in that order, kept for box searches."""
-        cached = self.__dict__.get("_by_vs")
-        if cached is None or cached[0] is not self.vs:
-            order = np.argsort(self.vs, kind="stable")
-            cached = self._by_vs = (self.vs, order, self.vs[order])
-        return cached[1:]
 
     @property
     def lattice(self):
@@ -139,10 +131,6 @@ def _check_vt(vt):
 
 
 # LOG-LINEAR FIT
-
-def _points(data):
-    return np.stack([data.vs, data.vgs, data.vds], axis=-1)
-
 
 def _lattice(data):
     axes, index = [], []
@@ -240,10 +228,6 @@ def _fit_rows(data, lo, hi, vt, factor=True):
             return rows, f"box {box[0]} to {box[1]} does not span VS, VGS and VDS"
 
 
-def _fit_problem(data, lo, hi, vt, factor=True):
-    return _fit_rows(data, lo, hi, vt, factor)[1]
-
-
 def _worst_relative(design, target, coefficients):
     return np.max(np.abs(np.expm1(design @ coefficients - target)))
 
@@ -291,17 +275,15 @@ def _highs_options():
 
 
 HIGHS_OPTIONS = _highs_options()
-_solver = []
 
 
+@functools.cache
 def _highs_solver():
     # One solver a process: building one costs as much as a small solve, and
     # clearSolver and passModel leave nothing of the last program behind.
-    if not _solver:
-        _solver.append(highs._Highs())
-        _solver[0].passOptions(HIGHS_OPTIONS)
-    _solver[0].clearSolver()
-    return _solver[0]
+    solver = highs._Highs()
+    solver.passOptions(HIGHS_OPTIONS)
+    return solver
 
 
 def _minimax(design, target):
@@ -329,6 +311,7 @@ def _minimax(design, target):
     lower = np.concatenate([np.full(width, -highs.kHighsInf), [0.0]])
 
     solver = _highs_solver()
+    solver.clearSolver()
     passed = solver.passModel(columns, rows, len(value), int(highs.MatrixFormat.kColwise),
                               int(highs.ObjSense.kMinimize), 0.0, cost, lower, np.full(columns, highs.kHighsInf),
                               np.full(rows, -highs.kHighsInf), limits, np.array(start, dtype=np.int32), index,
@@ -509,9 +492,9 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
         reach = model.blend + EDGE
         near = _box_rows(staggered, old.lo, old.hi, reach)
         subset = DeviceData(staggered.vs[near], staggered.vgs[near], staggered.vds[near], staggered.current[near])
-        lows, highs = model.bounds()
-        chosen = np.flatnonzero(np.all((lows <= np.array(old.hi) + 2 * reach)
-                                       & (highs >= np.array(old.lo) - 2 * reach), axis=-1))
+        lower, upper = model.bounds()
+        chosen = np.flatnonzero(np.all((lower <= np.array(old.hi) + 2 * reach)
+                                       & (upper >= np.array(old.lo) - 2 * reach), axis=-1))
         errors[near], owner[near] = _errors_and_windows(model, subset, chosen)
 
         # Those points kept to the chosen windows, so only their worst moves.

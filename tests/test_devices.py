@@ -217,3 +217,30 @@ def test_straight_law_adds_no_line():
     assert added["p"] == [[], [], []]
     for axis in range(3):
         assert np.array_equal(lines["p"][axis], devices.base_lines(TT, "p")[axis])
+
+
+# POINT STORE
+
+def test_point_store_simulates_each_point_once(monkeypatch):
+    geometries = [devices.Geometry("nfet_01v8", 0.42, 0.15), devices.Geometry("nfet_01v8_lvt", 0.42, 0.15)]
+    simulated = []
+
+    def fake(corner, header, chosen, points, folder, cache, saves):
+        vs, vgs, vds = points
+        simulated.append(len(vs))
+        return {name: 1e-12 * (1 + vs + 2 * vgs + 3 * vds + k) for k, name in enumerate(saves)}
+
+    monkeypatch.setattr(devices, "_simulate", fake)
+    store = devices.PointStore(TT, "header", geometries, "folder", None)
+    first = (np.array([0.1, 0.2, 0.3]), np.array([-0.1, -0.2, -0.3]), np.array([1.0, 1.1, 1.2]))
+    overlap = (np.array([0.3, 0.4]), np.array([-0.3, -0.4]), np.array([1.2, 1.3]))
+
+    one, _ = store.data(geometries[0], first)
+    two, _ = store.data(geometries[1], first)
+    again, _ = store.data(geometries[0], first)
+    late, _ = store.data(geometries[0], overlap)
+
+    assert simulated == [3, 1]
+    assert np.array_equal(one.current, again.current)
+    assert not np.array_equal(one.current, two.current)
+    assert late.current[0] == one.current[2]
