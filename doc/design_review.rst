@@ -148,12 +148,12 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - The chain test uses the model that the characterisation writes, on channel-only chains, with ``abs=0``. Every ``approx`` on a leakage current sets ``abs=0``.
      - ``tests/test_chains.py``, ``tests/test_ngspice.py``, ``tests/test_pieces.py`` and ``tests/test_stacks.py``
    * - R-5
-     - A cold corner spent most of its ngspice time loading decks. In one libngspice session each load took longer than the last, 0.39 s fresh and 0.9 s after 25 loads, and a cold tt corner spent 161 s in its 75 loads and their sweeps.
+     - A cold corner spent most of its ngspice time loading decks. In one libngspice session each load took longer than the last, 0.39 s fresh and 0.9 s after 25 loads (run L in doc/results.md), and a cold tt corner spent 161 s in its 75 loads and their sweeps.
      - moderate
      - The session quits ngspice and closes the library after 12 loads, and the next load opens it afresh. A deck reads the same bits either way.
      - ``tests/test_ngspice.py::test_session_opens_afresh_after_its_loads``, runs B and C in doc/results.md (60 s for the same loads, and written files that match those of commit ef3c3c2 byte for byte).
    * - R-6
-     - Any shortcut in the fit's model evaluation can move a figure in its last digit. numpy's matrix product gives a row different bits when the same row sits in a product of a different row count (43 of 96 cases in a probe with random weights on this machine), and a sum gives different bits when its terms are taken in another order.
+     - Any shortcut in the fit's model evaluation can move a figure in its last digit. numpy's matrix product gives a row different bits when the same row sits in a product of a different row count (43 of 96 cases, run N in doc/results.md), and a sum gives different bits when its terms are taken in another order.
      - moderate
      - The fast paths keep every product and sum at the shape and order of the full search: buckets and chosen windows only pick whose weights to compute, and the weights are spread back over all windows before they are summed and applied.
      - ``tests/test_fit_golden.py``, ``tests/test_model.py`` and runs C and W in doc/results.md.

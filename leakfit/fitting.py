@@ -359,7 +359,10 @@ def _model(meta, level, vt, factor, windows):
 
 def errors_pct(model, data, chosen=None):
     _check_data(data, "reference")
-    predicted = model.current(data.vg, data.vd, data.vs, chosen)
+    return _relative_pct(model, model.current(data.vg, data.vd, data.vs, chosen), data)
+
+
+def _relative_pct(model, predicted, data):
     if not np.all(np.isfinite(predicted)):
         raise ValueError(f"{model.name} gives a non-finite current inside the reference set")
     return np.abs(predicted / data.current - 1) * 100
@@ -506,10 +509,7 @@ def fit_refined(fit_grid, staggered, domain_lo, domain_hi, vt, meta, limit_pct=5
 
 def _errors_and_windows(model, data, chosen):
     ln_current, owners = model.ln_current_and_window(data.vg, data.vd, data.vs, chosen)
-    predicted = np.exp(ln_current)
-    if not np.all(np.isfinite(predicted)):
-        raise ValueError(f"{model.name} gives a non-finite current inside the reference set")
-    return np.abs(predicted / data.current - 1) * 100, owners
+    return _relative_pct(model, np.exp(ln_current), data), owners
 
 
 def _worst_by_window(model, errors, owner, worst, renewed):

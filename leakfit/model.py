@@ -159,7 +159,7 @@ class DeviceModel:
 
     def _bucket_of(self, point):
         cell = self._buckets()[3]
-        cells = np.minimum(np.maximum(np.floor((point - self._tables()[3]) / cell).astype(int), 0), BUCKETS - 1)
+        cells = np.clip(np.floor((point - self._tables()[3]) / cell).astype(int), 0, BUCKETS - 1)
         return (cells[..., 0] * BUCKETS + cells[..., 1]) * BUCKETS + cells[..., 2]
 
     def _candidates(self, point):
@@ -183,30 +183,11 @@ class DeviceModel:
         return candidates, np.maximum(lo[candidates] - point, 0) + np.maximum(point - hi[candidates], 0)
 
     def _bucket_weights(self, vg, vd, vs):
-        # The stack solve calls this some 30,000 times a corner on short
-        # arrays, so the steps of _clipped and _candidates are written out.
-        usable, offsets, members, cell = self._buckets()
-        if not usable:
+        point = self._clipped(vg, vd, vs)
+        candidates, outside = self._bucket_outside(point.reshape(-1, 3))
+        if candidates is None:
             return None
-        lo, hi, _, box_lo, box_hi = self._tables()
-        vg, vd, vs = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vg, vd, vs)))
-        point = np.empty((vs.size, 3))
-        point[:, 0] = vs.ravel()
-        point[:, 1] = (vg - vs).ravel()
-        point[:, 2] = (vd - vs).ravel()
-
-        # minimum and maximum give np.clip's values without its set-up cost
-        point = np.minimum(np.maximum(point, box_lo), box_hi)
-        cells = np.minimum(np.maximum(np.floor((point - box_lo) / cell).astype(int), 0), BUCKETS - 1)
-        bucket = (cells[:, 0] * BUCKETS + cells[:, 1]) * BUCKETS + cells[:, 2]
-        start = offsets[bucket]
-        count = offsets[bucket + 1] - start
-        width = int(count.max()) if count.size else 1
-        candidates = members[start[:, None] + np.minimum(np.arange(width), count[:, None] - 1)]
-        point = point[:, None, :]
-        outside = np.maximum(lo[candidates] - point, 0) + np.maximum(point - hi[candidates], 0)
-        weight = np.prod(np.minimum(np.maximum(1 - outside / self.blend, 0), 1), axis=-1)
-
+        weight = np.prod(np.clip(1 - outside / self.blend, 0, 1), axis=-1)
         full = np.zeros((len(candidates), len(self.windows)))
         rows = np.arange(len(candidates))[:, None]
         full[rows, candidates] = weight
@@ -216,7 +197,7 @@ class DeviceModel:
 
         # The zeros divide to zero, so only the candidates are divided.
         full[rows, candidates] = weight / total
-        return full.reshape(vs.shape + (len(self.windows),))
+        return full.reshape(point.shape[:-1] + (len(self.windows),))
 
     def window_index(self, vg, vd, vs, chosen=None):
         """The window that holds each point. chosen, ascending window numbers,
@@ -294,7 +275,7 @@ class DeviceModel:
             candidates = members[offsets[bucket]:offsets[bucket + 1]]
             outside = np.maximum(lo[candidates] - point, 0) + np.maximum(point - hi[candidates], 0)
             weight = np.zeros(len(self.windows))
-            weight[candidates] = np.prod(np.minimum(np.maximum(1 - outside / self.blend, 0), 1), axis=1)
+            weight[candidates] = np.prod(np.clip(1 - outside / self.blend, 0, 1), axis=1)
             total = weight.sum()
             if total > 0:
                 return tuple((weight @ table) / total)

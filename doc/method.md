@@ -96,7 +96,7 @@ A refined corner fits 18,000 to 20,000 windows, most of them halves of cuts that
 - Box searches index each point set as a dense array over its distinct axis values, so a box's points come from one slice.
 - A half's fit points are found once, and the half is checked and fitted on them.
 - A cut loses once either half reads no better than the best cut so far, so its second half is fitted only while the cut can still win.
-- Each window's program goes straight to the HiGHS that scipy ships, with the options that `linprog(method="highs")` passes, one solver a process. linprog's own checks took about half of each call. Presolve is off. HiGHS's presolve removes nothing from these programs, as its log says for each of the 1,849 programs of an nfet_01v8 0.42/0.15 fit at tt, and then solves the program as given. A test holds the result equal to linprog's bit for bit.
+- Each window's program goes straight to the HiGHS that scipy ships, with the options that `linprog(method="highs")` passes, one solver a process. linprog's own checks took about half of each call. Presolve is off. HiGHS's presolve removes nothing from these programs, as its log says for each of the 1,849 programs of an nfet_01v8 0.42/0.15 fit at tt (run H in doc/results.md), and then solves the program as given. A test holds the result equal to linprog's bit for bit.
 - After a split, only the split points within the blend of the old window are judged again, against the windows within reach of it.
 
 The split target lies below LIMIT_PCT because the split set's worst points sit on the domain's cut edges, while the write decision reads the staggered points. MAX_WINDOWS departs from the plan's 64 windows, which left nfet_01v8 0.65/0.15 at about 9 % at tt over the plan's domain (a development run before commit aedb946). pfet_01v8 needs the most windows, because it sits in moderate inversion over much of the domain at 110 C.
@@ -193,7 +193,7 @@ While it runs, each corner's worker prints a progress line as each device is fit
 
 We drive libngspice.so.0 through ctypes. libngspice keeps global state, so a process holds one session, and the main job runs each corner in its own worker process with `set num_threads=1`.
 
-ngspice keeps something of every circuit it loads, and each load takes longer than the last. A device deck loads in 0.39 s in a fresh library and in 0.9 s after 25 loads. A cold tt corner spent 161 s in its 75 loads and their sweeps before, and 60 s since (run B in doc/results.md). So after LOADS_PER_SESSION loads (12) the session quits ngspice and closes the library, and the next load opens it afresh. A deck gives the same bits in a fresh library as in a used one.
+ngspice keeps something of every circuit it loads, and each load takes longer than the last. A device deck loads in 0.39 s in a fresh library and in 0.9 s after 25 loads (run L in doc/results.md). A cold tt corner spent 161 s in its 75 loads and their sweeps before, and 60 s since (run B in doc/results.md). So after LOADS_PER_SESSION loads (12) the session quits ngspice and closes the library, and the next load opens it afresh. A deck gives the same bits in a fresh library as in a used one.
 
 - Every deck sets `gmin=1e-18` and `abstol=1e-18`. The defaults would swamp currents of a few fA with gmin's current across every junction and hide them below abstol.
 - Output is read for every analysis. A line of a fallback or a failed step (`transient op`, `gmin stepping failed`, `source stepping failed`, `singular matrix`, `timestep too small`, `no convergence`, `iteration limit`, `simulation(s) aborted`, `doanalyses`, `trouble with`) voids the sweep, and so does any error line. Where Newton, gmin stepping and source stepping all fail, ngspice can end in a short transient operating point and report success with wrong currents, which is why we refuse these lines.

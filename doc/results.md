@@ -11,6 +11,10 @@ These are the figures of the device fits, stack folds and characterised cell mod
 | C | the same on commit e792568, from an empty cache | the wall time after it, cold |
 | W | the same on commit e792568, on run C's cache | the wall time after it, warm |
 | B | `python3 benchmarks/corner_steps.py --corner CORNER --cpu N`, once on commit ef3c3c2 (tt) and three times on commit e792568 (tt, ss, ff), the four at once on four cores of an 8-core machine | the wall time of each step on one core |
+| L | a probe script, not kept: one tt device deck of 2,000 points loaded 30 times in one libngspice session, then once in a fresh library, with the ngspice runner of commit ef3c3c2 | load times as a session ages |
+| H | a probe script, not kept: the 1,849 window programs of an nfet_01v8 0.42/0.15 fit at tt on commit ef3c3c2, solved again with HiGHS's log on | what HiGHS's presolve does with these programs |
+| N | a probe script, not kept: numpy 2.4 matrix products of random weight rows (50 to 1,291 windows) by a four-column table, all rows at once against subsets of 1 to 67 rows, on the machine of run B | whether a row's bits depend on the row count |
+| K | a probe script, not kept: the same 6,000 device points at tt run in chunks of 2,000, 6,000 and 1,500 on commit ef3c3c2 | whether chunking moves ngspice's currents |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
 
@@ -151,7 +155,7 @@ Run B characterises one corner on one core, first from an empty cache and then a
 | ff, e792568 | cold | 65.7 s | 66.6 s | 21.6 s | 4.9 s | 158.8 s | 83 |
 | ff, e792568 | warm | 1.5 s | 66.7 s | 21.3 s | 1.2 s | 90.7 s | 0 |
 
-A warm corner's device characterisation (devices and fits) now takes 45 to 68 s on one core, and 63 to 90 s with the stack check. The same number of decks is loaded as before. Merging point sets into fewer decks would move ngspice's currents: the same 6,000 points read up to 7 parts in 10^12 apart when chunked by 6,000 instead of 2,000, from the first point past the old chunk's end (a probe on commit ef3c3c2). So the cold run saves its time by reopening ngspice instead (doc/method.md, ngspice runner).
+A warm corner's device characterisation (devices and fits) now takes 45 to 68 s on one core, and 63 to 90 s with the stack check. The same number of decks is loaded as before. Merging point sets into fewer decks would move ngspice's currents: the same 6,000 points read up to 7 parts in 10^12 apart when chunked by 6,000 instead of 2,000, from the first point past the old chunk's end (run K). So the cold run saves its time by reopening ngspice instead (doc/method.md, ngspice runner).
 
 The main job runs the three corners at once, one worker each.
 
