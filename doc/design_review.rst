@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7 are findings from runs after the first landing that share no code with the project, and rows R-1 to R-6 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7 are findings from runs after the first landing that share no code with the project, and rows R-1 to R-12 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-1
      - In nand3_1 with A=B=1, C=0, the on NMOS devices above the off one pass VDD only to about a threshold below it. A chain that treats them as shorts reads 31 % high, and nor2_2 with A=1, B=0 reads high the same way.
      - serious
-     - An on device that passes the far rail stays in the chain with its gate at its rail. The fit domain reaches VGS = +0.5 V and VS = VDD - 4 vT, which is built. The structural model is not built yet.
-     - Not built yet: ``unbuilt:structural``.
+     - An on device that passes the far rail stays in the chain with its gate at its rail, and on devices below the topmost off device are shorts. The fit domain reaches VGS = +0.5 V and VS = VDD - 4 vT.
+     - ``tests/test_structural_runs.py::test_pass_devices_kept_in_the_chain`` (both pairs in both orders at tt: the refined model within 5 % of ngspice at VVG = 0 and the pair the right way round, while the shorted chain carries over 20 % more channel current), ``tests/test_structural.py`` (reduction of each vector) and the cells bench's stretch rows ``CELL_structural_worst_pct``.
    * - DR-2
      - The VGND pin carries GIDL and junction current besides the channel current. nor2_2 at A=B=1 draws about twice its stack's channel current, and the nand3_1 000 pin current changes sign. A channel-only cell model misses every cell.
      - serious
-     - Built for the characterised half: the written cell model is taken from the VGND pin current, and a piece that changes sign is written as a flagged line. The structural half, with GIDL and signed junction components, is not built yet.
-     - Cells bench rows ``nand3_1_worst_pct`` and ``nor2_2_worst_pct``. Structural half: ``unbuilt:structural``.
+     - The written cell model is taken from the VGND pin current, and a piece that changes sign is written as a flagged line. The refined structural level adds each diffusion's junction and GIDL current, with its sign, from tables measured at the cell's own junction geometry, and keeps KCL at each chain's inner nodes.
+     - Cells bench rows ``nand3_1_worst_pct`` and ``nor2_2_worst_pct``, ``tests/test_structural_runs.py::test_pin_current_beyond_the_channel`` (nor2_2 (1,1) at 0 and 0.1 V, nand3_1 (0,1,1) from 1.2 to 1.6 V) and ``::test_channel_alone_misses_nor2_at_both_high``, and ``tests/test_components.py``.
    * - DR-3
      - A device fit to terminal current minus body current is left with the small difference of two near-equal junction currents, 99 % low or negative in the off region.
      - serious
@@ -40,7 +40,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-6
      - A fixed-point loop on the series fold with the factor puts an o211ai_1 0000 node below VVG, where the factor's log is undefined, and oscillates on nand3_1 000.
      - serious
-     - Bracketed solve, vectorised over points. For a trial ln Is the nodes are found from the bottom up by the Illinois method, and ln Is is bracketed from the closed form and solved the same way on the top device's mismatch. brentq is no longer used.
+     - Bracketed solve, vectorised over points. For a trial ln Is the nodes are found from the top down by the Illinois method, each as the source voltage of the device above it, and ln Is is bracketed from the closed form and solved the same way on the bottom device's mismatch (R-7). brentq is no longer used.
      - ``tests/test_stacks.py`` (closed form against the general solve, bracketed solve on the nand3_1 000 and o211ai_1 0000 shapes) and ``tests/test_chains.py::test_cell_stacks_against_ngspice``
    * - DR-7
      - At ff, eight nand3_1 at 111 settle VVG where the pull-down cuts off. A check over the whole grid then misses every cell and CI can never pass.
@@ -100,8 +100,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - R-2
      - A chain's inner junctions take over its current as VVG rises. In the nfet_01v8 two-high chain at 1.337 V (tt), the top device carries 2e-14 A by the model at ngspice's nodes and the bottom device 1.3e-16 A, so a channel-only fold has nothing to match there (a development run before commit aedb946).
      - serious
-     - Superseded by LR-5. The chains of the stack check are channel-only and every point is judged. Real junctions belong to the structural level, which is not built yet.
-     - Devices bench rows ``stack_FLAVOUR_worst_pct``. Structural level: ``unbuilt:structural``.
+     - Superseded by LR-5. The chains of the stack check are channel-only and every point is judged. Real junctions enter the structural level, which keeps KCL at each inner node with the junction tables of the cell's own geometry (R-10).
+     - Devices bench rows ``stack_FLAVOUR_worst_pct``, ``tests/test_structural.py::test_chain_keeps_kcl_at_its_inner_nodes``.
    * - LR-1
      - Footer-gated blocks of nand3_1 and nor2_2 on the paper's footer sizing kick VVG to -0.30 to -0.37 V at every corner, below the lowest VVG of -0.3 V, so every block's V0 would lie outside the characterised range.
      - serious
@@ -157,3 +157,33 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - moderate
      - The fast paths keep every product and sum at the shape and order of the full search: buckets and chosen windows only pick whose weights to compute, and the weights are spread back over all windows before they are summed and applied.
      - ``tests/test_fit_golden.py``, ``tests/test_model.py`` and runs C and W in doc/results.md.
+   * - R-7
+     - Where two windows of a refined fit blend, ln I can dip by a few parts in 10^4 over a few mV of drain (nfet_01v8 0.65/0.15 at tt near VD = 1.46 V). A node search on the drain then chose between roots, and the nand3_1 (1,1,0) and nor2_2 (1,0) chains with their pass devices did not balance, by up to 0.30 in ln (run S in doc/results.md).
+     - serious
+     - The fold finds each node from the top down as a source voltage, where the law falls steeply through K3 and the factor. The stack check of run V's models reads the same figures to the printed digits at all three corners (run S). The planted fault now fails on the pfet_01v8_hvt row, the one flavour whose fold under the fault still balances.
+     - ``tests/test_stacks.py``, ``tests/test_fit_golden.py::test_stack_solve_is_unchanged`` and the devices bench rows ``stack_FLAVOUR_worst_pct``.
+   * - R-8
+     - The capacitance of a ramp of 1 V in 10 ns is not the capacitance of a ramp ten times slower. Where nodes are held only by leakage, they lag any ramp that a transient can afford. nand3_1 (1,1,1) at tt moved by 48 to 56 % a decade from 1e8 down to 1e5 V/s (run Q in doc/results.md).
+     - serious
+     - None in the method yet. A vector whose table misses the 2 % rate check is left out of the written capacitance and stands on signoff/pending with its figure. An AC run at a frequency low enough for those nodes to follow gives the quasi-static capacitance directly and is the likely way forward.
+     - Cells bench stretch rows ``CELL_cap_rate_pct`` and the ``miss:capacitance`` rows of signoff/pending.
+   * - R-9
+     - A ramp reads low over its first 10 to 20 mV while the nodes behind on channels catch up (nand3_1 (1,1,1) at tt: 3.26 fF over the first millivolt of a ramp started at 0 V, against 7.60 fF passing through it, run Q). A ramp started at 0 V on a ten-cell block would read 1 to 6 fF low there, which matches the gap that the plan reported between AC and ramp at exactly 0 V.
+     - moderate
+     - Every ramp starts 50 mV outside the range it measures, and the AC point sits at +0.3 V. The ten-cell block was not run again, so the cause is likely, not shown.
+     - ``tests/test_capacitance.py`` and the cells bench rows ``CELL_cap_ac_pct``.
+   * - R-10
+     - In the nand3_1 pull-down the junctions of an inner node can draw more than the device above it passes. With KCL kept at the inner nodes, nand3_1 (0,0,0) at tt then had no solution from 0.04 V up while every device had to conduct forward (run S).
+     - moderate
+     - The last inner node may fall below VVG with the bottom device in reverse, which solves nand3_1 (0,0,1), (0,1,0) and (1,0,1). Where an upper node must fall too, the fold still has no solution. nand3_1 (0,0,0) fails so from about 0.25 V at tt (run S), and (0,0,0), (1,0,0) and (1,1,0) fail at every corner (run X), and the vector's refined level is left without a figure with its reason. A fold with signed currents in every device would take it.
+     - ``tests/test_structural.py::test_bottom_device_runs_in_reverse_where_the_last_node_takes_more``, the cells bench's structural study and ``weak:structural-reverse`` on signoff/pending.
+   * - R-11
+     - With the PMOS bulks at VDD, the junction tables' sweeps fell back in Newton whenever a PMOS junction came within about 1 uV of zero bias (3 of 183 sweeps at tt, run J in doc/results.md).
+     - moderate
+     - The PMOS instances of the component circuit sit VDD below their real voltages with their bulks at ground, and each diffusion has its own zero-volt source. A second deck in the real frame checks the tables by KCL.
+     - ``tests/test_components.py``
+   * - R-12
+     - The capacitance ramp counts the charge into the VGND pin and the `0` pins, and the charge that VDD delivers into the cell. The charge into the `1` pins is in neither (from -0.1 to -4.0 fF of average slope between -0.3 and 0.5 V at tt, run Q). In a block that charge comes from VDD through the driving cell. Qvdd, the charge that VDD delivers, falls as VVG rises, so its slope is negative, while the plan's hand case Es = VDD*Cvdd*VVG(t) takes it with the other sign.
+     - moderate
+     - Left for Es, which must settle both before it uses Qvdd.
+     - ``unbuilt:es`` on signoff/pending.

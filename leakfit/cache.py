@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import NgspiceError, Session, run_sweep
+from .ngspice import NgspiceError, Session, SmallSignal, Sweep, Transient, run_small_signal, run_sweep, run_transient
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
 
@@ -103,15 +103,35 @@ def default_cache():
 
 def simulate(deck_text, deck_path, sweeps, saves, cache=None, sentinel=None):
     """Run DC sweeps on one circuit and return one dict of vectors per sweep."""
+    return simulate_analyses(deck_text, deck_path, sweeps, saves, cache, sentinel)
+
+
+# MIXED ANALYSES
+# DC sweeps, transients and AC sweeps run in the given order on one loaded
+# circuit. A transient or AC run that fails raises, so only clean results and
+# sweeps with no point solved by continuation are stored.
+
+def _analysis_commands(analysis):
+    if isinstance(analysis, Transient):
+        return list(analysis.alters) + [analysis.breakpoint, analysis.command()]
+    if isinstance(analysis, (Sweep, SmallSignal)):
+        return list(analysis.alters) + [analysis.command()]
+    raise TypeError(f"no runner for {type(analysis).__name__}")
+
+
+def simulate_analyses(deck_text, deck_path, analyses, saves, cache=None, sentinel=None):
+    """One dict of vectors per analysis: the saves, with time for a transient
+    and frequency for an AC sweep, whose saves come back complex. A sentinel
+    is checked on the DC sweeps."""
     session = Session.get()
     deck_path = Path(deck_path)
     commands = [f"save {name}" for name in saves]
-    for sweep in sweeps:
-        commands += list(sweep.alters) + [sweep.command()]
+    for analysis in analyses:
+        commands += _analysis_commands(analysis)
     digest = key(deck_text, deck_path.parent, commands, session.version)
     if cache is not None:
         cached = cache.load(digest)
-        if cached is not None and len(cached) == len(sweeps):
+        if cached is not None and len(cached) == len(analyses):
             return cached
 
     deck_path.parent.mkdir(parents=True, exist_ok=True)
@@ -121,10 +141,15 @@ def simulate(deck_text, deck_path, sweeps, saves, cache=None, sentinel=None):
         session.command(f"save {name}")
     results = []
     retried = 0
-    for sweep in sweeps:
-        data, count = run_sweep(session, sweep, saves, sentinel)
-        results.append(data)
-        retried += count
+    for analysis in analyses:
+        if isinstance(analysis, Transient):
+            results.append(run_transient(session, analysis, saves))
+        elif isinstance(analysis, SmallSignal):
+            results.append(run_small_signal(session, analysis, saves))
+        else:
+            data, count = run_sweep(session, analysis, saves, sentinel)
+            results.append(data)
+            retried += count
     if cache is not None and retried == 0:
         cache.store(digest, results)
     return results

@@ -81,6 +81,9 @@ class VectorResult:
     worst_pct: float
     worst_vvg: float
     errors_pct: object = field(repr=False)
+    points: object = field(repr=False, default=None)
+    reference: object = field(repr=False, default=None)
+    floor: float = 0.0
 
 
 @dataclass
@@ -98,9 +101,12 @@ class CellResult:
     def passes(self):
         return report.decide(self.worst_pct, LIMIT_PCT)
 
-    def model_dict(self):
-        return {"cell": self.cell, "corner": self.corner, "unit": "A",
-                "vectors": {v.vector: v.model.to_dict() for v in self.vectors}}
+    def model_dict(self, capacitance=None):
+        found = {"cell": self.cell, "corner": self.corner, "unit": "A",
+                 "vectors": {v.vector: v.model.to_dict() for v in self.vectors}}
+        if capacitance is not None:
+            found["capacitance"] = capacitance
+        return found
 
 
 def measure(corner, header, netlist, cell, folder, cache, vector_list):
@@ -150,7 +156,7 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
         errors = pieces.relative_error(model.current(points), reference, floor) * 100
         worst = int(np.argmax(errors))
         results.append(VectorResult(vector, model, float(on_grid[zero]), float(errors[worst]),
-                                    float(points[worst]), errors))
+                                    float(points[worst]), errors, points, reference, floor))
     return CellResult(cell.name, corner.name, results, time.monotonic() - start)
 
 
@@ -158,19 +164,20 @@ def model_path(result, folder):
     return Path(folder) / f"{result.cell.split('__', 1)[-1]}.json"
 
 
-def write(result, folder):
+def write(result, folder, capacitance=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = model_path(result, folder)
-    path.write_text(json.dumps(result.model_dict(), indent=1))
+    path.write_text(json.dumps(result.model_dict(capacitance), indent=1))
     return path
 
 
-def write_if_passing(result, folder):
-    """Write a cell within LIMIT_PCT and return its path. A cell that misses is
-    left out, and its file from an earlier run is removed, so None comes back."""
+def write_if_passing(result, folder, capacitance=None):
+    """Write a cell within LIMIT_PCT, with its capacitance table where given,
+    and return its path. A cell that misses is left out, and its file from an
+    earlier run is removed, so None comes back."""
     if result.passes:
-        return write(result, folder)
+        return write(result, folder, capacitance)
     model_path(result, folder).unlink(missing_ok=True)
     return None
 

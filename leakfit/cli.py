@@ -1,14 +1,16 @@
 import argparse
+import json
 import multiprocessing
 import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import cells, chains, devices, report
+from . import capacitance, cells, chains, components, devices, report, structural
 from .cache import default_cache
 from .corners import SetupError, header_file, load_corners
 from .model import save_models
@@ -51,9 +53,13 @@ def flavour_figures(results):
     return figures
 
 
-def run_devices(corner, header, geometry_cells, folder, cache, log):
+def fit_devices(corner, header, geometry_cells, folder, cache, log):
     geometries = devices.device_geometries(geometry_cells)
-    results, components, grid = devices.characterise(corner, header, geometries, folder, cache, log)
+    return devices.characterise(corner, header, geometries, folder, cache, log)
+
+
+def run_devices(corner, header, geometry_cells, folder, cache, log):
+    results, stored, grid = fit_devices(corner, header, geometry_cells, folder, cache, log)
     chosen = devices.stack_geometries(geometry_cells)
     models = {}
     for result in results:
@@ -61,7 +67,7 @@ def run_devices(corner, header, geometry_cells, folder, cache, log):
             if result.geometry == geometry:
                 models[flavour] = (result.paper, result.refined)
     stack_results = chains.check(corner, header, chosen, models, folder, cache)
-    return results, components, grid, stack_results
+    return results, stored, grid, stack_results
 
 
 def device_lines(corner, results, grid, stack_results):
@@ -71,8 +77,11 @@ def device_lines(corner, results, grid, stack_results):
         lines.append(f"  {r.geometry.name:32} {r.windows:7d} {r.refined_split_pct:9.3f} "
                      f"{r.refined_worst_pct:9.3f} {r.paper_worst_pct:8.2f} {'yes' if r.written else 'no':7}  {r.stop}")
     for flavour in sorted({r.geometry.flavour for r in results}):
-        errors = np.concatenate([r.gate_errors_pct for r in results if r.geometry.flavour == flavour])
-        lines += report.format_histogram(f"{flavour} {corner.name} refined", report.histogram(errors))
+        own = [r for r in results if r.geometry.flavour == flavour]
+        for level, errors in (("refined", [r.gate_errors_pct for r in own]),
+                              ("paper", [r.paper_errors_pct for r in own])):
+            lines += report.format_histogram(f"{flavour} {corner.name} {level}",
+                                             report.histogram(np.concatenate(errors)))
     lines.append(f"stacks at {corner.name} (channel-only chains of 1 to 4, every mid-grid VVG judged)")
     lines.append(f"  {'flavour':16} {'geometry':10} {'refined %':>9} {'paper %':>9} {'worst at':>14} "
                  f"{'judged':>6} {'chain %':>8}  judged n=1/2/3/4")
@@ -86,6 +95,47 @@ def device_lines(corner, results, grid, stack_results):
                      f"{'/'.join(str(n) for n in s.judged_by_length)}")
     lines.append("  chain %: worst disagreement of a chain's top and bottom channel currents in ngspice")
     return lines
+
+
+# CELLS
+# Each characterised cell gets its written model, the structural study from
+# the device fits and the junction and GIDL tables, and its capacitance.
+
+@dataclass
+class CellStudy:
+    result: object
+    judged: dict
+    capacitance: object
+
+
+def structural_models(results):
+    return {"refined": {r.refined.name: r.refined for r in results if r.written},
+            "paper": {r.paper.name: r.paper for r in results}}
+
+
+def study_cell(corner, header, netlist, cell, folder, cache, models, tables):
+    result = cells.characterise(corner, header, netlist, cell, folder, cache)
+    top = cells.fine_grid(corner)[-1]
+    judged = {v.vector: structural.judge(cell, v, models, tables, corner.vdd, top) for v in result.vectors}
+    measured = capacitance.characterise(corner, header, netlist, cell, folder, cache, result.vectors)
+    return CellStudy(result, judged, measured)
+
+
+def cell_lines(study):
+    result = study.result
+    return (cells.summary(result) + structural.summary(result.cell, result.corner, study.judged)
+            + capacitance.summary(study.capacitance))
+
+
+def cell_figures(cell, study):
+    figures = [(f"{cell.short_name}_worst_pct", study.result.worst_pct),
+               (f"{cell.short_name}_cap_ac_pct", study.capacitance.cap_ac_pct),
+               (f"{cell.short_name}_cap_rate_pct", study.capacitance.rate_pct)]
+    for level, name in (("refined", "structural"), ("paper", "paper")):
+        found = structural.worst_of(study.judged, level)
+        if found is not None:
+            figures.append((f"{cell.short_name}_{name}_worst_pct", found[1]))
+    return figures
 
 
 # MAIN JOB
@@ -116,25 +166,37 @@ def corner_job(arguments):
         lines.append(line)
         say(line)
 
-    results, components, grid, stack_results = run_devices(corner, header, geometry_cells, run, cache, log)
+    results, stored, grid, stack_results = run_devices(corner, header, geometry_cells, run, cache, log)
     say(f"stacks checked, {time.monotonic() - start:.1f} s")
     folder = Path(out) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     save_models(folder / "devices.json", [r.refined for r in results if r.written])
     save_models(folder / "devices_paper.json", [r.paper for r in results])
-    np.savez(folder / "components.npz", **{f"{g.name}/{name}": values for g, parts in components.items()
+    np.savez(folder / "components.npz", **{f"{g.name}/{name}": values for g, parts in stored.items()
                                           for name, values in parts.items()})
     lines += device_lines(corner, results, grid, stack_results)
     misses = [f"miss:{r.geometry.name}/{corner.name}  left out of devices.json: staggered error "
               f"{r.refined_split_pct:.2f} %, unseen {r.refined_worst_pct:.2f} %, over {r.windows} windows, "
               f"limit {devices.LIMIT_PCT:g} %" for r in results if not r.written]
 
+    tables = components.measure(corner, header, characterised, run, cache)
+    (folder / "components.json").write_text(json.dumps(tables.to_dict(), indent=1))
+    lines += components.summary(tables)
+    say(f"junction and GIDL tables measured, {time.monotonic() - start:.1f} s")
+    models = structural_models(results)
     for name, cell in characterised.items():
         netlist = Path(netlists) / f"{name}.spice"
-        result = cells.characterise(corner, header, netlist, cell, run, cache)
+        study = study_cell(corner, header, netlist, cell, run, cache, models, tables)
+        result = study.result
         say(f"cell {cell.short_name}: worst {result.worst_pct:.3f} %, {time.monotonic() - start:.1f} s")
-        lines += cells.summary(result)
-        if cells.write_if_passing(result, folder / "cells") is None:
+        lines += cell_lines(study)
+        tables_written, left_out = capacitance.written(study.capacitance)
+        if left_out:
+            misses.append(f"miss:capacitance/{cell.short_name}/{corner.name}  left out of cells/ for "
+                          f"{len(left_out)} of {len(result.vectors)} vectors: a ramp ten times slower moves "
+                          f"the table by up to {max(left_out.values()):.1f} %, limit "
+                          f"{capacitance.RATE_LIMIT_PCT:g} %")
+        if cells.write_if_passing(result, folder / "cells", tables_written) is None:
             misses.append(f"miss:{cell.short_name}/{corner.name}  left out of cells/: worst "
                           f"{result.worst_pct:.2f} % at unseen VVG, limit {cells.LIMIT_PCT:g} %")
     lines.append(f"corner {corner.name} done in {time.monotonic() - start:.1f} s")
@@ -212,14 +274,22 @@ def bench_devices(log):
 
 def bench_cells(log):
     corner, header, netlist, folder = bench_environment()
-    characterised = netlist_cells([netlist], CHARACTERISED)
+    geometry_cells = netlist_cells([netlist], CHARACTERISED + GEOMETRY_ONLY)
+    characterised = {name: geometry_cells[name] for name in CHARACTERISED}
+    cache = default_cache()
     start = time.monotonic()
+    results, _, _ = fit_devices(corner, header, geometry_cells, folder, cache, lambda line: None)
+    log(f"device fits for the structural study: {time.monotonic() - start:.1f} s")
+    tables = components.measure(corner, header, characterised, folder, cache)
+    for line in components.summary(tables):
+        log(line)
+    models = structural_models(results)
     figures = []
     for name, cell in characterised.items():
-        result = cells.characterise(corner, header, netlist, cell, folder, default_cache())
-        for line in cells.summary(result):
+        study = study_cell(corner, header, netlist, cell, folder, cache, models, tables)
+        for line in cell_lines(study):
             log(line)
-        figures.append((f"{cell.short_name}_worst_pct", result.worst_pct))
+        figures += cell_figures(cell, study)
     log(f"cells bench {corner.name}: {time.monotonic() - start:.1f} s wall")
     return figures
 

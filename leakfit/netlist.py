@@ -39,6 +39,10 @@ class Transistor:
     flavour: str
     w: float
     l: float
+    drain_area: float = None
+    source_area: float = None
+    drain_perimeter: float = None
+    source_perimeter: float = None
 
     @property
     def polarity(self):
@@ -138,7 +142,18 @@ def _transistor(words, source, number):
         w, l = round(spice_number(parameters["w"]), 9), round(spice_number(parameters["l"]), 9)
     except (KeyError, ValueError) as error:
         raise NetlistError(f"{source}:{number}: transistor {words[0]} lacks a numeric w or l") from error
-    return Transistor(words[0], nodes[0], nodes[1], nodes[2], nodes[3], flavour, w, l)
+
+    # junction geometry, where the netlist gives it
+    junction = {}
+    for key in ("ad", "as", "pd", "ps"):
+        if key in parameters:
+            try:
+                junction[key] = spice_number(parameters[key])
+            except ValueError as error:
+                raise NetlistError(f"{source}:{number}: transistor {words[0]} has {key}="
+                                   f"{parameters[key]}, which is not a number") from error
+    return Transistor(words[0], nodes[0], nodes[1], nodes[2], nodes[3], flavour, w, l, junction.get("ad"),
+                      junction.get("as"), junction.get("pd"), junction.get("ps"))
 
 
 def read(path):

@@ -150,6 +150,25 @@ class Session:
             raise NgspiceError(f"vector '{name}' is empty", self.deck)
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
+    def complex_vector(self, name):
+        pointer = self._lib.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            raise NgspiceError(f"no vector '{name}'", self.deck)
+        info = pointer.contents
+        if info.v_length <= 0 or not info.v_compdata:
+            raise NgspiceError(f"vector '{name}' holds no complex values", self.deck)
+        parts = ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double))
+        pairs = np.ctypeslib.as_array(parts, shape=(info.v_length, 2)).copy()
+        return pairs[:, 0] + 1j * pairs[:, 1]
+
+    def breakpoint_number(self, text):
+        """Number of the ngspice breakpoint that status lists as text."""
+        for line in self.command("status"):
+            match = re.match(r"^(?:stdout\s+)?(\d+)\s+(.*\S)\s*$", line)
+            if match and match.group(2) == text:
+                return int(match.group(1))
+        raise NgspiceError(f"ngspice lists no breakpoint '{text}'", self.deck)
+
 
 # DC SWEEPS
 
@@ -237,3 +256,91 @@ def run_sweep(session, sweep, saves, sentinel=None):
 def _steady(values):
     scale = np.max(np.abs(values))
     return scale == 0 or np.max(np.abs(values - values[0])) <= 1e-6 * scale
+
+
+# TRANSIENTS
+# A transient is bounded by its count of output points. ngspice writes every
+# accepted step, so a breakpoint one point past the cap stops a run that
+# crawls, and the run then fails with its last time point.
+
+@dataclass
+class Transient:
+    stop: float
+    max_step: float
+    point_cap: int
+    alters: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if not (self.stop > 0 and 0 < self.max_step <= self.stop):
+            raise NgspiceError(f"transient to {self.stop} s with a step of at most {self.max_step} s")
+        if self.point_cap < self.stop / self.max_step:
+            raise NgspiceError(f"a cap of {self.point_cap} points cannot hold {self.stop / self.max_step:.0f} "
+                               "steps of the largest size")
+
+    @property
+    def breakpoint(self):
+        return f"stop after {self.point_cap + 1}"
+
+    def command(self):
+        return f"tran {self.max_step:.12g} {self.stop:.12g} 0 {self.max_step:.12g}"
+
+
+def run_transient(session, transient, saves):
+    """One transient that fails on any problem line, on a stop short of its
+    end and on a point count above its cap."""
+    for alter in transient.alters:
+        session.command(alter)
+    session.command(transient.breakpoint)
+    number = session.breakpoint_number(transient.breakpoint)
+    try:
+        lines = session.command(transient.command())
+    finally:
+        session.command(f"delete {number}")
+    time = session.vector("time")
+    found = problems(lines)
+    if len(time) > transient.point_cap:
+        raise NgspiceError(f"transient passed its cap of {transient.point_cap} points at {time[-1]:.6g} s "
+                           f"of {transient.stop:.6g} s", session.deck, found)
+    if found:
+        raise NgspiceError(f"transient failed at {time[-1]:.6g} s of {transient.stop:.6g} s", session.deck,
+                           found)
+    if abs(time[-1] - transient.stop) > 1e-6 * transient.stop:
+        raise NgspiceError(f"transient ended at {time[-1]:.6g} s, short of {transient.stop:.6g} s",
+                           session.deck, lines)
+    data = _read(session, saves, len(time))
+    data["time"] = time
+    return data
+
+
+# SMALL-SIGNAL RUNS
+
+@dataclass
+class SmallSignal:
+    start: float
+    stop: float
+    per_decade: int
+    alters: list = field(default_factory=list)
+
+    def command(self):
+        return f"ac dec {self.per_decade} {self.start:.12g} {self.stop:.12g}"
+
+
+def run_small_signal(session, analysis, saves):
+    """An AC sweep as complex vectors, with the frequencies as reals."""
+    for alter in analysis.alters:
+        session.command(alter)
+    lines = session.command(analysis.command())
+    found = problems(lines)
+    if found:
+        raise NgspiceError("AC analysis failed", session.deck, found)
+    frequency = session.complex_vector("frequency")
+    if np.any(frequency.imag != 0) or np.any(frequency.real <= 0):
+        raise NgspiceError("AC frequencies are not positive reals", session.deck)
+    data = {"frequency": frequency.real}
+    for name in saves:
+        values = session.complex_vector(name)
+        if len(values) != len(frequency):
+            raise NgspiceError(f"vector '{name}' has {len(values)} points, expected {len(frequency)}",
+                               session.deck)
+        data[name] = values
+    return data

@@ -11,8 +11,15 @@ NODE_TOLERANCE = 1e-15
 LN_TOLERANCE = 1e-13
 RESIDUAL_TOLERANCE = 1e-9
 
-# Outside the trial currents for which every node exists, the top mismatch is
-# held at this value with the sign of its far side, so brentq sees finite ends.
+# With KCL at its inner nodes, a forward junction on the last node can make
+# the bottom device's current change by a million times more than ln Is
+# (nand3_1 (0,0,0) at VVG = -0.45 V at tt), so its balance is held to this
+# share of the top device's current once ln Is is solved to LN_TOLERANCE.
+KCL_TOLERANCE = 1e-6
+
+# Outside the trial currents for which every node exists, the bottom device's
+# mismatch is held at this value with the sign of its far side, so the search
+# on ln Is sees finite ends.
 MISMATCH_LIMIT = 1e3
 
 
@@ -123,10 +130,14 @@ def closed_form(devices, gates, v_top, v_bottom):
 
 # BRACKETED SOLVE
 # Vectorised over points: every array below holds one entry a point. Each node
-# is found strictly above its source and at most at the top. Side +1 means the
-# trial current is too small for that, side -1 that it is too large. A node at
-# the top leaves the device above it no current, so the balance check also
-# holds every node below its upper neighbour.
+# is found from the top down as the source voltage at which the device above
+# it carries the trial current, at least at the chain's bottom and strictly
+# below the device's drain. A fitted law falls steeply with its source, through
+# K3 and the factor, but it need not rise everywhere with its drain: where two
+# windows blend, ln I can dip by a few parts in 10^4 over a few mV of drain
+# (nfet_01v8 0.65/0.15 at tt near VD = 1.46 V), and a search on the drain then
+# picks between roots and leaves the chain unbalanced. Side +1 means the trial
+# current is too small for a node to exist, side -1 that it is too large.
 
 ROOT_PASSES = 200
 
@@ -159,40 +170,78 @@ def _increasing_root(function, low, high, f_low, f_high, active, xtol):
     raise ValueError(f"root search did not settle in {ROOT_PASSES} passes")
 
 
-def _drains_for(device, gate, source, v_top, ln_is, active):
-    def excess(drain):
-        return np.asarray(_ln_current(device, gate, drain, source), dtype=float) - ln_is
+def _sources_for(device, gate, drain, v_bottom, ln_is, active):
+    def shortfall(source):
+        return ln_is - np.asarray(_ln_current(device, gate, drain, source), dtype=float)
 
-    at_top = excess(v_top)
-    lowest = np.nextafter(source, v_top)
-    at_lowest = excess(lowest)
-    side = np.where(at_top < 0, -1, np.where(at_lowest >= 0, 1, 0))
+    at_bottom = shortfall(v_bottom)
+    highest = np.nextafter(drain, v_bottom)
+    at_highest = shortfall(highest)
+    side = np.where(at_bottom > 0, -1, np.where(at_highest <= 0, 1, 0))
     side = np.where(active, side, 0)
     solve = active & (side == 0)
-    drains = _increasing_root(excess, lowest, v_top * np.ones_like(lowest), at_lowest, at_top, solve,
-                              NODE_TOLERANCE)
-    return drains, side
+    sources = _increasing_root(shortfall, v_bottom * np.ones_like(highest), highest, at_bottom, at_highest,
+                               solve, NODE_TOLERANCE)
+    return sources, side
 
 
-def _nodes_below(devices, gates, v_top, v_bottom, ln_is):
+def signed_current(device, gate, upper, lower):
+    """Current from upper to lower, negative where the device runs in reverse."""
+    upper, lower = np.broadcast_arrays(np.asarray(upper, dtype=float), np.asarray(lower, dtype=float))
+    forward = upper >= lower
+    with np.errstate(over="ignore"):
+        ahead = np.exp(np.asarray(_ln_current(device, gate, np.where(forward, upper, lower),
+                                              np.where(forward, lower, upper)), dtype=float))
+    return np.where(upper == lower, 0.0, np.where(forward, ahead, -ahead))
+
+
+def _nodes_from_top(devices, gates, v_top, v_bottom, ln_is, sinks=None, lowest=None):
+    """Inner nodes, the side of each point, and the current that each device
+    must carry: ln currents, and with sinks the bottom device's current itself,
+    which may be negative. sinks(k, node) is the current that leaves inner
+    node k into the bulk, which the device below no longer carries. The last
+    inner node may fall to lowest, below the chain's bottom, where the bottom
+    device runs in reverse."""
     count = len(ln_is)
     nodes = []
     side = np.zeros(count, dtype=int)
-    source = v_bottom
-    for device, gate in zip(devices[:0:-1], gates[:0:-1]):
-        drains, found = _drains_for(device, gate, source, v_top, ln_is, side == 0)
+    drain = v_top
+    target = ln_is
+    targets = [target]
+    last = len(devices) - 2
+    for index, (device, gate) in enumerate(zip(devices[:-1], gates[:-1])):
+        floor = lowest if index == last and lowest is not None else v_bottom
+        sources, found = _sources_for(device, gate, drain, floor, target, side == 0)
         side = np.where(side == 0, found, side)
-        source = np.where(side == 0, drains, source)
-        nodes.insert(0, source)
-    return nodes, side
+        drain = np.where(side == 0, sources, drain)
+        nodes.append(drain)
+        if sinks is not None:
+            remaining = np.exp(target) - np.asarray(sinks(index, drain), dtype=float)
+            if index == last:
+                targets.append(remaining)
+                break
+
+            # A node that takes all of the trial current into its bulk marks
+            # the trial as too small.
+            side = np.where((side == 0) & ~(remaining > 0), 1, side)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                target = np.where(side == 0, np.log(remaining), target)
+        targets.append(target)
+    return nodes, side, targets
 
 
-def _mismatch(devices, gates, v_top, v_bottom, ln_is):
-    nodes, side = _nodes_below(devices, gates, v_top, v_bottom, ln_is)
-    source = nodes[0] if nodes else v_bottom
-    value = np.asarray(_ln_current(devices[0], gates[0], v_top, source), dtype=float) - ln_is
+def _mismatch(devices, gates, v_top, v_bottom, ln_is, sinks=None, lowest=None):
+    nodes, side, targets = _nodes_from_top(devices, gates, v_top, v_bottom, ln_is, sinks, lowest)
+    drain = nodes[-1] if nodes else v_top
+    if sinks is not None and nodes:
+        # The bottom device's current can change sign, so the mismatch is taken
+        # on the current itself, scaled by the trial current.
+        carried = signed_current(devices[-1], gates[-1], drain, v_bottom)
+        value = (carried - targets[-1]) / np.exp(ln_is)
+    else:
+        value = np.asarray(_ln_current(devices[-1], gates[-1], drain, v_bottom), dtype=float) - targets[-1]
     if np.any(np.isnan(value) & (side == 0)):
-        raise ValueError(f"the top device's current is not a number at ln Is = {ln_is[np.isnan(value)][0]}")
+        raise ValueError(f"the bottom device's current is not a number at ln Is = {ln_is[np.isnan(value)][0]}")
     return np.where(side != 0, side * MISMATCH_LIMIT, np.clip(value, -MISMATCH_LIMIT, MISMATCH_LIMIT))
 
 
@@ -229,6 +278,24 @@ def bracketed_many(devices, gates, v_top, v_bottom):
     """The refined fold at many points: gates a list (one a device) of scalars or
     arrays, v_top and v_bottom scalars or arrays. Returns ln Is and the inner
     nodes as arrays, one entry a point."""
+    ln_currents, nodes = _solve_many(devices, gates, v_top, v_bottom)
+    return ln_currents[0], nodes
+
+
+def balanced_many(devices, gates, v_top, v_bottom, sinks, lowest=None):
+    """The refined fold with KCL at each inner node: sinks(k, node) gives, one
+    entry a point, the current that leaves inner node k into the bulk, and
+    the last inner node may fall to lowest (one entry a point), below the
+    bottom. Returns the current of each device, top first, the bottom one
+    signed, and the inner nodes."""
+    targets, nodes = _solve_many(devices, gates, v_top, v_bottom, sinks, lowest)
+    currents = [np.exp(target) for target in targets]
+    if len(devices) > 1:
+        currents[-1] = targets[-1]
+    return currents, nodes
+
+
+def _solve_many(devices, gates, v_top, v_bottom, sinks=None, lowest=None):
     count = len(devices)
     shape = np.broadcast(*(np.asarray(g, dtype=float) for g in gates), np.asarray(v_top, dtype=float),
                          np.asarray(v_bottom, dtype=float)).shape
@@ -242,8 +309,11 @@ def bracketed_many(devices, gates, v_top, v_bottom):
     start = np.array([_settle_windows(devices, [g[i] for g in gates], v_top[i], v_bottom[i])[0]
                       for i in range(v_top.size)])
 
+    if lowest is not None:
+        lowest = np.broadcast_to(np.asarray(lowest, dtype=float), shape).ravel()
+
     def mismatch(ln_is):
-        return _mismatch(devices, gates, v_top, v_bottom, ln_is)
+        return _mismatch(devices, gates, v_top, v_bottom, ln_is, sinks, lowest)
 
     # The mismatch falls as ln Is rises, so the root search runs on its negative.
     first = mismatch(start)
@@ -254,18 +324,24 @@ def bracketed_many(devices, gates, v_top, v_bottom):
     ln_is = np.where(search, found, ln_is)
 
     # balance check
-    nodes, side = _nodes_below(devices, gates, v_top, v_bottom, ln_is)
+    nodes, side, targets = _nodes_from_top(devices, gates, v_top, v_bottom, ln_is, sinks, lowest)
     if np.any(side != 0):
         raise ValueError(f"no node voltages carry ln Is = {ln_is[side != 0][0]}")
     chain = [v_top, *nodes, v_bottom]
-    residuals = np.array([np.asarray(_ln_current(device, gate, drain, source), dtype=float) - ln_is
-                          for device, gate, drain, source in zip(devices, gates, chain, chain[1:])])
-    worst = np.max(np.abs(residuals), axis=0)
-    if not np.all(worst < RESIDUAL_TOLERANCE):
-        bad = int(np.argmax(worst))
-        raise ValueError(f"chain currents disagree by {worst[bad]:.3g} in ln at ln Is = {ln_is[bad]}, "
-                         f"nodes {[float(n[bad]) for n in nodes]}")
-    return ln_is.reshape(shape), [n.reshape(shape) for n in nodes]
+    residuals = [np.asarray(_ln_current(device, gate, drain, source), dtype=float) - target
+                 for device, gate, drain, source, target in zip(devices, gates, chain, chain[1:], targets)]
+    limits = np.full(len(devices), RESIDUAL_TOLERANCE)
+    if sinks is not None and nodes:
+        residuals[-1] = (signed_current(devices[-1], gates[-1], chain[-2], v_bottom) - targets[-1]) / np.exp(ln_is)
+        limits[-1] = KCL_TOLERANCE
+    residuals = np.abs(np.array(residuals))
+    over = np.max(residuals / limits[:, None], axis=0)
+    if not np.all(over < 1):
+        bad = int(np.argmax(over))
+        device = int(np.argmax(residuals[:, bad] / limits))
+        raise ValueError(f"chain currents disagree by {residuals[device, bad]:.3g} at device {device + 1} at "
+                         f"ln Is = {ln_is[bad]}, nodes {[float(n[bad]) for n in nodes]}")
+    return [target.reshape(shape) for target in targets], [n.reshape(shape) for n in nodes]
 
 
 def bracketed(devices, gates, v_top, v_bottom):

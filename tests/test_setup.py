@@ -88,3 +88,20 @@ def test_progress_line_names_its_corner():
     cli.progress("ss_110C_1v60", stream)("device pfet_01v8_w1_l0.15 at ss_110C_1v60: 884 windows, 61.2 s")
     assert stream.getvalue() == ("progress ss_110C_1v60: device pfet_01v8_w1_l0.15 at ss_110C_1v60: "
                                  "884 windows, 61.2 s\n")
+
+
+def test_junction_geometry_is_read_where_given():
+    cells = parse(".subckt inv A VGND VNB VPB VPWR Y\n"
+                  "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15\n"
+                  "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
+    with_junctions, without = cells["inv"].transistors
+    assert (with_junctions.drain_area, with_junctions.source_area) == (0.169, 0.08775)
+    assert (with_junctions.drain_perimeter, with_junctions.source_perimeter) == (1.82, 0.92)
+    assert (without.drain_area, without.source_area, without.drain_perimeter, without.source_perimeter) == \
+        (None, None, None, None)
+
+
+def test_garbled_junction_geometry_fails():
+    with pytest.raises(NetlistError, match="ad=big"):
+        parse(".subckt inv A VGND VNB VPB VPWR Y\n"
+              "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=big w=0.65 l=0.15\n.ends\n")

@@ -23,7 +23,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `cli` | `python3 -m leakfit run` (the main job, one worker a corner) and `bench devices`, `bench cells` for signoff |
 | `corners` | the corner table from signoff/leakfit.limits.toml and the deck header of model files |
 | `netlist` | reading cell netlists and their transistors |
-| `ngspice` | the libngspice session through ctypes, DC sweeps, refusal of fallback points, continuation, the sentinel |
+| `ngspice` | the libngspice session through ctypes, DC sweeps, transients bounded by a point count, AC runs, refusal of fallback points, continuation, the sentinel |
 | `cache` | ngspice results under build/cache, keyed by deck content |
 | `model` | the device model and its windows |
 | `fitting` | the paper and refined device fits, window splitting, the gate set |
@@ -32,6 +32,9 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `chains` | the stack circuit of channel-only chains and the fold checked against them |
 | `pieces` | piecewise two-parameter models of a current against VVG |
 | `cells` | the cell circuit and the characterised model per input vector |
+| `structural` | the paper's derivation of a vector's pin current from the device fits, at both levels |
+| `components` | junction and GIDL currents of each cell transistor's diffusions, tabulated from a device-level circuit |
+| `capacitance` | the ramp, DC and AC runs of a cell and its capacitance table per vector |
 | `report` | worst and least pickers, histograms, figure lines for signoff |
 | `pending` | reading signoff/pending and refusing accuracy rows on it |
 
@@ -44,8 +47,9 @@ The SPICE deck templates are in decks/, and the method is described in doc/metho
 | build/netlists/ | the extracted cell netlists |
 | build/models/CORNER/devices.json | refined device models within 5 % at their staggered points |
 | build/models/CORNER/devices_paper.json | paper-level device models, every device |
-| build/models/CORNER/cells/ | characterised models of the cells that pass their check, one file a cell, per input vector |
-| build/models/CORNER/components.npz | junction and GIDL currents of every device on the fit grid |
+| build/models/CORNER/cells/ | characterised models of the cells that pass their check, one file a cell, per input vector, with the capacitance tables of the vectors that pass the rate check |
+| build/models/CORNER/components.npz | junction and GIDL currents of every device on the fit grid, as the device circuit reads them |
+| build/models/CORNER/components.json | junction and GIDL tables of the characterised cells' transistors, at their own junction geometry |
 | build/models/CORNER/report.txt | the corner's report |
 | build/run/CORNER/ | the decks and header of the last run |
 | build/cache/ | cached ngspice results (`LEAKFIT_CACHE` moves it) |

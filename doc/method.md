@@ -129,9 +129,11 @@ Each device's exponents depend on its node voltages. We start with the nodes eve
 
 The refined level keeps each device's factor. The bottom devices of a stack sit at a VDS of a few vT or less, where a fixed-point loop on the factor diverges, so the refined level brackets instead. The solve is vectorised over points, and every search below runs on all points at once, each with its own bracket. The searches use the Illinois form of regula falsi, which halves the value kept at an end that stays put twice.
 
+The nodes are solved as sources because a fitted law falls steeply with its source, through K3 and the factor, while it need not rise everywhere with its drain. Where two windows blend, ln I can dip by a few parts in 10^4 over a few mV of drain (nfet_01v8 0.65/0.15 at tt near VD = 1.46 V, with the gate and source at -0.01 V). A search on the drain then chose between roots, and the nand3_1 (1,1,0) and nor2_2 (1,0) chains with their pass devices did not balance, by up to 0.30 in ln (run S). Solved from the top down, the stack check of run V's models reads the same figures to the printed digits at all three corners (run S).
+
 1. Start each point from the closed form, settled or not.
-2. For a trial ln Is, find each node from the bottom up as the drain voltage at which its device carries Is, between just above its source and the chain's top, to 1e-15 V. A node with no such voltage marks the trial as too small or too large.
-3. The mismatch is the top device's ln current less ln Is, held within ±1000 and at ±1000 where a node is missing, so the search always sees finite ends.
+2. For a trial ln Is, find each node from the top down as the source voltage at which the device above it carries Is, between the chain's bottom and just below that device's drain, to 1e-15 V. A node with no such voltage marks the trial as too small or too large.
+3. The mismatch is the bottom device's ln current less ln Is, held within ±1000 and at ±1000 where a node is missing, so the search always sees finite ends.
 4. Bracket ln Is by steps of 1, 2, 4 and so on from the start, 12 expansions at most, then solve to 1e-13 in ln Is. A search that has not settled in 200 passes fails.
 5. Every device's ln current must then agree with ln Is within 1e-9, or the fold fails.
 
@@ -175,6 +177,78 @@ The summary prints, per vector, the current at VVG = 0, the piece count, the fla
 
 Each vector is checked at the mid-points of the fine grid and at 16 off-grid VVG points drawn uniformly over the grid's range. The off-grid generator is seeded with 2008 plus the vector read as a base-3 number with digits 0, 1 and L, so 000 takes 2008 and 00L takes 2010. The reference is a direct run in the same cell circuit, and the error uses the same floor. `CELL_worst_pct` is the worst over all vectors, and the errors are printed as a histogram in the same bins as the devices'.
 
+## Structural cell model
+
+The structural model derives a vector's VGND pin current from the device fits, as the paper's section 2.3 does. It is a study. The solver will use the characterised model, and the structural figures gate nothing.
+
+- **Off network.** A single static stage leaks through the network that is off. With Y high that is the pull-down, between Y at VDD and VGND at VVG. With Y low it is the pull-up, between VPWR and Y, which sits at VVG through the on pull-down. A vector whose output is driven by both networks or by neither fails.
+- **Merging.** Parallel devices with the same two nodes, gate, flavour and geometry become one member of count m, whose model adds ln m to every window's ln I0.
+- **Branches.** Every path from Y to the network's rail through the merged members is a branch. Branches that share an inner node fail, because a sum of series folds cannot take them. So does a branch that is on from end to end.
+- **Reduction.** An on device below the topmost off device of a branch is a short, because its source sits at or near its own rail and it is at full drive. An on device above it passes the far rail down only to about a threshold below, so it stays in the chain with its gate at its rail (design review, DR-1). The nodes that a short joins become one node of the chain.
+- **Gates.** An input at `1` is at VDD and one at `0` at VVG. PMOS voltages are taken as drops below VDD, as in the device frame.
+
+The two levels differ as the device levels do.
+
+| level | chains | fold | device models | components |
+|---|---|---|---|---|
+| paper | those with the fewest off devices | closed form, no factor | paper level, every device | none |
+| refined | every branch | bracketed, factor kept | refined, written devices only | junction and GIDL of every diffusion whose current reaches the pin |
+
+At the refined level every diffusion's junction and GIDL current leaves its node into the bulk, with its sign, from the tables below.
+
+- A diffusion on a node tied to VGND through on NMOS devices is drawn through the pin in full. Y counts when it is low.
+- A diffusion on an inner node of an off chain enters the chain's KCL. The device above the node carries the current of the device below plus the node's. The pin takes the pull-down's bottom device current, or the pull-up's top device current, which flows into Y.
+- Diffusions on nodes at VDD are fed from VPWR and do not count.
+
+The chain with KCL is solved like the fold. For a trial current in the top device, each node is found from the top down, and the node's own current is taken off what the device below must carry. An upper node that takes all of the trial current marks the trial as too small. The last inner node of a pull-down may fall below VVG, down to the lowest VVG, where the bottom device runs in reverse and feeds that node's junctions from VGND. Its mismatch is therefore taken on the signed current, scaled by the trial current, and its balance is held to 1e-6 of the top device's current, because a forward junction there can make it a million times more sensitive to ln Is than ln Is itself. Where an upper node would also have to fall below VVG, the chain has no solution. That vector's refined level is then left without a figure and the report says so. A vector is tried on every 50th point first, so that one without a solution fails in seconds rather than after every point's search has run to its limit.
+
+The paper's derivation also takes every node tied to VGND to sit at VVG. Near the top of the range the on NMOS devices that tie them lose their drive (VGS = VDD - VVG), so those nodes, and Y when it is low, part from VVG. The structural error shows where this matters.
+
+Each vector is judged at the characterised model's unseen points with its floor. The report names the chain that carries most of the refined channel current at VVG = 0 and at the vector's highest grid point, and the share of the pin current that the junction and GIDL terms make there. `CELL_structural_worst_pct` and `CELL_paper_worst_pct` are the worst over the vectors, printed on stretch rows. A vector that a level cannot derive leaves that level of the cell without a figure and says why.
+
+## Junction and GIDL tables
+
+The refined structural level needs each diffusion's junction and GIDL current at the cell's own junction geometry. The device fits run on instances without junction geometry, so their stored components (components.npz) do not serve. We measure them per distinct (flavour, W, L, AD, AS, PD, PS) among the characterised cells' transistors, in a device-level circuit, never in the cell.
+
+Each such geometry has one instance whose drain and source meet a swept node X through a zero-volt source each, with its gate on a second swept node G. No channel current flows, and the instance's BSIM4 ibd, ibs, igidl and igisl are read at once. Each diffusion has its own branch, so its reading settles to reltol on its own current. When a shared branch carried a much larger current, a forward NMOS junction read 0.9 % off (run J).
+
+- **Axes.** Both are real node voltages from the lowest VVG (-0.45 V) to VDD, because every node of a cell lies there.
+- **Junction.** One dimension in X on 1 mV steps, linear in the signed current, read with the gate at 0 V. On 5 mV steps the PMOS junction missed by 2.9 % just below VDD, near zero bias.
+- **GIDL.** Two dimensions on 25 mV steps, bilinear in ln |I| where a cell's four corners share a sign and none is zero, bilinear in I elsewhere.
+- **Sign.** Each table gives the current out of the diffusion into the bulk. ngspice reports a PMOS's ibd, ibs, igidl and igisl in the NMOS sense, so that current is s*(GIDL - junction) with s = +1 for NMOS and -1 for PMOS.
+
+The PMOS instances sit VDD below their real voltages, with their bulks at ground, so each sees the same differences as in the cell. With the bulks at VDD, Newton fell back in 3 of 183 sweeps at tt whenever a PMOS junction came within about 1 uV of zero bias, because the body nodes there leave about 1e-17 A of rounding on currents that must settle to abstol. In the moved frame no sweep fell back at any corner (run J).
+
+Every table is read again at the mid-points of its axes, which no table point holds: every junction mid-point and every GIDL cell centre (2,250 and 8,100 at tt). The error is taken against the larger of the reference and 1e-3 of the table's largest current, and a table beyond 1 % fails the run. The worst was 0.60 % (PMOS junction) at every corner (run J). The cards set igcmod = igbmod = 0 for every bin of the five flavours, so no gate current flows. The run still reads both gate branches and fails if either passes 1e-18 A.
+
+A second deck in the real frame, one source a tied instance, checks the sign rule by KCL at tt. The current its source delivers matched the sum of both tables within 0.043 % at a forward and a reverse point on nfet_01v8 and at two reverse points on pfet_01v8_hvt, one of them carried mostly by GIDL (`tests/test_components.py`). The cards set agidl = 0 for nfet_01v8 and nfet_01v8_lvt, so the NMOS GIDL sign is read on nfet_g5v0d10v5 beyond the range.
+
+
+## Capacitance
+
+A vector's capacitance Ci is the charge into the VGND pin and every `0` pin, with those nodes moved together by VVG and the output left to its own network. One circuit a cell holds the cell with a zero-volt sense source on VGND, on each input and on the supply. Its vectors are set by `alter`, as in the current's circuit.
+
+1. A DC sweep on the 1 mV fine grid reads the pin and supply currents at each VVG.
+2. A transient ramps VVG upward at 1 V in 10 ns (1e8 V/s), the direction VVG moves after sleep entry, from 50 mV below the lowest VVG to the top of the grid. The first 50 mV are not used, because a ramp reads low over its first 10 to 20 mV while the nodes behind on channels catch up (nand3_1 111 at tt read 3.3 fF over the first millivolt of a ramp started at 0 V, against 7.6 fF passing through it).
+3. The DC current at each VVG, interpolated on the fine grid, is taken off the ramp's pin current, and the rest is integrated over time. This gives Q(V), counted from VVG = 0. The supply current, less its own DC current, gives Qvdd(V), the charge that VDD delivers into the cell.
+4. The table has one row a piece of the vector's current model, with C = (Q(V_hi) - Q(V_lo)) / (V_hi - V_lo) in fF, and Cvdd likewise.
+
+We take the DC current off instead of outrunning it. Below about -0.2 V the forward junctions grow, and no ramp that stays quasi-static makes the displacement current 1000 times the leakage.
+
+The transient keeps the DC decks' gmin and abstol of 1e-18, with reltol 1e-4, chgtol 1e-17, gear, and a largest step that moves VVG by 1 mV. A run that needs more than four times that many points fails, and so does one that prints a problem line or ends short of its stop time. A quarter of the step, or a tenth of the reltol, moved no rising table by more than 0.012 % (run Q).
+
+Three readings stand beside each table.
+
+- **Rate check.** A ramp ten times slower (1e7 V/s) must give the same table within 2 %, each column taken against the larger of its entry and 1 % of the column's largest magnitude. A vector that misses is left out of the written capacitance and listed, and `CELL_cap_rate_pct`, the worst over the vectors, is printed on a stretch row.
+- **Falling ramp.** The same ramp downward is printed beside the rising one as a study. Nodes held only by leakage need not follow it back down.
+- **Table stray.** The table's piecewise-linear Q against the ramp's Q at every ramp point, in fC and in % of the charge span.
+
+The lookup that the solver will use, `capacitance.charge`, gives Q(V) from the table at any V inside the table's range, exact at the piece ends and linear between them, and fails outside the range. `supply_charge` does the same for Qvdd.
+
+**AC check.** One point a cell is read by an AC run at 10 MHz, with VVG and the `0` pins driven together: C = Im(I) / (2 pi f). It is compared with the ramp's local dQ/dV over ±5 mV at the same point, and `CELL_cap_ac_pct` is gated at 5 %. The point is the cell's worst vector (highest characterised current at VVG = 0), which carries the most DC current to take off, at +0.3 V. The reading moved by at most 0.06 % over a decade of frequency either side, and |Re/Im| was at most 4.1e-3, both printed with the check.
+
+A ten-cell block's AC and ramp capacitances agreed within 1.1 % at -0.3 and +0.3 V but read 1 to 6 fF apart at exactly 0 V. On these cells neither method does anything special at 0 V. On all twelve vectors at tt, a ramp passing through 0 V agreed with AC within 0.28 % at 0 V and at ±5 mV, and within 1.4 % at ±0.3 V (run Q). Only a ramp that starts at 0 V gave a gap of that kind, because it reads low while the nodes behind on channels catch up: nand3_1 111 read 3.26 fF over its first millivolt and 5.58 fF over its first 5 mV against 7.60 fF, and the other vectors read 0.15 to 0.37 fF low over the first 5 mV. Ten cells of that give 1 to 6 fF. We did not rerun the ten-cell block, so this is the likely cause rather than a shown one. The ramps here start 50 mV outside their range, and the AC point keeps clear of 0 V.
+
 ## Main job output
 
 The main job writes one folder a corner, build/models/CORNER.
@@ -183,11 +257,12 @@ The main job writes one folder a corner, build/models/CORNER.
 |---|---|
 | devices.json | refined models of the written devices |
 | devices_paper.json | paper-level models of every device |
-| components.npz | junction and GIDL currents on the fit grid, not fitted yet |
-| cells/CELL.json | characterised models of the written cells, in amperes |
+| components.npz | junction and GIDL currents of the device circuit's instances on the fit grid |
+| components.json | junction and GIDL tables of the characterised cells' transistors |
+| cells/CELL.json | characterised models of the written cells, in amperes, with the capacitance tables in fF of the vectors that pass the rate check |
 | report.txt | the corner's printout |
 
-While it runs, each corner's worker prints a progress line as each device is fitted, when the stack check is done and as each cell is characterised, each with the seconds since the corner began. The report follows when every corner has finished.
+While it runs, each corner's worker prints a progress line as each device is fitted, when the stack check is done, when the junction and GIDL tables are measured and as each cell is characterised, each with the seconds since the corner began. The report follows when every corner has finished.
 
 ## ngspice runner
 

@@ -1,6 +1,6 @@
 # Results
 
-These are the figures of the device fits, stack folds and characterised cell models at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
+These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables and capacitance at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
 
 | run | command | gives |
 |---|---|---|
@@ -15,6 +15,11 @@ These are the figures of the device fits, stack folds and characterised cell mod
 | H | a probe script, not kept: the 1,849 window programs of an nfet_01v8 0.42/0.15 fit at tt on commit ef3c3c2, solved again with HiGHS's log on | what HiGHS's presolve does with these programs |
 | N | a probe script, not kept: numpy 2.4 matrix products of random weight rows (50 to 1,291 windows) by a four-column table, all rows at once against subsets of 1 to 67 rows, on the machine of run B | whether a row's bits depend on the row count |
 | K | a probe script, not kept: the same 6,000 device points at tt run in chunks of 2,000, 6,000 and 1,500 on commit ef3c3c2 | whether chunking moves ngspice's currents |
+| V | `python3 -m leakfit run` on commit b295deb from an empty cache, three workers | the device models that runs S probe |
+| S | probe scripts, not kept: the stack check (`chains.check`) of run V's models at all three corners, the structural fold of nand3_1 and nor2_2 at tt on run V's models, and the planted fault's stack check at all three corners, each with the top-down node search of this change | the solve from the top down, and the fault's rows |
+| X | `python3 -m leakfit run` on the tree of this change, on run V's cache, three workers on three cores of an 8-core machine | the structural study, the junction and GIDL tables and the capacitance tables and checks |
+| J | `python3 -m pytest tests/test_components.py` and development runs of `components.measure` at all three corners, on the cells' 12 transistor geometries and on the six cells' 41 | the junction tables' design and checks |
+| Q | development runs of `capacitance.characterise` at all three corners, with probe scripts, not kept, that ramped from 0 V and read AC at 0, ±5 mV and ±0.3 V on every vector at tt | the capacitance method, its settings and the cause of the AC gap at 0 V |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
 
@@ -78,7 +83,9 @@ Worst error of the refined fold against direct channel-only chains of one to fou
 
 ## Planted fault
 
-The fault fold_k2_k3_swapped exchanges K2 and K3 in the series fold. In the two-core CI run of commit 2d287a8, the nfet_01v8 fold under the fault found no balanced chain at any corner and printed no stack figure. signoff counted that as caught, but not on a value. The nfet_01v8_lvt stack row read 2.9e32 % at tt, 3.8e30 % at ss and 1.0e33 % at ff, so the fault is now judged on that row.
+The fault fold_k2_k3_swapped exchanges K2 and K3 in the series fold. In the two-core CI run of commit 2d287a8, the nfet_01v8 fold under the fault found no balanced chain at any corner and printed no stack figure. signoff counted that as caught, but not on a value. The nfet_01v8_lvt stack row read 2.9e32 % at tt, 3.8e30 % at ss and 1.0e33 % at ff, so the fault was judged on that row.
+
+Since the fold finds its nodes from the top down, the nfet_01v8_lvt fold under the fault finds no balanced chain either. Only pfet_01v8_hvt still balances, at 5.4e29 % at tt and 4.7e31 % at ff, and no flavour balances at ss (run S). The fault is now judged on the pfet_01v8_hvt row.
 
 ## Cells
 
@@ -109,6 +116,67 @@ Per vector at tt, run M. I(0) is the VGND pin current at VVG = 0.
 - The nand3_1 vectors with a single high input, and 000, change sign near VVG = 0. Their error floor is 1 % of a small I(0), so they set the cell's worst figure. On the plan's 25 mV grid, nand3_1 001 read 407 % at 13 mV (a development run at tt before commit aedb946). The 1 mV grid and lines for pieces steeper than 100 /V hold it to 1 %.
 - At ff the pin currents at VVG = 0 are 3 to 31 times those at tt (nand3_1 111 reads 1406 pA).
 - A cell that misses is no longer written. No cell missed at any corner in run M.
+
+## Structural study
+
+The structural model folds the device fits per vector, at the paper's level and at the refined level (doc/method.md). Run X judged both at the characterised model's unseen points with its floor. These are study figures and gate nothing.
+
+| cell | corner | refined worst | paper worst | characterised worst |
+|---|---|---|---|---|
+| nand3_1 | tt | no figure (882.94 % over the five vectors it solves, 111) | 31,615 % (000) | 4.48 % |
+| nand3_1 | ss | no figure (205.85 %, 101) | 6,318.6 % (011) | 1.28 % |
+| nand3_1 | ff | no figure (483.48 %, 111) | 19,282 % (000) | 1.05 % |
+| nor2_2 | tt | 1,180.3 % (10) | 1,506.6 % (11) | 1.08 % |
+| nor2_2 | ss | 161.06 % (01) | 3,344.3 % (00) | 1.68 % |
+| nor2_2 | ff | 1,561.9 % (11) | 2,615.3 % (11) | 1.05 % |
+
+Refined worst per vector, run X.
+
+| cell | vector | tt | ss | ff |
+|---|---|---|---|---|
+| nand3_1 | 000 | no solution | no solution | no solution |
+| nand3_1 | 001 | 56.35 | 21.06 | 22.71 |
+| nand3_1 | 010 | 105.08 | 20.21 | 13.83 |
+| nand3_1 | 011 | 64.49 | 142.55 | 13.83 |
+| nand3_1 | 100 | no solution | no solution | no solution |
+| nand3_1 | 101 | 75.96 | 205.85 | 14.71 |
+| nand3_1 | 110 | no solution | no solution | no solution |
+| nand3_1 | 111 | 882.94 | 101.62 | 483.48 |
+| nor2_2 | 00 | 20.23 | 65.76 | 10.81 |
+| nor2_2 | 01 | 67.77 | 161.06 | 337.55 |
+| nor2_2 | 10 | 1,180.32 | 78.61 | 624.18 |
+| nor2_2 | 11 | 51.12 | 106.90 | 1,561.88 |
+
+- The paper level misses by orders of magnitude. It drops the factor and the junction and GIDL current, and the pin current of most vectors is mostly junction current over much of the range.
+- At VVG = 0 the refined level comes close where the channel carries the pin current. In the tests at tt, nand3_1 (1,1,0) and (0,1,1) and nor2_2 (1,0) and (0,1) are each within 5 % of ngspice at VVG = 0, and the chain that shorts the pass devices carries over 20 % more channel current (`tests/test_structural_runs.py`).
+- The refined level's worst errors come where the junction and GIDL terms make up most of the pin current, and where the pin current crosses zero, so that small errors in two large terms leave a large error in their difference. At the top of the grid the junction and GIDL share of the refined pin current is 60 to 100 % for every nand3_1 vector that it solves but 111.
+- Three nand3_1 vectors have no refined figure at any corner. Their inner nodes' junctions draw more than the off top device passes, and both nodes would fall below VVG with the devices under them in reverse (signoff/pending, `weak:structural-reverse`).
+- The chain that carries most of the refined channel current is the whole A-B-C chain for every nand3_1 vector but 111, and 2xB-2xA for nor2_2 01, 10 and 11, at VVG = 0 and at the top of the grid alike. In nand3_1 111 the three parallel PMOS, and in nor2_2 00 the two NMOS pairs, carry the same channel current, and the report names the one whose name sorts first (A, 2xA).
+
+The worst vector of each cell, the one with the highest characterised current at VVG = 0, is nand3_1 111 (then 011) at every corner, and nor2_2 00 (then 10) at tt and ss and 01 (then 10) at ff (run X).
+
+## Junction and GIDL tables
+
+Run X measured the tables of the characterised cells' 12 transistor geometries at every corner, and every table held its mid-points within 0.60 % (PMOS junction), 0.42 % (PMOS GIDL) and 0.09 % (sum). Run J gives the same on the six cells' 41 geometries and took 5 to 7 s a corner for the 12. The junction tables read the same at all three corners: nfet_01v8 with AD = 0.08775 gives 8.894e-13 A out of the diffusion at 0.1 V and 9.839e-13 A at VDD, and pfet_01v8_hvt with AD = 0.135 gives -6.895e-13 A at 0.1 V (runs J and X). No gate current flows in any flavour.
+
+## Capacitance
+
+Run X, on the rising ramp of 1 V in 10 ns.
+
+| cell | corner | AC point | AC | ramp | cap_ac_pct | rate check, worst (vector) | vectors written |
+|---|---|---|---|---|---|---|---|
+| nand3_1 | tt | 111, +0.3 V | 7.1714 fF | 7.1609 fF | 0.146 | 48.42 % (111) | 0 of 8 |
+| nand3_1 | ss | 111, +0.3 V | 7.4595 fF | 7.4276 fF | 0.428 | 25.24 % (111) | 2 of 8 |
+| nand3_1 | ff | 111, +0.3 V | 6.8302 fF | 6.8258 fF | 0.065 | 40.58 % (111) | 0 of 8 |
+| nor2_2 | tt | 00, +0.3 V | 9.5667 fF | 9.5586 fF | 0.084 | 14.70 % (11) | 0 of 4 |
+| nor2_2 | ss | 00, +0.3 V | 9.5941 fF | 9.5753 fF | 0.196 | 11.49 % (11) | 0 of 4 |
+| nor2_2 | ff | 01, +0.3 V | 8.9710 fF | 8.9704 fF | 0.007 | 41.52 % (11) | 0 of 4 |
+
+- The AC reading moved by at most 0.054 % over a decade of frequency either side of 10 MHz, with |Re/Im| at most 4.07e-3 (run X).
+- The rate check misses on 34 of 36 vectors. Most of the worst rows are Cvdd or Ci above about 0.8 V, where nodes are held only by leakage and lag any ramp a transient can afford. Slower ramps do not converge: nand3_1 111 at tt moved by 48, 51 and 56 % a decade from 1e8 down to 1e5 V/s (run Q). Below 1.0 V, Ci stays within 1.5 % at tt and ff, but not at ss (nand3_1 111 by 11.6 %, nor2_2 10 by 5.6 %, run Q).
+- A quarter of the step or a tenth of the reltol moved no rising table by more than 0.012 % (run X prints it per vector).
+- The tables' piecewise-linear charge strays from the ramp's by up to 8.6 % of the charge span (1.15 fC, nor2_2 11 at ss), where a current piece spans more than 1 V (run X).
+- On these cells the AC and ramp capacitances agree at 0 V as well as elsewhere (within 0.28 % at 0 V and ±5 mV at tt, run Q). A ramp started at 0 V reads low at first, which is the likely cause of the gap that the plan saw on a ten-cell block (doc/method.md, Capacitance).
 
 ## Second simulation
 
