@@ -1,13 +1,10 @@
 import re
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
-CONFIGURATION = ROOT / "signoff" / "leakfit.toml"
 # Accuracy rows judge the written models. They gate what is written, so they
-# never stand on the list. A stretch row is a study that gates nothing, and it
-# may stand there while it has no figure.
+# never stand on the list.
 ACCURACY = re.compile(r"(worst|pct|mv|error)", re.IGNORECASE)
 
 
@@ -38,25 +35,17 @@ def parse(text, source="pending"):
     return rows
 
 
-def study_rows(path=CONFIGURATION):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PendingError(f"cannot read the stretch rows of {path}: {error}") from error
-    return {spec["name"] for spec in data.get("spec", []) if spec.get("stretch") is True}
-
-
-def accuracy_rows(rows, studies=frozenset()):
+def accuracy_rows(rows):
     found = []
     for key in rows:
         fields = key.split(":")
-        if len(fields) >= 3 and fields[1] == "spec" and ACCURACY.search(fields[2]) and fields[2] not in studies:
+        if len(fields) >= 3 and fields[1] == "spec" and ACCURACY.search(fields[2]):
             found.append(key)
     return found
 
 
-def check(rows, studies=None):
-    found = accuracy_rows(rows, study_rows() if studies is None else studies)
+def check(rows):
+    found = accuracy_rows(rows)
     if found:
         raise PendingError(f"accuracy rows stand on the pending list: {', '.join(found)}")
     return rows

@@ -37,20 +37,3 @@ def test_row_standing_twice_fails():
 def test_missing_list_fails(tmp_path):
     with pytest.raises(PendingError, match="cannot read"):
         pending.read(tmp_path / "pending")
-
-
-def test_stretch_row_may_stand_on_the_list():
-    studies = pending.study_rows()
-    assert "nand3_1_structural_worst_pct" in studies and "nand3_1_worst_pct" not in studies
-    pending.check(pending.parse("leakfit:spec:nand3_1_structural_worst_pct  no figure yet\n"))
-    with pytest.raises(PendingError, match="accuracy rows"):
-        pending.check(pending.parse("leakfit:spec:nand3_1_worst_pct  no figure yet\n"))
-
-
-def test_unreadable_configuration_fails(tmp_path):
-    garbled = tmp_path / "leakfit.toml"
-    garbled.write_text("[[spec]\nname = ")
-    with pytest.raises(PendingError, match="stretch rows"):
-        pending.study_rows(garbled)
-    with pytest.raises(PendingError, match="stretch rows"):
-        pending.study_rows(tmp_path / "missing.toml")

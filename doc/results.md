@@ -20,6 +20,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | X | `python3 -m leakfit run` on the tree of this change, on run V's cache, three workers on three cores of an 8-core machine | the structural study, the junction and GIDL tables and the capacitance tables and checks |
 | J | `python3 -m pytest tests/test_components.py` and development runs of `components.measure` at all three corners, on the cells' 12 transistor geometries and on the six cells' 41 | the junction tables' design and checks |
 | Q | development runs of `capacitance.characterise` at all three corners, with probe scripts, not kept, that ramped from 0 V and read AC at 0, ±5 mV and ±0.3 V on every vector at tt | the capacitance method, its settings and the cause of the AC gap at 0 V |
+| D | a probe script, not kept: the DR-1 pairs at VVG = 0 on run X's device models and junction tables at all three corners, against the cell circuit | the pairs' structural figures |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
 
@@ -85,7 +86,7 @@ Worst error of the refined fold against direct channel-only chains of one to fou
 
 The fault fold_k2_k3_swapped exchanges K2 and K3 in the series fold. In the two-core CI run of commit 2d287a8, the nfet_01v8 fold under the fault found no balanced chain at any corner and printed no stack figure. signoff counted that as caught, but not on a value. The nfet_01v8_lvt stack row read 2.9e32 % at tt, 3.8e30 % at ss and 1.0e33 % at ff, so the fault was judged on that row.
 
-Since the fold finds its nodes from the top down, the nfet_01v8_lvt fold under the fault finds no balanced chain either. Only pfet_01v8_hvt still balances, at 5.4e29 % at tt and 4.7e31 % at ff, and no flavour balances at ss (run S). The fault is now judged on the pfet_01v8_hvt row.
+Since the fold finds its nodes from the top down, the nfet_01v8_lvt fold under the fault finds no balanced chain either. Only pfet_01v8_hvt still balances, at 5.4e29 % at tt and 4.7e31 % at ff, and no flavour balances at ss (run S). The fault is now judged on the pfet_01v8_hvt row. In the two-core CI run of commit 0d0f1d4 that row read 5.40e29 % at tt and 4.68e31 % at ff under the fault and printed no figure at ss, and signoff counted the fault as caught, naming the missing ss figure in its text.
 
 ## Cells
 
@@ -148,7 +149,16 @@ Refined worst per vector, run X.
 | nor2_2 | 11 | 51.12 | 106.90 | 1,561.88 |
 
 - The paper level misses by orders of magnitude. It drops the factor and the junction and GIDL current, and the pin current of most vectors is mostly junction current over much of the range.
-- At VVG = 0 the refined level comes close where the channel carries the pin current. In the tests at tt, nand3_1 (1,1,0) and (0,1,1) and nor2_2 (1,0) and (0,1) are each within 5 % of ngspice at VVG = 0, and the chain that shorts the pass devices carries over 20 % more channel current (`tests/test_structural_runs.py`).
+- At VVG = 0, where the channel carries most of the pin current, the refined level comes close. The DR-1 pairs read as below (run D). The chain that shorts the pass devices carries 31.3 % more channel current than the kept chain in nand3_1 (1,1,0) at tt and 27.4 % more in nor2_2 (1,0), as the design review found (31 and 27 %). `tests/test_structural_runs.py` holds the pairs at tt in both orders.
+
+| corner | nand3_1 110 | nand3_1 011 | shorted, 110 | nor2_2 10 | nor2_2 01 | shorted, 10 |
+|---|---|---|---|---|---|---|
+| tt | 9.988 pA (-0.39 %) | 13.161 pA (-0.39 %) | +31.3 % | 28.543 pA (-2.06 %) | 27.258 pA (-2.63 %) | +27.4 % |
+| ss | 3.189 pA (-1.81 %) | 4.490 pA (-0.51 %) | +37.7 % | 12.106 pA (-0.32 %) | 3.749 pA (-1.62 %) | +16.9 % |
+| ff | 43.118 pA (-1.79 %) | 57.996 pA (+0.09 %) | +34.2 % | 543.516 pA (-2.80 %) | 902.908 pA (-3.43 %) | +67.4 % |
+
+Each vector's column gives the refined structural current at VVG = 0 and its error against the cell circuit. The shorted columns give how much more channel current the chain carries with its pass devices taken as shorts.
+
 - The refined level's worst errors come where the junction and GIDL terms make up most of the pin current, and where the pin current crosses zero, so that small errors in two large terms leave a large error in their difference. At the top of the grid the junction and GIDL share of the refined pin current is 60 to 100 % for every nand3_1 vector that it solves but 111.
 - Three nand3_1 vectors have no refined figure at any corner. Their inner nodes' junctions draw more than the off top device passes, and both nodes would fall below VVG with the devices under them in reverse (signoff/pending, `weak:structural-reverse`).
 - The chain that carries most of the refined channel current is the whole A-B-C chain for every nand3_1 vector but 111, and 2xB-2xA for nor2_2 01, 10 and 11, at VVG = 0 and at the top of the grid alike. In nand3_1 111 the three parallel PMOS, and in nor2_2 00 the two NMOS pairs, carry the same channel current, and the report names the one whose name sorts first (A, 2xA).
