@@ -161,7 +161,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - Where two windows of a refined fit blend, ln I can dip by a few parts in 10^4 over a few mV of drain (nfet_01v8 0.65/0.15 at tt near VD = 1.46 V). A node search on the drain then chose between roots, and the nand3_1 (1,1,0) and nor2_2 (1,0) chains with their pass devices did not balance, by up to 0.30 in ln (run S in doc/results.md).
      - serious
      - The fold finds each node from the top down as a source voltage, where the law falls steeply through K3 and the factor. The stack check of run V's models reads the same figures to the printed digits at all three corners (run S). The planted fault now fails on the pfet_01v8_hvt row, the one flavour whose fold under the fault still balances at tt and ff. At ss no flavour balances under the fault.
-     - ``tests/test_stacks.py``, ``tests/test_fit_golden.py::test_stack_solve_is_unchanged`` and the devices bench rows ``stack_FLAVOUR_worst_pct``.
+     - ``tests/test_stacks.py``, ``tests/test_fit_golden.py`` (the stack solve, bit for bit, on the file written again on commit 564b0dd) and the devices bench rows ``stack_FLAVOUR_worst_pct``.
    * - R-8
      - The capacitance of a ramp of 1 V in 10 ns is not the capacitance of a ramp ten times slower. Where nodes are held only by leakage, they lag any ramp that a transient can afford. nand3_1 (1,1,1) at tt moved by 48 to 56 % a decade from 1e8 down to 1e5 V/s (run Q in doc/results.md).
      - serious

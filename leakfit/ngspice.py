@@ -141,20 +141,20 @@ class Session:
             raise NgspiceError("the circuit did not load", name, found or log)
         self.command("set num_threads=1")
 
-    def vector(self, name):
+    def _info(self, name):
         pointer = self._lib.ngGet_Vec_Info(name.encode())
         if not pointer:
             raise NgspiceError(f"no vector '{name}'", self.deck)
-        info = pointer.contents
+        return pointer.contents
+
+    def vector(self, name):
+        info = self._info(name)
         if info.v_length <= 0 or not info.v_realdata:
             raise NgspiceError(f"vector '{name}' is empty", self.deck)
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
     def complex_vector(self, name):
-        pointer = self._lib.ngGet_Vec_Info(name.encode())
-        if not pointer:
-            raise NgspiceError(f"no vector '{name}'", self.deck)
-        info = pointer.contents
+        info = self._info(name)
         if info.v_length <= 0 or not info.v_compdata:
             raise NgspiceError(f"vector '{name}' holds no complex values", self.deck)
         parts = ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double))

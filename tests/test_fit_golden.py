@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leakfit import stacks
 from leakfit.fitting import DeviceData
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -44,7 +43,7 @@ def test_windows_and_splits_are_unchanged(outcome):
     assert outcome["owner"] == golden["owner"]
 
 
-@pytest.mark.parametrize("name", ["windows", "errors_pct"])
+@pytest.mark.parametrize("name", ["windows", "errors_pct", "chain_ln_is"])
 def test_figures_are_unchanged(outcome, name):
     golden, found = GOLDEN["outcome"][name], outcome[name]
     if name == "windows":
@@ -54,15 +53,6 @@ def test_figures_are_unchanged(outcome, name):
         assert np.array_equal(found, golden)
     else:
         np.testing.assert_allclose(found, golden, rtol=1e-12, atol=0)
-
-
-# The fold solves ln Is to LN_TOLERANCE, and the file was written while it
-# still found the nodes from the bottom up. The search now runs from the top
-# down, which reaches the same root by another path, so the stack is held to
-# ten times that tolerance rather than to the bit.
-def test_stack_solve_is_unchanged(outcome):
-    found, golden = np.array(outcome["chain_ln_is"]), np.array(GOLDEN["outcome"]["chain_ln_is"])
-    np.testing.assert_allclose(found, golden, rtol=0, atol=10 * stacks.LN_TOLERANCE)
 
 
 def test_split_errors_are_unchanged(outcome):

@@ -213,7 +213,7 @@ The refined structural level needs each diffusion's junction and GIDL current at
 Each such geometry has one instance whose drain and source meet a swept node X through a zero-volt source each, with its gate on a second swept node G. No channel current flows, and the instance's BSIM4 ibd, ibs, igidl and igisl are read at once. Each diffusion has its own branch, so its reading settles to reltol on its own current. When a shared branch carried a much larger current, a forward NMOS junction read 0.9 % off (run J).
 
 - **Axes.** Both are real node voltages from the lowest VVG (-0.45 V) to VDD, because every node of a cell lies there.
-- **Junction.** One dimension in X on 1 mV steps, linear in the signed current, read with the gate at 0 V. On 5 mV steps the PMOS junction missed by 2.9 % just below VDD, near zero bias.
+- **Junction.** One dimension in X on 1 mV steps, linear in the signed current, read with the gate at 0 V. On 5 mV steps the PMOS junction missed by 2.9 % just below VDD, near zero bias (run J).
 - **GIDL.** Two dimensions on 25 mV steps, bilinear in ln |I| where a cell's four corners share a sign and none is zero, bilinear in I elsewhere.
 - **Sign.** Each table gives the current out of the diffusion into the bulk. ngspice reports a PMOS's ibd, ibs, igidl and igisl in the NMOS sense, so that current is s*(GIDL - junction) with s = +1 for NMOS and -1 for PMOS.
 
@@ -221,7 +221,7 @@ The PMOS instances sit VDD below their real voltages, with their bulks at ground
 
 Every table is read again at the mid-points of its axes, which no table point holds: every junction mid-point and every GIDL cell centre (2,250 and 8,100 at tt). The error is taken against the larger of the reference and 1e-3 of the table's largest current, and a table beyond 1 % fails the run. The worst was 0.60 % (PMOS junction) at every corner (run J). The cards set igcmod = igbmod = 0 for every bin of the five flavours, so no gate current flows. The run still reads both gate branches and fails if either passes 1e-18 A.
 
-A second deck in the real frame, one source a tied instance, checks the sign rule by KCL at tt. The current its source delivers matched the sum of both tables within 0.043 % at a forward and a reverse point on nfet_01v8 and at two reverse points on pfet_01v8_hvt, one of them carried mostly by GIDL (`tests/test_components.py`). The cards set agidl = 0 for nfet_01v8 and nfet_01v8_lvt, so the NMOS GIDL sign is read on nfet_g5v0d10v5 beyond the range.
+A second deck in the real frame, one source a tied instance, checks the sign rule by KCL at tt. The current its source delivers matched the sum of both tables within 0.043 % at a forward and a reverse point on nfet_01v8 and at two reverse points on pfet_01v8_hvt, one of them carried mostly by GIDL (run J, in `tests/test_components.py`). The cards set agidl = 0 for nfet_01v8 and nfet_01v8_lvt, so the NMOS GIDL sign is read on nfet_g5v0d10v5 beyond the range.
 
 
 ## Capacitance
@@ -229,7 +229,7 @@ A second deck in the real frame, one source a tied instance, checks the sign rul
 A vector's capacitance Ci is the charge into the VGND pin and every `0` pin, with those nodes moved together by VVG and the output left to its own network. One circuit a cell holds the cell with a zero-volt sense source on VGND, on each input and on the supply. Its vectors are set by `alter`, as in the current's circuit.
 
 1. A DC sweep on the 1 mV fine grid reads the pin and supply currents at each VVG.
-2. A transient ramps VVG upward at 1 V in 10 ns (1e8 V/s), the direction VVG moves after sleep entry, from 50 mV below the lowest VVG to the top of the grid. The first 50 mV are not used, because a ramp reads low over its first 10 to 20 mV while the nodes behind on channels catch up (nand3_1 111 at tt read 3.3 fF over the first millivolt of a ramp started at 0 V, against 7.6 fF passing through it).
+2. A transient ramps VVG upward at 1 V in 10 ns (1e8 V/s), the direction VVG moves after sleep entry, from 50 mV below the lowest VVG to the top of the grid. The first 50 mV are not used, because a ramp reads low over its first 10 to 20 mV while the nodes behind on channels catch up (nand3_1 111 at tt read 3.3 fF over the first millivolt of a ramp started at 0 V, against 7.6 fF passing through it, run Q).
 3. The DC current at each VVG, interpolated on the fine grid, is taken off the ramp's pin current, and the rest is integrated over time. This gives Q(V), counted from VVG = 0. The supply current, less its own DC current, gives Qvdd(V), the charge that VDD delivers into the cell.
 4. The table has one row a piece of the vector's current model, with C = (Q(V_hi) - Q(V_lo)) / (V_hi - V_lo) in fF, and Cvdd likewise.
 
@@ -245,7 +245,7 @@ Three readings stand beside each table.
 
 The lookup that the solver will use, `capacitance.charge`, gives Q(V) from the table at any V inside the table's range, exact at the piece ends and linear between them, and fails outside the range. `supply_charge` does the same for Qvdd.
 
-**AC check.** One point a cell is read by an AC run at 10 MHz, with VVG and the `0` pins driven together: C = Im(I) / (2 pi f). It is compared with the ramp's local dQ/dV over ±5 mV at the same point, and `CELL_cap_ac_pct` is gated at 5 %. The point is the cell's worst vector (highest characterised current at VVG = 0), which carries the most DC current to take off, at +0.3 V. The reading moved by at most 0.06 % over a decade of frequency either side, and |Re/Im| was at most 4.1e-3, both printed with the check.
+**AC check.** One point a cell is read by an AC run at 10 MHz, with VVG and the `0` pins driven together: C = Im(I) / (2 pi f). It is compared with the ramp's local dQ/dV over ±5 mV at the same point, and `CELL_cap_ac_pct` is gated at 5 %. The point is the cell's worst vector (highest characterised current at VVG = 0), which carries the most DC current to take off, at +0.3 V. The reading moved by at most 0.06 % over a decade of frequency either side, and |Re/Im| was at most 4.1e-3 (run X), both printed with the check.
 
 A ten-cell block's AC and ramp capacitances agreed within 1.1 % at -0.3 and +0.3 V but read 1 to 6 fF apart at exactly 0 V. On these cells neither method does anything special at 0 V. On all twelve vectors at tt, a ramp passing through 0 V agreed with AC within 0.28 % at 0 V and at ±5 mV, and within 1.4 % at ±0.3 V (run Q). Only a ramp that starts at 0 V gave a gap of that kind, because it reads low while the nodes behind on channels catch up: nand3_1 111 read 3.26 fF over its first millivolt and 5.58 fF over its first 5 mV against 7.60 fF, and the other vectors read 0.15 to 0.37 fF low over the first 5 mV. Ten cells of that give 1 to 6 fF. We did not rerun the ten-cell block, so this is the likely cause rather than a shown one. The ramps here start 50 mV outside their range, and the AC point keeps clear of 0 V.
 

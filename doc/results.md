@@ -243,4 +243,4 @@ The main job runs the three corners at once, one worker each.
 | ss_110C_1v60 | 530.2 s | 109.2 s | 65.6 s | 340.0 / 85.8 / 43.1 s |
 | ff_110C_1v95 | 866.8 s | 148.5 s | 86.6 s | 622.8 / 124.0 / 64.4 s |
 
-Runs P, C and W wrote the same devices.json, devices_paper.json, components.npz and cells/ files at every corner, byte for byte. Their report.txt files differ only in the 13 lines that give seconds. tests/test_fit_golden.py holds a 64-window fit, its errors and a stack solve on it to what commit ef3c3c2 wrote in tests/cases/fit_golden.json.
+Runs P, C and W wrote the same devices.json, devices_paper.json, components.npz and cells/ files at every corner, byte for byte. Their report.txt files differ only in the 13 lines that give seconds. tests/test_fit_golden.py holds a 64-window fit, its errors and a stack solve on it to tests/cases/fit_golden.json, bit for bit. Commit ef3c3c2 wrote the file first. Its generator wrote it again on commit 564b0dd, after the fold came to find its nodes from the top down, and only the last of the four stack solves moved, by one bit in its last place.
