@@ -10,7 +10,7 @@ from pathlib import Path
 for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
-from leakfit import cache, cells, chains, cli, devices
+from leakfit import cache, capacitance, cells, chains, cli, components, devices, structural
 from leakfit.cache import Cache
 from leakfit.corners import header_file, load_corners
 
@@ -63,12 +63,34 @@ def one_pass(corner, netlists, folder, store):
     chains.check(corner, header, chosen, models, folder, store)
     stack_seconds = time.perf_counter() - start
 
-    start = time.perf_counter()
+    steps = cell_steps(corner, header, netlists, characterised, results, folder, store)
+    row = {"devices": clock.seconds, "fits": device_seconds - clock.seconds, "stacks": stack_seconds,
+           "cells": sum(seconds[0] for seconds in steps.values()), "device loads": clock.loads}
+    return row, steps
+
+
+# CELL STEPS
+# Each cell runs the steps of the corner job on its own, so the junction
+# tables are measured for that one cell rather than for both together.
+
+def cell_steps(corner, header, netlists, characterised, results, folder, store):
+    models = cli.structural_models(results)
+    top = cells.fine_grid(corner)[-1]
+    steps = {}
     for name, cell in characterised.items():
-        cells.characterise(corner, header, netlists / f"{name}.spice", cell, folder, store)
-    cell_seconds = time.perf_counter() - start
-    return {"devices": clock.seconds, "fits": device_seconds - clock.seconds, "stacks": stack_seconds,
-            "cells": cell_seconds, "device loads": clock.loads}
+        netlist_path = netlists / f"{name}.spice"
+        marks = [time.perf_counter()]
+        result = cells.characterise(corner, header, netlist_path, cell, folder, store)
+        marks.append(time.perf_counter())
+        tables = components.measure(corner, header, {name: cell}, folder, store)
+        marks.append(time.perf_counter())
+        capacitance.characterise(corner, header, netlist_path, cell, folder, store, result.vectors)
+        marks.append(time.perf_counter())
+        for vector_result in result.vectors:
+            structural.judge(cell, vector_result, models, tables, corner.vdd, top)
+        marks.append(time.perf_counter())
+        steps[cell.short_name] = [end - begin for begin, end in zip(marks, marks[1:])]
+    return steps
 
 
 def main():
@@ -88,14 +110,22 @@ def main():
         store = Cache(Path(scratch) / "cache")
         rows = []
         for label in ("cold", "warm"):
-            rows.append((label, one_pass(corner, netlists, Path(scratch) / "run", store)))
+            rows.append((label, *one_pass(corner, netlists, Path(scratch) / "run", store)))
 
     print(f"corner {corner.name}, one core (cpu {cpu}), seconds of wall time")
     print(f"{'pass':6} {'devices':>8} {'fits':>8} {'stacks':>8} {'cells':>8} {'total':>8} {'loads':>6}")
-    for label, row in rows:
+    for label, row, _ in rows:
         total = row["devices"] + row["fits"] + row["stacks"] + row["cells"]
         print(f"{label:6} {row['devices']:8.1f} {row['fits']:8.1f} {row['stacks']:8.1f} {row['cells']:8.1f} "
               f"{total:8.1f} {row['device loads']:6d}")
+
+    for label, _, steps in rows:
+        print()
+        print(f"cells, {label} pass, seconds of wall time")
+        print(f"{'cell':10} {'model':>8} {'junction':>8} {'capacitance':>11} {'structural':>10} {'total':>8}")
+        for name, (model, junction, capacity, study) in steps.items():
+            print(f"{name:10} {model:8.1f} {junction:8.1f} {capacity:11.1f} {study:10.1f} "
+                  f"{model + junction + capacity + study:8.1f}")
     return 0
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7 are findings from runs after the first landing that share no code with the project, and rows R-1 to R-12 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7 and LR-10 to LR-12 are findings from runs after the first and second landings that share no code with the project, rows RV-6 to RV-10 are the findings of the review of the capacitance change, and rows R-1 to R-14 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,46 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - serious
      - Every transient is bounded by a count of accepted steps and by a stall rule. The block is not built yet.
      - Not built yet: ``unbuilt:block``.
+   * - LR-10
+     - A rising ramp of 1 V in 10 ns is not quasi-static where nodes hang on weak channels. nand3_1 111 at tt read 3.36, 4.57, 5.39 and 5.59 fF at 1.1 V on ramps of 1e8, 1e7, 1e6 and 1e5 V/s, against 5.62 fF from AC, so 34 of 36 ramp tables missed the rate check and were not written.
+     - serious
+     - Each vector's table is the quasi-static capacitance from AC runs at 0.01 Hz, one run a point, on a grid as coarse as its mid-points allow (0.5 %). A vector whose table moves by more than 0.1 % at 0.1 Hz is not written. The ramp tables and their rate check are gone. The 1 V in 10 ns ramp of each cell's worst vector stays as a study.
+     - Cells bench rows ``CELL_cap_freq_pct`` and stretch rows ``CELL_ramp_lag_pct``, ``tests/test_capacitance.py::test_nand3_vector_at_tt`` and the tabulation and frequency-check tests there.
+   * - LR-11
+     - Held-out blocks built from the kit's schematic netlists kick 50 to 77 mV deeper and run up to 105 mV apart at ff from the same blocks built from the extracted netlists.
+     - serious
+     - The cell models and tables are characterised from the extracted netlists (``parasitics = "c"``), and the block's reference transient must instantiate the same netlists. The block is not built yet.
+     - Not built yet: ``unbuilt:block``.
+   * - LR-12
+     - The DC balance of a block needed ngspice's dynamic gmin stepping in 5 of 18 held-out cases. A runner that refused any gmin stepping would leave those blocks with no end point, and one that took a failed stepping would take a wrong one.
+     - serious
+     - A Newton failure that a completed gmin or source stepping later puts right no longer voids the analysis. A failed stepping, a transient operating point or an error line still does, even where a later stepping completed.
+     - ``tests/test_ngspice.py::test_completed_gmin_stepping_is_kept``, ``::test_failed_gmin_stepping_is_refused``, ``::test_altered_completed_log_is_refused`` and the two live runs of tests/cases/gmin_completed.sp and gmin_failed.sp.
+   * - RV-6
+     - The quasi-static premise fails where a PMOS passes a low level into a stack node. Eight nor2_2 at A = 1, B = 0 on a 20.8 um footer miss their transient by about 10 mV at tt and ss with exact quasi-static tables, because about 13 % of the capacitance follows only below about 10 kHz.
+     - serious
+     - Each table keeps C at 100 MHz beside C at 0.01 Hz, and the share that does not follow is printed per vector and corner (nor2_2 10 at tt: 14.7 % at 0 V in run Y). The slow-node state and the blocks that would show the miss are not built yet.
+     - Cells bench stretch rows ``CELL_cap_slow_pct``, ``tests/test_capacitance.py::test_slow_share_at_zero_and_largest_below_the_top``. Not built yet: ``unbuilt:slow-nodes`` and ``unbuilt:block``.
+   * - RV-7
+     - A slow ramp of 1e5 V/s still reads the fast capacitance of nor2_2 10 (6.8 to 7.1 fF against 8.145 fF from AC at tt).
+     - serious
+     - The second simulation is a ramp of 1e3 V/s over 100 mV at +0.3 V on the worst vector, with the DC current taken off, and every column is judged against the table.
+     - Cells bench rows ``CELL_cap_ac_pct``, ``tests/test_capacitance.py::test_second_simulation_against_the_table`` and ``::test_second_simulation_worst_column_in_either_order``.
+   * - RV-8
+     - Es booked every `1` pin's charge to VDD. nand3_1 111 at tt and 0 V takes 0.36 fF through VPWR, 0.83 fF through VPB and 3.26 fF through its `1` pins.
+     - serious
+     - The AC runs read VPWR and VPB together and each `1` pin on its own, and the table keeps a column for each. Es, which must book each `1` pin's charge to its driver, is not built yet.
+     - ``tests/test_capacitance.py::test_nand3_vector_at_tt`` and the cells bench rows ``CELL_cap_ac_pct``. Es row: ``unbuilt:es``.
+   * - RV-9
+     - A frequency check of 10 Hz against 100 Hz drops cells for points no block reaches (at ss nand3_1 111 moves 8.2 % at 1.29 V).
+     - serious
+     - The table is read at 0.01 Hz and checked at 0.1 Hz over every point read.
+     - Cells bench rows ``CELL_cap_freq_pct``, ``tests/test_capacitance.py::test_frequency_check_just_either_side_of_its_limit`` and ``::test_hand_case_read_at_its_corner_fails_the_frequency_check``.
+   * - RV-10
+     - Most of a block's capacitance step at 0 V is the footer's drain (20.8 um: 5.56 fF at -1 mV, 10.64 fF at 0 V), which had no table.
+     - serious
+     - ``capacitance.footer_drain`` tabulates it per width and corner by the same AC runs, fine at 0 V, with the step at 0 V kept on both sides. The footer's sizes and the block rows are not built yet.
+     - ``tests/test_capacitance.py::test_footer_drain_at_tt``. Not built yet: ``unbuilt:footer`` and ``unbuilt:block``.
    * - R-3
      - A cell whose check missed its limit was written to cells/ and only flagged.
      - serious
@@ -165,8 +205,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - R-8
      - The capacitance of a ramp of 1 V in 10 ns is not the capacitance of a ramp ten times slower. Where nodes are held only by leakage, they lag any ramp that a transient can afford. nand3_1 (1,1,1) at tt moved by 48 to 56 % a decade from 1e8 down to 1e5 V/s (run Q in doc/results.md).
      - serious
-     - None in the method yet. A vector whose table misses the 2 % rate check is left out of the written capacitance and stands on signoff/pending with its figure. An AC run at a frequency low enough for those nodes to follow gives the quasi-static capacitance directly and is the likely way forward.
-     - Cells bench stretch rows ``CELL_cap_rate_pct`` and the ``miss:capacitance`` rows of signoff/pending.
+     - Superseded by LR-10. The tables come from AC runs at 0.01 Hz, and the fast ramp stays only as a study of the lag.
+     - Cells bench stretch rows ``CELL_ramp_lag_pct``.
    * - R-9
      - A ramp reads low over its first 10 to 20 mV while the nodes behind on channels catch up (nand3_1 (1,1,1) at tt: 3.26 fF over the first millivolt of a ramp started at 0 V, against 7.60 fF passing through it, run Q). A ramp started at 0 V on a ten-cell block would read 1 to 6 fF low there, which matches the gap that the plan reported between AC and ramp at exactly 0 V.
      - moderate
@@ -183,7 +223,17 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - The PMOS instances of the component circuit sit VDD below their real voltages with their bulks at ground, and each diffusion has its own zero-volt source. A second deck in the real frame checks the tables by KCL.
      - ``tests/test_components.py``
    * - R-12
-     - The capacitance ramp counts the charge into the VGND pin and the `0` pins, and the charge that VDD delivers into the cell. The charge into the `1` pins is in neither (from -0.1 to -4.0 fF of average slope between -0.3 and 0.5 V at tt, run Q). In a block that charge comes from VDD through the driving cell. Qvdd, the charge that VDD delivers, falls as VVG rises, so its slope is negative, while the plan's hand case Es = VDD*Cvdd*VVG(t) takes it with the other sign.
+     - The capacitance ramp counted the charge into the VGND pin and the `0` pins, and the charge that VDD delivers into the cell. The charge into the `1` pins was in neither (from -0.1 to -4.0 fF of average slope between -0.3 and 0.5 V at tt, run Q). In a block that charge comes from VDD through the driving cell. Qvdd, the charge that VDD delivers, falls as VVG rises, so its slope is negative, while the plan's hand case Es = VDD*Cvdd*VVG(t) takes it with the other sign.
      - moderate
-     - Left for Es, which must settle both before it uses Qvdd.
-     - ``unbuilt:es`` on signoff/pending.
+     - The AC tables read each `1` pin on its own beside VPWR and VPB together, and every column is the charge into the cell per volt of VVG rise, as the table's header says (RV-8). Es, which must book each `1` pin's charge to its driver and settle the hand case's sign, is not built yet.
+     - ``tests/test_capacitance.py::test_nand3_vector_at_tt`` (pin columns of the `1` pins) and ``::test_charges_against_trapezoids``, the cells bench rows ``CELL_cap_ac_pct`` (every column against the slow ramp). Es half: ``unbuilt:es``.
+   * - R-13
+     - The brief's hand case for the AC reading, VGND through R to a node with C2 and a leak R_leak to ground, gave its quasi-static capacitance as C2*R_leak/(R + R_leak). That is the slope of the charge that C2 stores. With the DC current taken off, the pin draws C2*a^2 with a = R_leak/(R + R_leak), because the node stands a little below a*VVG while it charges and the leak carries a little less than its DC share. ngspice reads 5.625 fF for R = 1 GOhm, R_leak = 3 GOhm and C2 = 10 fF, against 7.5 fF by the brief's form (run A in doc/results.md).
+     - moderate
+     - The test holds the AC reading to C2*a^2 within 0.1 %, with values for which the two forms lie 25 % apart. The pin capacitance is what the solver's equation needs, so the tables keep the AC reading.
+     - ``tests/test_capacitance.py::test_hand_case_quasi_static_capacitance``
+   * - R-14
+     - The device models give the capacitance steps that no grid can follow with straight lines. nand3_1 111 at tt steps by 3.3 % near 1.506 V, and a footer's drain capacitance nearly doubles at 0 V, where source and drain exchange (20.8 um at tt: 5.46 fF at -10 uV, 10.64 fF at 0 V, run A). A mid-point check of 0.5 % misses there at any spacing.
+     - moderate
+     - A grid interval whose mid-point misses is cut into eight and read again, up to four times. One still missing at 2 uV whose mid-point reads as one of its ends holds a step, and the table keeps both sides of it. The report gives each step's jump and its charge error, below 1e-5 fC in run Y. A mid-point that reads as neither end stays a miss.
+     - ``tests/test_capacitance.py::test_tabulation_holds_its_mid_points_and_keeps_a_jump_as_a_step``, ``::test_tabulation_that_cannot_hold_a_wiggle_misses`` and ``::test_footer_drain_at_tt``.

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import NgspiceError, Session, SmallSignal, Sweep, Transient, run_small_signal, run_sweep, run_transient
+from .ngspice import (NgspiceError, Session, SmallSignal, SmallSignalPoints, Sweep, Transient, run_small_signal,
+                      run_small_signal_points, run_sweep, run_transient)
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
 
@@ -116,6 +117,11 @@ def _analysis_commands(analysis):
         return list(analysis.alters) + [analysis.breakpoint, analysis.command()]
     if isinstance(analysis, (Sweep, SmallSignal)):
         return list(analysis.alters) + [analysis.command()]
+    if isinstance(analysis, SmallSignalPoints):
+        commands = list(analysis.alters)
+        for value in analysis.values:
+            commands += [analysis.point_alter(value), analysis.command()]
+        return commands
     raise TypeError(f"no runner for {type(analysis).__name__}")
 
 
@@ -146,6 +152,8 @@ def simulate_analyses(deck_text, deck_path, analyses, saves, cache=None, sentine
             results.append(run_transient(session, analysis, saves))
         elif isinstance(analysis, SmallSignal):
             results.append(run_small_signal(session, analysis, saves))
+        elif isinstance(analysis, SmallSignalPoints):
+            results.append(run_small_signal_points(session, analysis, saves))
         else:
             data, count = run_sweep(session, analysis, saves, sentinel)
             results.append(data)

@@ -128,9 +128,12 @@ def cell_lines(study):
 
 
 def cell_figures(cell, study):
+    measured = study.capacitance
     figures = [(f"{cell.short_name}_worst_pct", study.result.worst_pct),
-               (f"{cell.short_name}_cap_ac_pct", study.capacitance.cap_ac_pct),
-               (f"{cell.short_name}_cap_rate_pct", study.capacitance.rate_pct)]
+               (f"{cell.short_name}_cap_ac_pct", measured.cap_ac_pct),
+               (f"{cell.short_name}_cap_freq_pct", measured.frequency_pct),
+               (f"{cell.short_name}_cap_slow_pct", measured.slow_pct),
+               (f"{cell.short_name}_ramp_lag_pct", measured.lag.pct)]
     for level, name in (("refined", "structural"), ("paper", "paper")):
         found = structural.worst_of(study.judged, level)
         if found is not None:
@@ -191,11 +194,8 @@ def corner_job(arguments):
         say(f"cell {cell.short_name}: worst {result.worst_pct:.3f} %, {time.monotonic() - start:.1f} s")
         lines += cell_lines(study)
         tables_written, left_out = capacitance.written(study.capacitance)
-        if left_out:
-            misses.append(f"miss:capacitance/{cell.short_name}/{corner.name}  left out of cells/ for "
-                          f"{len(left_out)} of {len(result.vectors)} vectors: a ramp ten times slower moves "
-                          f"the table by up to {max(left_out.values()):.1f} %, limit "
-                          f"{capacitance.RATE_LIMIT_PCT:g} %")
+        for vector, reason in left_out.items():
+            misses.append(f"miss:capacitance/{cell.short_name}/{vector}/{corner.name}  left out of cells/: {reason}")
         if cells.write_if_passing(result, folder / "cells", tables_written) is None:
             misses.append(f"miss:{cell.short_name}/{corner.name}  left out of cells/: worst "
                           f"{result.worst_pct:.2f} % at unseen VVG, limit {cells.LIMIT_PCT:g} %")

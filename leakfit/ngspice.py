@@ -9,7 +9,8 @@ LIBRARY = "libngspice.so.0"
 
 # ngspice answers a failed operating point with a ladder of fallbacks and may
 # end it with a short transient whose last state it reports as a DC solution.
-# Any of these lines voids the points of the analysis that printed it.
+# Any of these lines voids the points of the analysis that printed it, except
+# a Newton failure that a completed gmin or source stepping later put right.
 FALLBACK = re.compile(
     r"transient op|gmin stepping failed|source stepping failed|singular matrix|"
     r"timestep too small|no convergence|iteration limit|simulation\(s\) aborted|"
@@ -22,6 +23,14 @@ ERROR = re.compile(
     re.IGNORECASE)
 
 IGNORED = re.compile(r"no compatibility mode selected|^\s*$", re.IGNORECASE)
+
+# A completed stepping ends with a Newton solve of the circuit as written, so
+# its point is as good as a direct one. The note must make up the whole line,
+# so that a garbled line which merely contains it excuses nothing.
+NEWTON_FAILURE = re.compile(r"singular matrix|no convergence|iteration limit", re.IGNORECASE)
+
+STEPPING_COMPLETED = re.compile(r"(note:\s*)?(dynamic gmin|true gmin|spice3 gmin|source) stepping completed",
+                                re.IGNORECASE)
 
 
 class NgspiceError(Exception):
@@ -37,15 +46,21 @@ class NgspiceError(Exception):
 
 
 def problems(lines):
-    """Lines of one analysis's output that void its result."""
+    """Lines of one analysis's output that void its result. A Newton failure
+    followed later in the log by a completed stepping is not one of them."""
     found = []
-    for line in lines:
-        text = re.sub(r"^(stdout|stderr)\s?", "", line)
+    completed_later = False
+    for line in reversed(lines):
+        text = re.sub(r"^(stdout|stderr)\s?", "", line).strip()
         if IGNORED.search(text):
             continue
-        if FALLBACK.search(text) or ERROR.search(text):
-            found.append(text.strip())
-    return found
+        if STEPPING_COMPLETED.fullmatch(text):
+            completed_later = True
+            continue
+        excused = completed_later and NEWTON_FAILURE.search(text) and not ERROR.search(text)
+        if (FALLBACK.search(text) or ERROR.search(text)) and not excused:
+            found.append(text)
+    return found[::-1]
 
 
 class _VectorInfo(ctypes.Structure):
@@ -343,4 +358,62 @@ def run_small_signal(session, analysis, saves):
             raise NgspiceError(f"vector '{name}' has {len(values)} points, expected {len(frequency)}",
                                session.deck)
         data[name] = values
+    return data
+
+
+# SMALL-SIGNAL RUNS AT MANY POINTS
+# One AC sweep at each DC value of a source, with the operating point solved
+# again at each value. The results stack into one array a saved vector, a row
+# a DC value, so a table of thousands of points stays one cache entry. Each
+# point's plot is destroyed once read, because ngspice slows down as its plots
+# pile up.
+
+@dataclass
+class SmallSignalPoints:
+    source: str
+    values: list
+    start: float
+    stop: float
+    per_decade: int
+    alters: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if len(self.values) == 0:
+            raise NgspiceError(f"AC points of {self.source} without a DC value")
+
+    def point_alter(self, value):
+        return f"alter {self.source} dc = {value:.12g}"
+
+    def command(self):
+        return f"ac dec {self.per_decade} {self.start:.12g} {self.stop:.12g}"
+
+
+def run_small_signal_points(session, analysis, saves):
+    """Complex vectors of shape (DC values, frequencies), with the DC values
+    and the frequencies as reals. Any problem line at any point fails."""
+    for alter in analysis.alters:
+        session.command(alter)
+    rows = {name: [] for name in saves}
+    frequency = None
+    for value in analysis.values:
+        session.command(analysis.point_alter(value))
+        found = problems(session.command(analysis.command()))
+        if found:
+            raise NgspiceError(f"AC analysis at {analysis.source} = {value:.6g} failed", session.deck, found)
+        here = session.complex_vector("frequency")
+        if np.any(here.imag != 0) or np.any(here.real <= 0):
+            raise NgspiceError("AC frequencies are not positive reals", session.deck)
+        if frequency is None:
+            frequency = here.real
+        elif len(here) != len(frequency) or np.any(here.real != frequency):
+            raise NgspiceError(f"AC frequencies changed at {analysis.source} = {value:.6g}", session.deck)
+        for name in saves:
+            values = session.complex_vector(name)
+            if len(values) != len(frequency):
+                raise NgspiceError(f"vector '{name}' has {len(values)} points, expected {len(frequency)}",
+                                   session.deck)
+            rows[name].append(values)
+        session.command("destroy all")
+    data = {"frequency": frequency, "points": np.asarray(analysis.values, dtype=float)}
+    data.update({name: np.array(values) for name, values in rows.items()})
     return data

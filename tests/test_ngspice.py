@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from conftest import FIXTURES
+from conftest import CASES, FIXTURES
 from leakfit.cache import simulate
 from leakfit import ngspice
-from leakfit.ngspice import NgspiceError, Sweep, problems, run_sweep
+from leakfit.ngspice import NgspiceError, Session, Sweep, problems, run_sweep
 
 NFET = "@m.xm1.msky130_fd_pr__nfet_01v8"
 
@@ -49,6 +49,120 @@ def test_clean_log_passes():
 def test_sweep_off_its_stop_raises():
     with pytest.raises(NgspiceError, match="does not land"):
         Sweep("vd", 0, 1, 0.3).values
+
+
+# GMIN AND SOURCE STEPPING
+
+COMPLETED_SWEEP = Sweep("vsupply", 8, 10, 1)
+FAILED_SWEEP = Sweep("vsupply", 98, 100, 1)
+
+# square-law stack of gmin_completed.sp
+STACK_GAIN = 1e-4
+STACK_LOAD = 100e3
+STACK_TOLERANCE = 1e-5
+
+
+def stack_middle(supply):
+    """Middle node of the stack from k*m^2 = (supply - 2*m)/R."""
+    product = STACK_GAIN * STACK_LOAD
+    return (np.sqrt(1 + product * supply) - 1) / product
+
+
+def captured(name):
+    return (FIXTURES / name).read_text().splitlines()
+
+
+class RecordedSession:
+    """A live session that keeps every line ngspice printed."""
+
+    def __init__(self, session):
+        self.session = session
+        self.deck = session.deck
+        self.log = []
+
+    def command(self, text):
+        lines = self.session.command(text)
+        self.log += lines
+        return lines
+
+    def vector(self, name):
+        return self.session.vector(name)
+
+
+def loaded(name):
+    session = Session.get()
+    session.load((CASES / name).read_text(), str(CASES / name))
+    return RecordedSession(session)
+
+
+def test_completed_gmin_stepping_is_kept():
+    lines = captured("ngspice_gmin_completed.txt")
+    assert any("Warning: singular matrix" in line for line in lines)
+    assert any("Note: Dynamic gmin stepping completed" in line for line in lines)
+    assert problems(lines) == []
+    session = ReplaySession(lines)
+    data, retried = run_sweep(session, COMPLETED_SWEEP, ["v(middle)"])
+    assert retried == 0
+    assert session.commands == [COMPLETED_SWEEP.command()]
+
+
+def test_failed_gmin_stepping_is_refused():
+    lines = captured("ngspice_gmin_failed.txt")
+    assert any("Note: Source stepping completed" in line for line in lines)
+    assert problems(lines) == ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed"]
+    session = ReplaySession(lines)
+    with pytest.raises(NgspiceError, match="continuation"):
+        run_sweep(session, FAILED_SWEEP, ["v(anode)"])
+    assert any(c.startswith("dc vsupply 99 ") for c in session.commands)
+
+
+def completed_log_altered(change):
+    lines = captured("ngspice_gmin_completed.txt")
+    note = next(i for i, line in enumerate(lines) if "gmin stepping completed" in line)
+    return change(lines, note)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines, note: lines[:note],
+    lambda lines, note: lines[:note] + ["stderr "] + lines[note + 1:],
+    lambda lines, note: [lines[note]] + lines[:note] + lines[note + 1:],
+    lambda lines, note: lines + ["stderr Warning: Dynamic gmin stepping failed"],
+    lambda lines, note: lines + ["stderr Note: Transient op started"],
+    lambda lines, note: lines[:note] + ["stderr Warning: source stepping failed"] + lines[note:],
+    lambda lines, note: lines[:note] + ["stderr Error: ONEequilSolve: No Convergence"] + lines[note:],
+    lambda lines, note: lines[:note] + [lines[note] + " singular matrix"] + lines[note + 1:],
+], ids=["cut before note", "note blank", "note first", "failed after", "transient op after",
+        "source failed before", "error before", "note garbled"])
+def test_altered_completed_log_is_refused(change):
+    assert problems(completed_log_altered(change)) != []
+
+
+def test_completion_note_alone_with_failure_is_refused():
+    lines = ["stderr Note: Dynamic gmin stepping completed", "stderr Warning: Dynamic gmin stepping failed"]
+    assert problems(lines) == ["Warning: Dynamic gmin stepping failed"]
+    assert problems(lines[::-1]) == ["Warning: Dynamic gmin stepping failed"]
+
+
+@pytest.mark.ngspice
+def test_completed_gmin_stepping_live():
+    session = loaded("gmin_completed.sp")
+    data, retried = run_sweep(session, COMPLETED_SWEEP, ["v(top)", "v(middle)"])
+    assert any("Dynamic gmin stepping completed" in line for line in session.log)
+    assert any("singular matrix" in line for line in session.log)
+    assert problems(session.log) == []
+    assert retried == 0
+    middle = stack_middle(COMPLETED_SWEEP.values)
+    assert data["v(middle)"] == pytest.approx(middle, rel=STACK_TOLERANCE, abs=0)
+    assert data["v(top)"] == pytest.approx(2 * middle, rel=STACK_TOLERANCE, abs=0)
+
+
+@pytest.mark.ngspice
+def test_failed_gmin_stepping_live():
+    session = loaded("gmin_failed.sp")
+    with pytest.raises(NgspiceError, match="continuation"):
+        run_sweep(session, FAILED_SWEEP, ["v(anode)"])
+    assert any("Dynamic gmin stepping failed" in line for line in session.log)
+    assert problems(session.log) != []
 
 
 # DEVICE CIRCUIT READINGS

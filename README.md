@@ -23,7 +23,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `cli` | `python3 -m leakfit run` (the main job, one worker a corner) and `bench devices`, `bench cells` for signoff |
 | `corners` | the corner table from signoff/leakfit.limits.toml and the deck header of model files |
 | `netlist` | reading cell netlists and their transistors |
-| `ngspice` | the libngspice session through ctypes, DC sweeps, transients bounded by a point count, AC runs, refusal of fallback points, continuation, the sentinel |
+| `ngspice` | the libngspice session through ctypes, DC sweeps, transients bounded by a point count, AC runs at one or many DC points, refusal of fallback points and of failed stepping, continuation, the sentinel |
 | `cache` | ngspice results under build/cache, keyed by deck content |
 | `model` | the device model and its windows |
 | `fitting` | the paper and refined device fits, window splitting, the gate set |
@@ -34,7 +34,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `cells` | the cell circuit and the characterised model per input vector |
 | `structural` | the paper's derivation of a vector's pin current from the device fits, at both levels |
 | `components` | junction and GIDL currents of each cell transistor's diffusions, tabulated from a device-level circuit |
-| `capacitance` | the ramp, DC and AC runs of a cell and its capacitance table per vector |
+| `capacitance` | capacitance tables per vector from AC runs at 0.01 Hz with their frequency and mid-point checks, the slow-ramp second simulation, the fast-ramp study and the footer's drain table |
 | `report` | worst and least pickers, histograms, figure lines for signoff |
 | `pending` | reading signoff/pending and refusing accuracy rows on it |
 
@@ -47,7 +47,7 @@ The SPICE deck templates are in decks/, and the method is described in doc/metho
 | build/netlists/ | the extracted cell netlists |
 | build/models/CORNER/devices.json | refined device models within 5 % at their staggered points |
 | build/models/CORNER/devices_paper.json | paper-level device models, every device |
-| build/models/CORNER/cells/ | characterised models of the cells that pass their check, one file a cell, per input vector, with the capacitance tables of the vectors that pass the rate check |
+| build/models/CORNER/cells/ | characterised models of the cells that pass their check, one file a cell, per input vector, with the capacitance tables of the vectors that pass the frequency and mid-point checks |
 | build/models/CORNER/components.npz | junction and GIDL currents of every device on the fit grid, as the device circuit reads them |
 | build/models/CORNER/components.json | junction and GIDL tables of the characterised cells' transistors, at their own junction geometry |
 | build/models/CORNER/report.txt | the corner's report |

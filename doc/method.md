@@ -1,6 +1,6 @@
 # Method
 
-These notes describe the method as it is built today. We fit off-state devices, fold them into series stacks, and characterise cells per input vector, all from our own ngspice runs on the sky130A models. The device model and the series fold follow "Dynamic Virtual Ground Voltage Estimation for Power Gating", sections 2.1 and 2.3.2, and the per-vector cell model follows its section 2.3. Capacitance, the footer, V0, the step-solver and the block are not built yet, and signoff/pending names them.
+These notes describe the method as it is built today. We fit off-state devices, fold them into series stacks, and characterise cells per input vector, all from our own ngspice runs on the sky130A models. The device model and the series fold follow "Dynamic Virtual Ground Voltage Estimation for Power Gating", sections 2.1 and 2.3.2, and the per-vector cell model follows its section 2.3. Capacitance tables come from AC runs. The footer's current, V0, the step-solver and the block are not built yet, and signoff/pending names them.
 
 ## Device model
 
@@ -226,28 +226,31 @@ A second deck in the real frame, one source a tied instance, checks the sign rul
 
 ## Capacitance
 
-A vector's capacitance Ci is the charge into the VGND pin and every `0` pin, with those nodes moved together by VVG and the output left to its own network. One circuit a cell holds the cell with a zero-volt sense source on VGND, on each input and on the supply. Its vectors are set by `alter`, as in the current's circuit.
+A vector's capacitance Ci is the charge into the VGND pin and every `0` pin per volt of VVG, with those nodes moved together and the output left to its own network. It is the quasi-static capacitance, dQ/dV along the DC equilibrium, which the solver's equation C dV/dt = Icells - Ifooter assumes. One circuit a cell (decks/capacitance.sp) holds the cell with a zero-volt sense source on VGND, on each input and on the supply, and its vectors are set by `alter`, as in the current's circuit.
 
-1. A DC sweep on the 1 mV fine grid reads the pin and supply currents at each VVG.
-2. A transient ramps VVG upward at 1 V in 10 ns (1e8 V/s), the direction VVG moves after sleep entry, from 50 mV below the lowest VVG to the top of the grid. The first 50 mV are not used, because a ramp reads low over its first 10 to 20 mV while the nodes behind on channels catch up (nand3_1 111 at tt read 3.3 fF over the first millivolt of a ramp started at 0 V, against 7.6 fF passing through it, run Q).
-3. The DC current at each VVG, interpolated on the fine grid, is taken off the ramp's pin current, and the rest is integrated over time. This gives Q(V), counted from VVG = 0. The supply current, less its own DC current, gives Qvdd(V), the charge that VDD delivers into the cell.
-4. The table has one row a piece of the vector's current model, with C = (Q(V_hi) - Q(V_lo)) / (V_hi - V_lo) in fF, and Cvdd likewise.
+We read it by AC runs, not by ramps. A ramp that a transient can afford is not quasi-static where nodes hang on weak channels: nand3_1 111 at tt read 3.36, 4.57, 5.39 and 5.59 fF at 1.1 V on ramps of 1e8 down to 1e5 V/s, against 5.62 fF from AC (design review, LR-10).
 
-We take the DC current off instead of outrunning it. Below about -0.2 V the forward junctions grow, and no ramp that stays quasi-static makes the displacement current 1000 times the leakage.
+- **Runs.** VVG carries a unit AC source, and every `0` pin follows it through its driver. At each point an AC sweep of one frequency a decade from 0.01 Hz to 100 MHz gives C = Im(I) / (2 pi f) for every sense source at once. Each point costs about 1 ms at tt and 3 ms at ff, mostly the operating point.
+- **Columns.** `c` is the charge into VGND and the `0` pins. `cvdd` is the charge into VPWR and VPB together. Each `1` pin has a column of its own, because a block books that charge to the pin's driver and not to VDD (RV-8). Every column is in fF, positive for charge into the cell as VVG rises, and the table's header says so.
+- **Frequencies.** The table is read at 0.01 Hz and checked at 0.1 Hz. `c` at 100 MHz, the time scale of the first sample after the SLEEP edge, stays in the table as `c_fast`.
+- **Grid.** The first pass reads every candidate point, 2 mV apart over the range and 0.1 mV apart within 2 mV of 0 V. The table keeps the coarsest grid that holds every candidate of every column within 0.25 %, taken greedily from the low end, and always keeps 0, ±1, ±2, ±5 and ±10 mV.
+- **Mid-points.** A second pass reads the mid-point of every grid interval, which no choice of grid saw. An interval whose mid-point misses by more than 0.5 % is cut into eight and read again, at most four times. An interval still missing at 2 uV, whose mid-point reads as one of its ends, holds a step of the device models, and the table keeps both sides of it. The report prints each step's jump and its charge error, half the jump times its width.
+- **Floors.** Each column is judged against the larger of its entry and 1 % of its largest magnitude, because `cvdd` and the pin columns cross zero.
 
-The transient keeps the DC decks' gmin and abstol of 1e-18, with reltol 1e-4, chgtol 1e-17, gear, and a largest step that moves VVG by 1 mV. A run that needs more than four times that many points fails, and so does one that prints a problem line or ends short of its stop time. A quarter of the step, or a tenth of the reltol, moved no rising table by more than 0.012 % (run Q).
+A vector is written when its table moves by at most 0.1 % from 0.01 to 0.1 Hz at every point read, and when every mid-point that is not a step lies within 0.5 %. A vector that misses either is left out of cells/ and stands on the miss list with its figures. `CELL_cap_freq_pct`, the worst frequency change over the cell's vectors, is gated at 0.1.
 
-Three readings stand beside each table.
+Q(V), Qvdd(V) and each pin's charge are integrals of the 0.01 Hz table, counted from VVG = 0. `capacitance.charge`, `supply_charge` and `pin_charge` give them at any VVG in the table's range, exact at the grid points and between them for a capacitance that is linear between them, and refuse a point outside the range. `capacitance_at` gives any column itself.
 
-- **Rate check.** A ramp ten times slower (1e7 V/s) must give the same table within 2 %, each column taken against the larger of its entry and 1 % of the column's largest magnitude. A vector that misses is left out of the written capacitance and listed, and `CELL_cap_rate_pct`, the worst over the vectors, is printed on a stretch row.
-- **Falling ramp.** The same ramp downward is printed beside the rising one as a study. Nodes held only by leakage need not follow it back down.
-- **Table stray.** The table's piecewise-linear Q against the ramp's Q at every ramp point, in fC and in % of the charge span.
+**Second simulation.** A slow ramp of 1e3 V/s over 100 mV, from 0.25 to 0.35 V, on the cell's worst vector (highest characterised current at VVG = 0) is led in by 50 mV, and the DC current of a 1 mV sweep is taken off each sense current. Every column's charge over the ramp, divided by 100 mV, is held against the table's average over the same span, and `CELL_cap_ac_pct`, the worst column, is gated at 5 %. At 1e5 V/s this ramp still reads the fast capacitance of nor2_2 10, 6.8 to 7.1 fF against 8.145 fF at tt, and at 1e3 V/s it reads 8.140 fF (RV-7).
 
-The lookup that the solver will use, `capacitance.charge`, gives Q(V) from the table at any V inside the table's range, exact at the piece ends and linear between them, and fails outside the range. `supply_charge` does the same for Qvdd.
+**Hand case.** A tests deck drives VGND through a resistor R into a node with a capacitor C2 and a leak R_leak to ground. With a = R_leak / (R + R_leak), the pin draws C2 * a^2 per volt once the DC current is taken off, not C2 * a, the slope of the charge that C2 stores. While VVG rises the node stands a little below a * VVG, so the leak carries a little less than its DC share, and the pin gives back C2 * a * (1 - a). The project's AC reading gives C2 * a^2 within 0.1 %. Read where 2 pi f R C2 is 1, it fails the frequency check.
 
-**AC check.** One point a cell is read by an AC run at 10 MHz, with VVG and the `0` pins driven together: C = Im(I) / (2 pi f). It is compared with the ramp's local dQ/dV over ±5 mV at the same point, and `CELL_cap_ac_pct` is gated at 5 %. The point is the cell's worst vector (highest characterised current at VVG = 0), which carries the most DC current to take off, at +0.3 V. The reading moved by at most 0.06 % over a decade of frequency either side, and |Re/Im| was at most 4.1e-3 (run X), both printed with the check.
+**Studies.**
 
-A ten-cell block's AC and ramp capacitances agreed within 1.1 % at -0.3 and +0.3 V but read 1 to 6 fF apart at exactly 0 V. On these cells neither method does anything special at 0 V. On all twelve vectors at tt, a ramp passing through 0 V agreed with AC within 0.28 % at 0 V and at ±5 mV, and within 1.4 % at ±0.3 V (run Q). Only a ramp that starts at 0 V gave a gap of that kind, because it reads low while the nodes behind on channels catch up: nand3_1 111 read 3.26 fF over its first millivolt and 5.58 fF over its first 5 mV against 7.60 fF, and the other vectors read 0.15 to 0.37 fF low over the first 5 mV. Ten cells of that give 1 to 6 fF. We did not rerun the ten-cell block, so this is the likely cause rather than a shown one. The ramps here start 50 mV outside their range, and the AC point keeps clear of 0 V.
+- **Fast ramp.** The rising ramp of 1 V in 10 ns on the worst vector is taken against the table over 50 mV bins. `CELL_ramp_lag_pct`, the worst bin, stands on a stretch row so that the lag stays measured.
+- **Slow share.** The share of the 0.01 Hz capacitance that does not follow at 100 MHz, (C - C_fast) / C, is printed per vector at 0 V and as its largest magnitude up to VDD/2. `CELL_cap_slow_pct`, the largest over the vectors, stands on a stretch row. A node that hangs on leakage shows here, as the slow-node design expects (nor2_2 10).
+
+**Footer drain.** `capacitance.footer_drain` tabulates an nfet_g5v0d10v5 footer's drain capacitance for a given width and corner by the same runs (decks/footer_drain.sp), with gate, source and bulk at ground and no diffusion areas given. Its table has `c` and `c_fast` only. The capacitance nearly doubles at 0 V, where source and drain exchange, and the mid-point cuts find that step and keep both sides of it. A tests case holds the 20.8 um footer at tt to 5.47 fF at -0.1 mV and 10.64 fF at 0 V within 1 % (RV-10).
 
 ## Main job output
 
@@ -259,7 +262,7 @@ The main job writes one folder a corner, build/models/CORNER.
 | devices_paper.json | paper-level models of every device |
 | components.npz | junction and GIDL currents of the device circuit's instances on the fit grid |
 | components.json | junction and GIDL tables of the characterised cells' transistors |
-| cells/CELL.json | characterised models of the written cells, in amperes, with the capacitance tables in fF of the vectors that pass the rate check |
+| cells/CELL.json | characterised models of the written cells, in amperes, with the capacitance tables in fF of the vectors that pass the frequency and mid-point checks |
 | report.txt | the corner's printout |
 
 While it runs, each corner's worker prints a progress line as each device is fitted, when the stack check is done, when the junction and GIDL tables are measured and as each cell is characterised, each with the seconds since the corner began. The report follows when every corner has finished.
