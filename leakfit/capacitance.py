@@ -29,7 +29,6 @@ PER_DECADE = 1
 # Limits in %
 FREQUENCY_LIMIT_PCT = 0.1
 MIDPOINT_LIMIT_PCT = 0.5
-SECOND_LIMIT_PCT = 5.0
 
 # The grid is chosen to hold every measured point to half the mid-point
 # limit, so that points between them stay inside the limit.
@@ -46,14 +45,13 @@ NEAR_ZERO_STEP = 1e-4
 NEAR_ZERO_SPAN = 2e-3
 KEPT = (-0.01, -0.005, -0.002, -0.001, 0.0, 0.001, 0.002, 0.005, 0.01)
 
-# A grid interval whose mid-point misses is cut into SPLIT equal parts, read
-# again, at most SPLIT_PASSES times. One still missing at MIN_WIDTH, whose
-# mid-point reads as one of its ends, holds a step of the device models, and
-# the table keeps both sides of it: the
-# footer's drain capacitance nearly doubles at 0 V, where its source and drain
-# exchange (20.8 um at tt: 5.46 fF at -10 uV, 10.64 fF at 0 V), and nand3_1 111
-# at tt steps by 3.3 % near 1.506 V. The charge error of a step is below half
-# its jump times its width, and is printed.
+# A grid interval whose mid-point misses is cut into SPLIT equal parts and
+# read again, at most SPLIT_PASSES times. An interval still missing at
+# MIN_WIDTH, whose mid-point reads as one of its ends, holds a step of the
+# device models, and the table keeps both sides of it. The footer's drain
+# capacitance nearly doubles at 0 V, where its source and drain exchange, and
+# nand3_1 111 at tt steps by 3.3 % near 1.506 V. A step's charge error is
+# below half its jump times its width, and the report prints it.
 SPLIT = 8
 SPLIT_PASSES = 4
 MIN_WIDTH = 2e-6

@@ -340,6 +340,17 @@ def test_tabulation_that_cannot_hold_a_wiggle_misses():
     assert found.midpoint()[0] > capacitance.MIDPOINT_LIMIT_PCT
 
 
+@pytest.mark.parametrize("bumps", [(1.02, 1.01), (1.01, 1.02)])
+def test_mid_point_check_takes_the_worst_column_in_either_order(bumps):
+    found = capacitance.Tabulation(readings([0.0, 0.1], {"c": [5.0, 5.0], "cvdd": [-1.0, -1.0]}), [0.0, 0.1])
+    assert list(found.wanted()) == [0.05]
+    found.take(readings([0.05], {"c": [5.0 * bumps[0]], "cvdd": [-1.0 * bumps[1]]}))
+    pct, vvg, column = found.midpoint()
+    assert vvg == 0.05
+    assert column == ("c" if bumps[0] > bumps[1] else "cvdd")
+    assert pct == pytest.approx((max(bumps) - 1) / max(bumps) * 100, rel=1e-9, abs=0)
+
+
 def test_vector_is_written_only_within_both_limits():
     table = hand_table()
     base = dict(vector="111", table=table, frequency_vvg=0.0, frequency_column="c", midpoint_vvg=0.0,
@@ -439,6 +450,17 @@ def test_lag_study_finds_the_worst_bin():
     worst = capacitance.lag_study(table, charges, 0.06)
     assert (worst.lo, worst.hi) == (pytest.approx(0.5, abs=1e-9), pytest.approx(0.55, abs=1e-9))
     assert worst.pct == pytest.approx((6.0 / ((0.02 * 4.5 + 0.03 * 6.0) / 0.05) - 1) * 100, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("dips", [(3.0, 4.5), (4.5, 3.0)])
+def test_lag_study_takes_the_deeper_dip_in_either_order(dips):
+    run = synthetic_ramp(-0.45, 1.0, 1e8)
+    grid = np.round(np.arange(-0.45, 1.0005, 0.001), 12)
+    charges = capacitance.ramp_charge(run, -0.45, 1.0, grid, {"c": dc_pins(grid)}, {"c": COLUMNS["c"]})
+    vvg = (-0.45, -0.2, -0.19, -0.18, 0.5, 0.51, 0.52, 1.0)
+    table = capacitance.Table(vvg, (6.0, 6.0, dips[0], 6.0, 6.0, dips[1], 6.0, 6.0), (6.0,) * 8, (0.0,) * 8)
+    worst = capacitance.lag_study(table, charges, 0.06)
+    assert worst.lo == pytest.approx(-0.2 if dips[0] < dips[1] else 0.5, abs=1e-9)
 
 
 def test_ac_vector_is_the_highest_current_at_zero():
@@ -587,7 +609,7 @@ def test_nand3_vector_at_tt(tt, netlists, tmp_path, cache):
     assert found.written and result.worst_vector == "011"
     assert found.table.v_lo == pytest.approx(-0.45, abs=1e-12) and 0.0 in found.table.vvg
     assert set(found.table.pins) == {"B", "C"}
-    assert result.cap_ac_pct < capacitance.SECOND_LIMIT_PCT
+    assert result.cap_ac_pct < 1.0
     data, left_out = capacitance.written(result)
     assert left_out == {}
     assert capacitance.read_model(json.loads(json.dumps(data)))["011"] == found.table

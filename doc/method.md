@@ -230,7 +230,7 @@ A vector's capacitance Ci is the charge into the VGND pin and every `0` pin per 
 
 We read it by AC runs, not by ramps. A ramp that a transient can afford is not quasi-static where nodes hang on weak channels: nand3_1 111 at tt read 3.36, 4.57, 5.39 and 5.59 fF at 1.1 V on ramps of 1e8 down to 1e5 V/s, against 5.62 fF from AC (design review, LR-10).
 
-- **Runs.** VVG carries a unit AC source, and every `0` pin follows it through its driver. At each point an AC sweep of one frequency a decade from 0.01 Hz to 100 MHz gives C = Im(I) / (2 pi f) for every sense source at once. Each point costs about 1 ms at tt and 3 ms at ff, mostly the operating point.
+- **Runs.** VVG carries a unit AC source, and every `0` pin follows it through its driver. At each point an AC sweep of one frequency a decade from 0.01 Hz to 100 MHz gives C = Im(I) / (2 pi f) for every sense source at once. Each point costs about 1 ms at tt and 3 ms at ff, mostly the operating point (run A in doc/results.md).
 - **Columns.** `c` is the charge into VGND and the `0` pins. `cvdd` is the charge into VPWR and VPB together. Each `1` pin has a column of its own, because a block books that charge to the pin's driver and not to VDD (RV-8). Every column is in fF, positive for charge into the cell as VVG rises, and the table's header says so.
 - **Frequencies.** The table is read at 0.01 Hz and checked at 0.1 Hz. `c` at 100 MHz, the time scale of the first sample after the SLEEP edge, stays in the table as `c_fast`.
 - **Grid.** The first pass reads every candidate point, 2 mV apart over the range and 0.1 mV apart within 2 mV of 0 V. The table keeps the coarsest grid that holds every candidate of every column within 0.25 %, taken greedily from the low end, and always keeps 0, ±1, ±2, ±5 and ±10 mV.
@@ -250,7 +250,7 @@ Q(V), Qvdd(V) and each pin's charge are integrals of the 0.01 Hz table, counted 
 - **Fast ramp.** The rising ramp of 1 V in 10 ns on the worst vector is taken against the table over 50 mV bins. `CELL_ramp_lag_pct`, the worst bin, stands on a stretch row so that the lag stays measured.
 - **Slow share.** The share of the 0.01 Hz capacitance that does not follow at 100 MHz, (C - C_fast) / C, is printed per vector at 0 V and as its largest magnitude up to VDD/2. `CELL_cap_slow_pct`, the largest over the vectors, stands on a stretch row. A node that hangs on leakage shows here, as the slow-node design expects (nor2_2 10).
 
-**Footer drain.** `capacitance.footer_drain` tabulates an nfet_g5v0d10v5 footer's drain capacitance for a given width and corner by the same runs (decks/footer_drain.sp), with gate, source and bulk at ground and no diffusion areas given. Its table has `c` and `c_fast` only. The capacitance nearly doubles at 0 V, where source and drain exchange, and the mid-point cuts find that step and keep both sides of it. A tests case holds the 20.8 um footer at tt to 5.47 fF at -0.1 mV and 10.64 fF at 0 V within 1 % (RV-10).
+**Footer drain.** `capacitance.footer_drain` tabulates an nfet_g5v0d10v5 footer's drain capacitance for a given width and corner by the same runs (decks/footer_drain.sp), with gate, source and bulk at ground and no diffusion areas given. Its table has `c` and `c_fast` only. The capacitance nearly doubles at 0 V, where source and drain exchange, and the mid-point cuts find that step and keep both sides of it. A test holds the 20.8 um footer at tt to 5.47 fF at -0.1 mV and 10.64 fF at 0 V within 1 % (RV-10).
 
 ## Main job output
 

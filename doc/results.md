@@ -21,6 +21,9 @@ These are the figures of the device fits, stack folds, characterised cell models
 | J | `python3 -m pytest tests/test_components.py` and development runs of `components.measure` at all three corners, on the cells' 12 transistor geometries and on the six cells' 41 | the junction tables' design and checks |
 | Q | development runs of `capacitance.characterise` at all three corners, with probe scripts, not kept, that ramped from 0 V and read AC at 0, ±5 mV and ±0.3 V on every vector at tt | the capacitance method, its settings and the cause of the AC gap at 0 V |
 | D | a probe script, not kept: the DR-1 pairs at VVG = 0 on run X's device models and junction tables at all three corners, against the cell circuit | the pairs' structural figures |
+| Y | `python3 -m leakfit run` on commit 11b71f9, three workers on three cores of an 8-core machine, on a cache that held the device sweeps | the AC capacitance tables and their checks |
+| A | probe scripts, not kept: AC runs of nand3_1 111 and 110 at tt at 0.1 mV steps across the points where their tables miss, the 20.8 um footer at tt from -0.3 to +1 V, the hand case of tests/test_capacitance.py, and the cost of an AC point at tt and ff, with the runner of commit 11b71f9 | the steps that the mid-point cuts keep, and the cost of a point |
+| E | `python3 benchmarks/corner_steps.py --corner CORNER --cpu N` for the three corners at once on cores 5, 6 and 7 of an 8-core machine, on commit da2bc97 (before the AC change) and on commit 11b71f9 (after it) | the wall time of each cell step on one core |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
 
@@ -171,22 +174,49 @@ Run X measured the tables of the characterised cells' 12 transistor geometries a
 
 ## Capacitance
 
-Run X, on the rising ramp of 1 V in 10 ns.
+Run Y reads every vector's table by AC at 0.01 Hz, checks it at 0.1 Hz and at its grid's mid-points, and runs the slow ramp of 1e3 V/s from 0.25 to 0.35 V on each cell's worst vector as the second simulation. doc/method.md gives the method.
 
-| cell | corner | AC point | AC | ramp | cap_ac_pct | rate check, worst (vector) | vectors written |
-|---|---|---|---|---|---|---|---|
-| nand3_1 | tt | 111, +0.3 V | 7.1714 fF | 7.1609 fF | 0.146 | 48.42 % (111) | 0 of 8 |
-| nand3_1 | ss | 111, +0.3 V | 7.4595 fF | 7.4276 fF | 0.428 | 25.24 % (111) | 2 of 8 |
-| nand3_1 | ff | 111, +0.3 V | 6.8302 fF | 6.8258 fF | 0.065 | 40.58 % (111) | 0 of 8 |
-| nor2_2 | tt | 00, +0.3 V | 9.5667 fF | 9.5586 fF | 0.084 | 14.70 % (11) | 0 of 4 |
-| nor2_2 | ss | 00, +0.3 V | 9.5941 fF | 9.5753 fF | 0.196 | 11.49 % (11) | 0 of 4 |
-| nor2_2 | ff | 01, +0.3 V | 8.9710 fF | 8.9704 fF | 0.007 | 41.52 % (11) | 0 of 4 |
+| cell | corner | written | worst 0.01 to 0.1 Hz | worst mid-point | slow ramp, worst column | fast ramp lag (study) | steps | seconds |
+|---|---|---|---|---|---|---|---|---|
+| nand3_1 | tt | 8 of 8 | 2.7e-06 % (111) | 0.435 % (111, c) | 0.109 % (111, pin A: -1.0465 against -1.0453 fF) | 83.8 % (+1.400 to +1.450 V) | 1 | 14.0 |
+| nor2_2 | tt | 4 of 4 | 5.5e-05 % (01) | 0.499 % (10, cvdd) | 0.173 % (00, c: 9.5669 against 9.5835 fF) | 12.3 % (+1.650 to +1.667 V) | 0 | 8.6 |
+| nand3_1 | ss | 8 of 8 | 1.1e-05 % (111) | 0.485 % (111, cvdd) | 0.137 % (111, pin A: -1.0305 against -1.0291 fF) | 82.8 % (+1.250 to +1.300 V) | 1 | 13.1 |
+| nor2_2 | ss | 4 of 4 | 1.2e-05 % (10) | 0.398 % (10, cvdd) | 0.100 % (00, cvdd: -6.7151 against -6.7084 fF) | 16.0 % (+1.450 to +1.467 V) | 0 | 8.2 |
+| nand3_1 | ff | 8 of 8 | 1.4e-08 % (110) | 0.488 % (111, cvdd) | 0.074 % (111, c: 6.8317 against 6.8368 fF) | 78.6 % (+1.500 to +1.550 V) | 2 | 43.2 |
+| nor2_2 | ff | 4 of 4 | 4.1e-07 % (10) | 0.499 % (11, cvdd) | 0.052 % (01, c: 8.9729 against 8.9775 fF) | 42.5 % (+1.600 to +1.650 V) | 0 | 13.5 |
 
-- The AC reading moved by at most 0.054 % over a decade of frequency either side of 10 MHz, with |Re/Im| at most 4.07e-3 (run X).
-- The rate check misses on 34 of 36 vectors. Most of the worst rows are Cvdd or Ci above about 0.8 V, where nodes are held only by leakage and lag any ramp a transient can afford. Slower ramps do not converge: nand3_1 111 at tt moved by 48, 51 and 56 % a decade from 1e8 down to 1e5 V/s (run Q). Below 1.0 V, Ci stays within 1.5 % at tt and ff, but not at ss (nand3_1 111 by 11.6 %, nor2_2 10 by 5.6 %, run Q).
-- A quarter of the step or a tenth of the reltol moved no rising table by more than 0.012 % (run X prints it per vector).
-- The tables' piecewise-linear charge strays from the ramp's by up to 8.6 % of the charge span (1.15 fC, nor2_2 11 at ss), where a current piece spans more than 1 V (run X).
-- On these cells the AC and ramp capacitances agree at 0 V as well as elsewhere (within 0.28 % at 0 V and ±5 mV at tt, run Q). A ramp started at 0 V reads low at first, which is the likely cause of the gap that the plan saw on a ten-cell block (doc/method.md, Capacitance).
+- Every vector is written at every corner. The frequency change stays at or below 5.5e-05 %, far inside its 0.1 % limit. The mid-points stand within 0.5 % by construction, since an interval that misses is cut until it holds, and the figure shows how close the last cut came.
+- The slow ramp agrees with the table within 0.18 % on every column, `1` pins and cvdd included. nor2_2 00 at tt reads 9.5669 fF against 9.5835 fF.
+- The fast ramp of 1 V in 10 ns still lags the table by 12 to 84 % near the top of the range, where the cells' nodes hang on leakage. That is the reason for the AC tables, and the row stays as a study.
+- Four tables hold a step of the device models that the cuts narrowed to below 2 uV, each with a charge error below 1e-8 fC. nand3_1 111 steps near 1.506 V at tt, by 3.3 % in c (run A), and near 1.452 V at ss. nand3_1 110 and 111 step near 1.705 V at ff.
+- The tables hold 22 to 260 points. A vector whose capacitance turns sharply near the top of its range takes the most (nand3_1 111, nor2_2 10, and nor2_2 01 at tt and ff), because each cut adds seven points.
+
+The share of each vector's 0.01 Hz capacitance that does not follow at 100 MHz, at 0 V and at its largest magnitude up to VDD/2, run Y. A negative share means that more follows at 100 MHz than at 0.01 Hz.
+
+| cell | vector | tt at 0 V | tt largest (at V) | ss at 0 V | ss largest (at V) | ff at 0 V | ff largest (at V) | grid points tt / ss / ff |
+|---|---|---|---|---|---|---|---|---|
+| nand3_1 | 000 | -1.15 % | -1.37 % (+0.032) | -0.61 % | +1.38 % (-0.168) | -1.52 % | -1.76 % (+0.142) | 28 / 28 / 28 |
+| nand3_1 | 001 | -1.50 % | -1.83 % (+0.314) | -0.89 % | -1.43 % (+0.110) | -1.97 % | -2.01 % (+0.080) | 33 / 35 / 33 |
+| nand3_1 | 010 | -0.97 % | -1.30 % (+0.198) | -0.65 % | +2.43 % (+0.800) | -1.57 % | -2.71 % (+0.520) | 42 / 48 / 42 |
+| nand3_1 | 011 | +0.00 % | +0.04 % (+0.900) | +0.00 % | +0.65 % (+0.800) | +0.00 % | +0.01 % (+0.974) | 37 / 38 / 35 |
+| nand3_1 | 100 | -1.02 % | -1.32 % (+0.296) | -0.17 % | +0.97 % (-0.142) | -1.84 % | -1.85 % (+0.022) | 36 / 50 / 37 |
+| nand3_1 | 101 | +0.17 % | +0.95 % (+0.900) | +0.20 % | +0.99 % (+0.800) | +0.19 % | +0.99 % (+0.974) | 37 / 48 / 33 |
+| nand3_1 | 110 | +0.32 % | +1.45 % (+0.900) | +0.40 % | +1.44 % (+0.800) | +0.29 % | +1.53 % (+0.974) | 70 / 93 / 71 |
+| nand3_1 | 111 | +0.01 % | +0.94 % (+0.900) | +0.03 % | +17.12 % (+0.800) | +0.01 % | +0.15 % (+0.974) | 260 / 220 / 194 |
+| nor2_2 | 00 | +0.01 % | +0.16 % (+0.900) | +0.01 % | +1.23 % (+0.800) | +0.01 % | +0.06 % (+0.974) | 23 / 26 / 22 |
+| nor2_2 | 01 | +0.00 % | +0.01 % (+0.900) | +0.00 % | +0.19 % (+0.800) | +0.00 % | +0.00 % (+0.974) | 182 / 34 / 158 |
+| nor2_2 | 10 | +14.75 % | +19.15 % (+0.900) | +15.49 % | +20.49 % (+0.800) | +13.59 % | +17.40 % (+0.974) | 198 / 217 / 166 |
+| nor2_2 | 11 | -0.78 % | -0.78 % (+0.042) | -0.24 % | -0.26 % (-0.450) | -0.34 % | -0.35 % (-0.354) | 66 / 42 / 137 |
+
+
+- nor2_2 10 has the slow node that the slow-node design names: 14 to 15 % of its capacitance does not follow at 100 MHz at 0 V, and 17 to 20 % by VDD/2. The design review's figure for the same node at ff was 12.4 % by 100 MHz (RV-11).
+- nand3_1 111 at ss shows a slow share of 17 % at 0.8 V, and nand3_1 110 stays near 1.5 % at every corner. Every other vector stays within about 3 %.
+
+The 20.8 um footer's drain table at tt reads 5.466 fF at -0.1 mV, 5.456 fF at -10 uV, 10.644 fF at 0 V and 7.13 fF at +0.3 V (run A, and `tests/test_capacitance.py::test_footer_drain_at_tt` on the first two points it names). Its table holds 46 points, with the step of 5.19 fF at 0 V narrowed to below 2 uV and a charge error of 4.1e-6 fC there.
+
+The hand case of the tests, VGND through 1 GOhm into 10 fF with 3 GOhm to ground, reads 5.625 fF at 0.01 Hz and at 0.1 Hz, which is C2 * a^2 with a = 0.75 (run A). With R = 15.9 POhm, R_leak three times that and C2 = 1 fF, where 2 pi f R C2 is 1 at 0.01 Hz, it reads 0.360 fF at 0.01 Hz and 0.0098 fF at 0.1 Hz, 97 % apart, and the frequency check refuses it.
+
+The ramp tables of run X, which these replace, missed the rate check on 34 of 36 vectors and were not written.
 
 ## Second simulation
 
@@ -244,3 +274,27 @@ The main job runs the three corners at once, one worker each.
 | ff_110C_1v95 | 866.8 s | 148.5 s | 86.6 s | 622.8 / 124.0 / 64.4 s |
 
 Runs P, C and W wrote the same devices.json, devices_paper.json, components.npz and cells/ files at every corner, byte for byte. Their report.txt files differ only in the 13 lines that give seconds. tests/test_fit_golden.py holds a 64-window fit, its errors and a stack solve on it to tests/cases/fit_golden.json, bit for bit. Commit ef3c3c2 wrote the file first. Its generator wrote it again on commit 564b0dd, after the fold came to find its nodes from the top down, and only the last of the four stack solves moved, by one bit in its last place.
+
+### Cell steps
+
+Run E times each cell's steps on one core, the three corners at once, before the AC change (da2bc97) and after it (11b71f9). The capacitance step before is the ramp tables with their rate check and settings studies, and after it is the AC tables, the ramps of the worst vector and their checks. The model step is the characterised current model, and the junction step measures that one cell's junction and GIDL tables.
+
+| corner | cell | pass | model before / after | junction before / after | capacitance before / after | structural before / after | cell total before / after |
+|---|---|---|---|---|---|---|---|
+| tt | nand3_1 | cold | 1.9 / 3.5 s | 2.3 / 2.7 s | 13.9 / 15.2 s | 51.5 / 47.0 s | 69.7 / 68.3 s |
+| tt | nor2_2 | cold | 1.9 / 1.6 s | 3.4 / 2.7 s | 8.0 / 9.6 s | 24.1 / 24.2 s | 37.4 / 38.1 s |
+| ss | nand3_1 | cold | 2.7 / 2.5 s | 2.3 / 2.2 s | 11.3 / 14.0 s | 40.1 / 41.8 s | 56.4 / 60.5 s |
+| ss | nor2_2 | cold | 2.2 / 1.9 s | 3.1 / 2.6 s | 9.4 / 7.7 s | 20.8 / 21.1 s | 35.5 / 33.3 s |
+| ff | nand3_1 | cold | 3.2 / 2.6 s | 3.8 / 3.4 s | 14.8 / 27.7 s | 48.6 / 53.4 s | 70.4 / 87.0 s |
+| ff | nor2_2 | cold | 2.7 / 2.6 s | 4.0 / 4.2 s | 9.0 / 25.1 s | 23.6 / 25.8 s | 39.3 / 57.6 s |
+| tt | nand3_1 | warm | 0.6 / 0.8 s | 0.7 / 0.9 s | 0.1 / 0.9 s | 45.8 / 51.2 s | 47.2 / 53.9 s |
+| tt | nor2_2 | warm | 0.5 / 0.3 s | 1.0 / 0.7 s | 0.1 / 0.3 s | 19.6 / 17.3 s | 21.1 / 18.6 s |
+| ss | nand3_1 | warm | 0.4 / 0.8 s | 0.5 / 0.8 s | 0.1 / 0.8 s | 37.8 / 42.8 s | 38.8 / 45.2 s |
+| ss | nor2_2 | warm | 0.3 / 0.3 s | 0.8 / 0.8 s | 0.1 / 0.4 s | 16.8 / 21.5 s | 17.9 / 23.0 s |
+| ff | nand3_1 | warm | 0.9 / 0.7 s | 1.1 / 0.7 s | 0.2 / 0.6 s | 48.2 / 36.2 s | 50.3 / 38.2 s |
+| ff | nor2_2 | warm | 0.3 / 0.2 s | 0.7 / 0.6 s | 0.0 / 0.2 s | 19.6 / 20.5 s | 20.7 / 21.5 s |
+
+- The structural study takes most of each cell's time, 17 to 53 s, cold or warm, because its folds are solved afresh on every run and nothing of them is cached. It is the larger part of the 113 s of nand3_1 and 55 s of nor2_2 in a cold main job on da2bc97 at tt.
+- The AC tables cost about as much as the ramp tables at tt and ss. At ff an AC point costs about 2.8 ms against 0.9 ms at tt (run A), so the capacitance step there takes two to three times as long as before.
+- Warm, the AC tables take up to 0.9 s to read from the cache, against 0.1 s before, because an entry holds every point's eleven frequencies.
+- A step whose code did not change moved by up to a quarter between the two runs (the structural study at ff warm, 48.2 s against 36.2 s), so smaller differences are noise of this machine.
