@@ -148,7 +148,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - The cell models and tables are characterised from the extracted netlists (``parasitics = "c"``), and the block's reference transient must instantiate the same netlists. The block is not built yet.
      - Not built yet: ``unbuilt:block``.
    * - LR-12
-     - The DC balance of a block needed ngspice's dynamic gmin stepping in 5 of 18 held-out cases. A runner that refused any gmin stepping would leave those blocks with no end point, and one that took a failed stepping would take a wrong one.
+     - The DC balance of a block needed ngspice's dynamic gmin stepping in 5 of the 18 extracted block cases that the review ran. A runner that refused any gmin stepping would leave those blocks with no end point, and one that took a failed stepping would take a wrong one.
      - serious
      - A Newton failure that a completed gmin or source stepping later puts right no longer voids the analysis. A failed stepping, a transient operating point or an error line still does, even where a later stepping completed.
      - ``tests/test_ngspice.py::test_completed_gmin_stepping_is_kept``, ``::test_failed_gmin_stepping_is_refused``, ``::test_altered_completed_log_is_refused`` and the two live runs of tests/cases/gmin_completed.sp and gmin_failed.sp.

@@ -588,6 +588,18 @@ def test_hand_case_quasi_static_capacitance(tmp_path):
 
 
 @pytest.mark.ngspice
+def test_hand_case_fast_column_and_slow_share(tmp_path):
+    r, r_leak, c2 = 1e6, 3e6, 10e-15
+    found = hand_reading(tmp_path, r, r_leak, c2)
+    omega = 2 * math.pi * capacitance.FAST_FREQUENCY
+    admittance = 1 / (r + 1 / (1 / r_leak + 1j * omega * c2))
+    assert found.fast == pytest.approx([admittance.imag / omega / FEMTO] * 3, rel=1e-3, abs=0)
+    share = (1 - admittance.imag / omega / (c2 * (r_leak / (r + r_leak)) ** 2)) * 100
+    assert capacitance.slow_share(found, 0.3)[0] == pytest.approx(share, rel=1e-3, abs=0)
+    assert share > 50
+
+
+@pytest.mark.ngspice
 def test_hand_case_read_at_its_corner_fails_the_frequency_check(tmp_path):
     c2 = 1e-15
     r = 1 / (2 * math.pi * capacitance.LOW_FREQUENCY * c2)

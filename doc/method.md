@@ -243,7 +243,7 @@ Q(V), Qvdd(V) and each pin's charge are integrals of the 0.01 Hz table, counted 
 
 **Second simulation.** A slow ramp of 1e3 V/s over 100 mV, from 0.25 to 0.35 V, on the cell's worst vector (highest characterised current at VVG = 0) is led in by 50 mV, and the DC current of a 1 mV sweep is taken off each sense current. Every column's charge over the ramp, divided by 100 mV, is held against the table's average over the same span, and `CELL_cap_ac_pct`, the worst column, is gated at 5 %. At 1e5 V/s this ramp still reads the fast capacitance of nor2_2 10, 6.8 to 7.1 fF against 8.145 fF at tt, and at 1e3 V/s it reads 8.140 fF (RV-7).
 
-**Hand case.** A tests deck drives VGND through a resistor R into a node with a capacitor C2 and a leak R_leak to ground. With a = R_leak / (R + R_leak), the pin draws C2 * a^2 per volt once the DC current is taken off, not C2 * a, the slope of the charge that C2 stores. While VVG rises the node stands a little below a * VVG, so the leak carries a little less than its DC share, and the pin gives back C2 * a * (1 - a). The project's AC reading gives C2 * a^2 within 0.1 %. Read where 2 pi f R C2 is 1, it fails the frequency check.
+**Hand case.** A tests deck drives VGND through a resistor R into a node with a capacitor C2 and a leak R_leak to ground. With a = R_leak / (R + R_leak), the pin draws C2 * a^2 per volt once the DC current is taken off, not C2 * a, the slope of the charge that C2 stores. While VVG rises the node stands a little below a * VVG, so the leak carries a little less than its DC share, and the pin gives back C2 * a * (1 - a). The project's AC reading gives C2 * a^2 within 0.1 %. Read where 2 pi f R C2 is 1, it fails the frequency check. At 100 MHz, with R = 1 MOhm, the fast column and the slow share match the circuit's admittance within 0.1 %.
 
 **Studies.**
 
