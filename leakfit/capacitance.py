@@ -383,7 +383,8 @@ def slow_share(readings, high):
 # GRID BY MID-POINTS
 # The first pass reads every candidate point, and the coarsest grid that holds
 # them is chosen. Each later pass reads the mid-points of the intervals not yet
-# judged, which no choice saw, and cuts those that miss.
+# judged, where the first pass did not read them already, and cuts those that
+# miss.
 
 @dataclass
 class Step:
@@ -415,8 +416,11 @@ class Tabulation:
             points += edges[1:-1] + [(a + b) / 2 for a, b in zip(edges, edges[1:])]
         return np.array(sorted(p for p in points if self.readings.find(p) is None))
 
-    def take(self, readings):
-        self.readings = self.readings.merged(readings)
+    def take(self, readings=None):
+        """Judge the open intervals and the cuts with the new readings, and
+        return the points the next pass must read."""
+        if readings is not None:
+            self.readings = self.readings.merged(readings)
         for lo, hi in self.cutting:
             edges = [lo + (hi - lo) * k / SPLIT for k in range(SPLIT + 1)]
             self.grid += edges[1:-1]
@@ -435,7 +439,6 @@ class Tabulation:
                 self.judged[(lo, hi)] = found
                 self.cutting.append((lo, hi))
         self.open = []
-        return self.wanted()
 
     def judge(self, lo, hi):
         ends = [self.readings.index(v) for v in (lo, (lo + hi) / 2, hi)]
@@ -487,13 +490,15 @@ def tabulate(read, keys, points, kept):
     their Readings by key, from one ngspice load."""
     dense = read({key: points for key in keys})
     found = {key: Tabulation(dense[key], kept) for key in keys}
-    wanted = {key: found[key].wanted() for key in keys}
     for _ in range(SPLIT_PASSES + 1):
-        wanted = {key: points for key, points in wanted.items() if len(points)}
-        if not wanted:
+        busy = [key for key in keys if found[key].open or found[key].cutting]
+        if not busy:
             break
-        readings = read(wanted)
-        wanted = {key: found[key].take(readings[key]) for key in wanted}
+        wanted = {key: found[key].wanted() for key in busy}
+        wanted = {key: values for key, values in wanted.items() if len(values)}
+        readings = read(wanted) if wanted else {}
+        for key in busy:
+            found[key].take(readings.get(key))
     return found
 
 

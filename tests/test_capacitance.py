@@ -334,6 +334,15 @@ def wiggle(v):
     return np.where((v > 0.1) & (v < 0.11), 5.0 + 0.2 * np.sin((v - 0.1) * 2 * np.pi / 3.1e-7), 5.0)
 
 
+def test_tabulation_judges_mid_points_that_the_first_pass_read():
+    points = np.round(np.arange(0.0, 0.0205, 0.001), 12)
+    log = []
+    found = capacitance.tabulate(reader(lambda v: 5.0 + 0 * v, log), ["v"], points, [0.0, 0.01, 0.02])["v"]
+    assert found.grid == [0.0, 0.01, 0.02]
+    assert len(log) == 1
+    assert found.midpoint()[0] == 0.0
+
+
 def test_tabulation_that_cannot_hold_a_wiggle_misses():
     points = capacitance.candidates(-0.45, 0.5)
     found = capacitance.tabulate(reader(wiggle), ["v"], points, capacitance.kept_points(points))["v"]
@@ -344,6 +353,8 @@ def test_tabulation_that_cannot_hold_a_wiggle_misses():
 def test_mid_point_check_takes_the_worst_column_in_either_order(bumps):
     found = capacitance.Tabulation(readings([0.0, 0.1], {"c": [5.0, 5.0], "cvdd": [-1.0, -1.0]}), [0.0, 0.1])
     assert list(found.wanted()) == [0.05]
+    with pytest.raises(ValueError, match="never judged"):
+        found.midpoint()
     found.take(readings([0.05], {"c": [5.0 * bumps[0]], "cvdd": [-1.0 * bumps[1]]}))
     pct, vvg, column = found.midpoint()
     assert vvg == 0.05

@@ -234,7 +234,7 @@ We read it by AC runs, not by ramps. A ramp that a transient can afford is not q
 - **Columns.** `c` is the charge into VGND and the `0` pins. `cvdd` is the charge into VPWR and VPB together. Each `1` pin has a column of its own, because a block books that charge to the pin's driver and not to VDD (RV-8). Every column is in fF, positive for charge into the cell as VVG rises, and the table's header says so.
 - **Frequencies.** The table is read at 0.01 Hz and checked at 0.1 Hz. `c` at 100 MHz, the time scale of the first sample after the SLEEP edge, stays in the table as `c_fast`.
 - **Grid.** The first pass reads every candidate point, 2 mV apart over the range and 0.1 mV apart within 2 mV of 0 V. The table keeps the coarsest grid that holds every candidate of every column within 0.25 %, taken greedily from the low end, and always keeps 0, ±1, ±2, ±5 and ±10 mV.
-- **Mid-points.** A second pass reads the mid-point of every grid interval, which no choice of grid saw. An interval whose mid-point misses by more than 0.5 % is cut into eight and read again, at most four times. An interval still missing at 2 uV, whose mid-point reads as one of its ends, holds a step of the device models, and the table keeps both sides of it. The report prints each step's jump and its charge error, half the jump times its width.
+- **Mid-points.** A second pass reads the mid-point of every grid interval where the first pass has no reading. A mid-point that falls on a candidate is judged on the first pass's reading, which the choice of grid already held to 0.25 %. An interval whose mid-point misses by more than 0.5 % is cut into eight and read again, at most four times. An interval still missing at 2 uV, whose mid-point reads as one of its ends, holds a step of the device models, and the table keeps both sides of it. The report prints each step's jump and its charge error, half the jump times its width.
 - **Floors.** Each column is judged against the larger of its entry and 1 % of its largest magnitude, because `cvdd` and the pin columns cross zero.
 
 A vector is written when its table moves by at most 0.1 % from 0.01 to 0.1 Hz at every point read, and when every mid-point that is not a step lies within 0.5 %. A vector that misses either is left out of cells/ and stands on the miss list with its figures. `CELL_cap_freq_pct`, the worst frequency change over the cell's vectors, is gated at 0.1.
