@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import (NgspiceError, Session, SmallSignal, SmallSignalPoints, Sweep, Transient, run_small_signal,
-                      run_small_signal_points, run_sweep, run_transient)
+from .ngspice import (NgspiceError, Session, SmallSignalPoints, Sweep, Transient, run_small_signal_points, run_sweep,
+                      run_transient)
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
 
@@ -115,7 +115,7 @@ def simulate(deck_text, deck_path, sweeps, saves, cache=None, sentinel=None):
 def _analysis_commands(analysis):
     if isinstance(analysis, Transient):
         return list(analysis.alters) + [analysis.breakpoint, analysis.command()]
-    if isinstance(analysis, (Sweep, SmallSignal)):
+    if isinstance(analysis, Sweep):
         return list(analysis.alters) + [analysis.command()]
     if isinstance(analysis, SmallSignalPoints):
         commands = list(analysis.alters)
@@ -127,8 +127,8 @@ def _analysis_commands(analysis):
 
 def simulate_analyses(deck_text, deck_path, analyses, saves, cache=None, sentinel=None):
     """One dict of vectors per analysis: the saves, with time for a transient
-    and frequency for an AC sweep, whose saves come back complex. A sentinel
-    is checked on the DC sweeps."""
+    and the frequencies and DC points for AC runs, whose saves come back
+    complex. A sentinel is checked on the DC sweeps."""
     session = Session.get()
     deck_path = Path(deck_path)
     commands = [f"save {name}" for name in saves]
@@ -150,8 +150,6 @@ def simulate_analyses(deck_text, deck_path, analyses, saves, cache=None, sentine
     for analysis in analyses:
         if isinstance(analysis, Transient):
             results.append(run_transient(session, analysis, saves))
-        elif isinstance(analysis, SmallSignal):
-            results.append(run_small_signal(session, analysis, saves))
         elif isinstance(analysis, SmallSignalPoints):
             results.append(run_small_signal_points(session, analysis, saves))
         else:

@@ -6,7 +6,7 @@ from string import Template
 
 import numpy as np
 
-from . import cells, report
+from . import cells, pieces, report
 from .cache import simulate_analyses
 from .devices import DECKS
 from .ngspice import NgspiceError, SmallSignalPoints, Sweep, Transient
@@ -111,10 +111,7 @@ def interpolate(grid, values, points):
 
 def relative_pct(value, reference, floor):
     """|value - reference| against the larger of |reference| and floor, in %."""
-    if not floor > 0:
-        raise ValueError(f"error floor {floor} is not positive")
-    value, reference = np.asarray(value, dtype=float), np.asarray(reference, dtype=float)
-    return np.abs(value - reference) / np.maximum(np.abs(reference), floor) * 100
+    return pieces.relative_error(value, reference, floor) * 100
 
 
 def column_floor(values):

@@ -328,40 +328,6 @@ def run_transient(session, transient, saves):
 
 
 # SMALL-SIGNAL RUNS
-
-@dataclass
-class SmallSignal:
-    start: float
-    stop: float
-    per_decade: int
-    alters: list = field(default_factory=list)
-
-    def command(self):
-        return f"ac dec {self.per_decade} {self.start:.12g} {self.stop:.12g}"
-
-
-def run_small_signal(session, analysis, saves):
-    """An AC sweep as complex vectors, with the frequencies as reals."""
-    for alter in analysis.alters:
-        session.command(alter)
-    lines = session.command(analysis.command())
-    found = problems(lines)
-    if found:
-        raise NgspiceError("AC analysis failed", session.deck, found)
-    frequency = session.complex_vector("frequency")
-    if np.any(frequency.imag != 0) or np.any(frequency.real <= 0):
-        raise NgspiceError("AC frequencies are not positive reals", session.deck)
-    data = {"frequency": frequency.real}
-    for name in saves:
-        values = session.complex_vector(name)
-        if len(values) != len(frequency):
-            raise NgspiceError(f"vector '{name}' has {len(values)} points, expected {len(frequency)}",
-                               session.deck)
-        data[name] = values
-    return data
-
-
-# SMALL-SIGNAL RUNS AT MANY POINTS
 # One AC sweep at each DC value of a source, with the operating point solved
 # again at each value. The results stack into one array a saved vector, a row
 # a DC value, so a table of thousands of points stays one cache entry. Each

@@ -23,7 +23,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `cli` | `python3 -m leakfit run` (the main job, one worker a corner) and `bench devices`, `bench cells` for signoff |
 | `corners` | the corner table from signoff/leakfit.limits.toml and the deck header of model files |
 | `netlist` | reading cell netlists and their transistors |
-| `ngspice` | the libngspice session through ctypes, DC sweeps, transients bounded by a point count, AC runs at one or many DC points, refusal of fallback points and of failed stepping, continuation, the sentinel |
+| `ngspice` | the libngspice session through ctypes, DC sweeps, transients bounded by a point count, AC runs at many DC points, refusal of fallback points and of failed stepping, continuation, the sentinel |
 | `cache` | ngspice results under build/cache, keyed by deck content |
 | `model` | the device model and its windows |
 | `fitting` | the paper and refined device fits, window splitting, the gate set |
