@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7 and LR-10 to LR-12 are findings from runs after the first and second landings that share no code with the project, rows RV-6 to RV-10 are the findings of the review of the capacitance change, and rows R-1 to R-14 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7, LR-10 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, and rows R-1 to R-16 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -30,13 +30,13 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-4
      - Below 0 V the footer's forward fit overstates its current up to ten times, and VVG runs ahead of ngspice while the footer carries the recovery from the sleep-entry kick.
      - serious
-     - The footer is characterised directly against VVG from below the deepest V0, reverse branch included. Not built yet.
-     - Not built yet: ``unbuilt:footer``.
+     - The footer is characterised directly against VVG from -0.45 V to VDD - 4 vT, reverse branch included, per block, size and corner, and judged at mid-points and seeded points on both sides of 0 V. The block samples from 1 ns on wait for the solver.
+     - Footer bench rows ``footer_gates16_rule_worst_pct`` and ``footer_gates16_quarter_worst_pct``, ``tests/test_footer.py`` (the reverse branch at one point against a deck with every terminal shifted, with its sign). Block half: ``unbuilt:block``.
    * - DR-5
      - A V0 taken from charge with the footer's drain held at 0 V overstates the kick, because the footer still conducts during the edge.
      - serious
-     - V0 comes from a short transient of the footer on a linear load, tabulated against load capacitance. A V0 below the characterised range is an error. Not built yet.
-     - Not built yet: ``unbuilt:v0``.
+     - The kick comes from short transients of the footer alone on linear loads of 20 to 320 fF, tabulated as the charge drawn out of the load, and the table is checked against floating-drain transients at 20, 40 and 80 fF. V0 itself needs a model of the edge (LR-8) and is not built yet.
+     - Footer bench rows ``footer_gates16_rule_kick_mv`` and ``footer_gates16_quarter_kick_mv`` (3 mV), ``tests/test_footer.py``. V0: ``unbuilt:v0``.
    * - DR-6
      - A fixed-point loop on the series fold with the factor puts an o211ai_1 0000 node below VVG, where the factor's log is undefined, and oscillates on nand3_1 000.
      - serious
@@ -110,13 +110,13 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - LR-2
      - With the trapezoidal rule a ten-cell block at ff ended 6.1 mV above its DC balance, and a step of a thousandth of the stop time read up to 4.5 mV off near 1 us.
      - serious
-     - Block transients use gear and a step of at most a ten-thousandth of the stop time, and each block's first vector is repeated finer. The block is not built yet.
-     - Not built yet: ``unbuilt:block``.
+     - Block transients use gear and a step of at most a ten-thousandth of the stop time, and each footer size's first vector is repeated at reltol 1e-5 with a step four times finer, its samples within 1.5 mV.
+     - Block bench row ``gates16_repeat_mv``, ``tests/test_block.py::test_repeat_shift_either_side_of_its_limit`` and ``::test_repeat_may_fall_back_to_the_default_tolerance``.
    * - LR-3
      - A settle test of 1 mV over the last tenth of the run stopped 0.3 to 3 mV short of the end point at tt and ss.
      - serious
-     - The end point is the DC balance with SLEEP low. The block is not built yet.
-     - Not built yet: ``unbuilt:block``.
+     - The end point is the DC balance with SLEEP low, and the settle time is when VVG stays within 1 mV of it. The table prints the balance beside the run's last value.
+     - The block bench's reference table, ``tests/test_block.py::test_settle_time_either_side_of_one_millivolt`` and ``::test_settle_time_is_when_vvg_stays_within_the_band``.
    * - LR-4
      - The PMOS fits missed at every corner even at 512 windows. Along VGS, ln I bends by 35 to 42 /V^2 in moderate inversion, 4 to 5 % over one 0.1 V gate step, and a window of a few points under the VD ceiling could not split.
      - serious
@@ -135,8 +135,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - LR-7
      - Transients of mapped c499 and c1908 blocks stall at the end of the SLEEP edge without an error line.
      - serious
-     - Every transient is bounded by a count of accepted steps and by a stall rule. The block is not built yet.
-     - Not built yet: ``unbuilt:block``.
+     - Every transient runs in ngspice's background thread and is halted when its accepted steps pass a bound scaled from stop time over step, or when 200 of them advance less than 1e-13 s. The ISCAS85 blocks are a later release.
+     - ``tests/test_block.py::test_step_bound_just_below_and_at_a_small_block_step_count``, ``::test_deck_forced_to_a_tiny_step_fails_on_the_stall_rule`` and the stall rule's unit tests there.
    * - LR-10
      - A rising ramp of 1 V in 10 ns is not quasi-static where nodes hang on weak channels. nand3_1 111 at tt read 3.36, 4.57, 5.39 and 5.59 fF at 1.1 V on ramps of 1e8, 1e7, 1e6 and 1e5 V/s, against 5.62 fF from AC, so 34 of 36 ramp tables missed the rate check and were not written.
      - serious
@@ -145,13 +145,43 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - LR-11
      - Held-out blocks built from the kit's schematic netlists kick 50 to 77 mV deeper and run up to 105 mV apart at ff from the same blocks built from the extracted netlists.
      - serious
-     - The cell models and tables are characterised from the extracted netlists (``parasitics = "c"``), and the block's reference transient must instantiate the same netlists. The block is not built yet.
-     - Not built yet: ``unbuilt:block``.
+     - The cell models and tables are characterised from the extracted netlists (``parasitics = "c"``), and the block bench's reference includes the same netlist that signoff extracts for the cells bench.
+     - The block bench (``cell`` lists the two characterised cells, so $SIGNOFF_NETLIST holds their extracted netlists) and ``tests/test_block.py``, whose runs include the session's extracted netlists.
    * - LR-12
      - The DC balance of a block needed ngspice's dynamic gmin stepping in 5 of the 18 extracted block cases that the review ran. A runner that refused any gmin stepping would leave those blocks with no end point, and one that took a failed stepping would take a wrong one.
      - serious
      - A Newton failure that a completed gmin or source stepping later puts right no longer voids the analysis. A failed stepping, a transient operating point or an error line still does, even where a later stepping completed.
-     - ``tests/test_ngspice.py::test_completed_gmin_stepping_is_kept``, ``::test_failed_gmin_stepping_is_refused``, ``::test_altered_completed_log_is_refused`` and the two live runs of tests/cases/gmin_completed.sp and gmin_failed.sp.
+     - ``tests/test_ngspice.py::test_completed_gmin_stepping_is_kept``, ``::test_failed_gmin_stepping_is_refused``, ``::test_altered_completed_log_is_refused`` and the two live runs of tests/cases/gmin_completed.sp and gmin_failed.sp. The block's balance is a one-point DC sweep through the same runner, on the block bench.
+   * - LR-14
+     - chgtol 1e-17 stalled 4 of 27 block transients in a second run of the review's references, just after the SLEEP edge and with no error line. At 1e-16 they completed.
+     - serious
+     - A reference run that the stall rule stops before the first sample runs once more at 1e-16, and the table names the setting. gates16 stalled this way on its rule-size footer at tt and ss in development runs.
+     - ``tests/test_block.py::test_run_that_stalls_at_the_edge_runs_again_at_the_looser_tolerance``, ``::test_stall_after_the_first_sample_is_not_run_again`` and ``::test_second_stall_at_the_looser_tolerance_fails``, and the chgtol column of the block bench's table.
+   * - RV-1
+     - A bound on accepted steps alone, sized for about 10,040 steps, reaches a stalled c499 run only after about two hours, and the repeat at a step four times finer needs about 40,000 steps.
+     - serious
+     - The bound is scaled from stop time over the largest step, and a run fails when 200 consecutive accepted steps advance less than 1e-13 s. The runner sees each accepted point as it happens.
+     - ``tests/test_block.py::test_deck_forced_to_a_tiny_step_fails_on_the_stall_rule``, ``::test_stall_rule_either_side_of_its_limit``, ``::test_watch_in_pieces_finds_the_stall_that_a_whole_check_finds`` and ``::test_step_bound_scales_with_the_finer_step``.
+   * - RV-2
+     - The paper's 18 uniform regions cost 3.8 to 9.1 mV at ff against an exact integration of the same currents, and the last free line puts its root 10.5 mV from the true one.
+     - serious
+     - The last line is pinned through V_stop, and the written solver takes as many regions as hold it within 0.5 mV of a fine integration. The solver is not built yet.
+     - Not built yet: ``unbuilt:solver``.
+   * - RV-3
+     - V0 read at the cells' 0 V capacitance is 4.7 to 7.4 mV off for kicks of -0.23 to -0.33 V, because the capacitance rises below 0 V.
+     - serious
+     - Superseded by LR-8: the start needs a model of the edge itself. The cells' tables reach -0.45 V, so a V0 model can read the capacitance below 0 V.
+     - Not built yet: ``unbuilt:v0``.
+   * - RV-4
+     - Es counted from V0 books the return of the charge that VDD delivered during the edge as saved.
+     - serious
+     - Qvdd is counted from VVG = 0 before the edge, and the reference's supply charge is integrated from the start of the run, before the edge, and kept at 1 us and at every sample. Es itself is not built yet.
+     - ``tests/test_block.py::test_delivered_charge_of_a_supply_is_positive``. Es rows: ``unbuilt:es``.
+   * - RV-5
+     - With the capacitance read in pF the cells' 48 fF becomes 48,000 fF, past the kick table's axis, so a lookup that raises makes the planted fault fail on an error.
+     - serious
+     - The kick table holds its end value beyond its axis in both directions. The planted fault waits for the solver.
+     - ``tests/test_footer.py`` (lookup off the grid, in the last interval and beyond both ends). Fault: ``unbuilt:fault-pf``.
    * - RV-6
      - The quasi-static premise fails where a PMOS passes a low level into a stack node. Eight nor2_2 at A = 1, B = 0 on a 20.8 um footer miss their transient by about 10 mV at tt and ss with exact quasi-static tables, because about 13 % of the capacitance follows only below about 10 kHz.
      - serious
@@ -175,8 +205,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-10
      - Most of a block's capacitance step at 0 V is the footer's drain (20.8 um: 5.56 fF at -1 mV, 10.64 fF at 0 V), which had no table.
      - serious
-     - ``capacitance.footer_drain`` tabulates it per width and corner by the same AC runs, fine at 0 V, with the step at 0 V kept on both sides. The footer's sizes and the block rows are not built yet.
-     - ``tests/test_capacitance.py::test_footer_drain_at_tt``. Not built yet: ``unbuilt:footer`` and ``unbuilt:block``.
+     - ``capacitance.footer_drain`` tabulates it per width and corner by the same AC runs, fine at 0 V, with the step at 0 V kept on both sides. The footer bench prints it for each block's two sizes, and the main job writes it beside the footer's model. The block rows that use it wait for the solver.
+     - ``tests/test_capacitance.py::test_footer_drain_at_tt`` and the footer bench's report. Block rows: ``unbuilt:block``.
    * - R-3
      - A cell whose check missed its limit was written to cells/ and only flagged.
      - serious
@@ -237,3 +267,13 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - moderate
      - A grid interval whose mid-point misses is cut into eight and read again, up to four times. One still missing at 2 uV whose mid-point reads as one of its ends holds a step, and the table keeps both sides of it. The report gives each step's jump and its charge error, below 1e-5 fC in run Y. A mid-point that reads as neither end stays a miss.
      - ``tests/test_capacitance.py::test_tabulation_holds_its_mid_points_and_keeps_a_jump_as_a_step``, ``::test_tabulation_that_cannot_hold_a_wiggle_misses`` and ``::test_footer_drain_at_tt``.
+   * - R-15
+     - A transient paused by a ``stop after`` breakpoint and resumed failed with "Too many iterations without convergence" at 14 us on gates16 at tt, where the same run straight through completed in 10,061 steps. A stall rule checked between paused stretches would fail good runs.
+     - serious
+     - Transients run in ngspice's background thread, the runner counts the accepted points that ngspice hands over and halts a run only to fail it, and never resumes one. ngspice hands over no point to a caller that gives no init callback, so the session gives one.
+     - ``tests/test_block.py`` (stall rule and step bound on live runs) and ``tests/test_capacitance.py::test_real_transient_over_its_cap_fails_and_clears_its_breakpoint``.
+   * - R-16
+     - The repeat of gates16's first vector at reltol 1e-5 stalled at the SLEEP edge at chgtol 1e-17 and at 1e-16 on the rule-size footer at every corner in development runs, and ran at ngspice's default of 1e-14.
+     - moderate
+     - The repeat steps on to the default where both stall, and the table names the setting, so that repeat judges reltol and step but not the charge tolerance. Footers drawn as eight parallel devices stalled the same way at 1e-17. The weakness stands on signoff/pending.
+     - ``tests/test_block.py::test_repeat_may_fall_back_to_the_default_tolerance``, ``weak:repeat-chgtol``.

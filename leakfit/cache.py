@@ -114,7 +114,7 @@ def simulate(deck_text, deck_path, sweeps, saves, cache=None, sentinel=None):
 
 def _analysis_commands(analysis):
     if isinstance(analysis, Transient):
-        return list(analysis.alters) + [analysis.breakpoint, analysis.command()]
+        return list(analysis.alters) + [analysis.bounds, analysis.command()]
     if isinstance(analysis, Sweep):
         return list(analysis.alters) + [analysis.command()]
     if isinstance(analysis, SmallSignalPoints):

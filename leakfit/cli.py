@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import capacitance, cells, chains, components, devices, report, structural
+from . import block, capacitance, cells, chains, components, composition, devices, footer, report, structural
 from .cache import default_cache
 from .corners import SetupError, header_file, load_corners
 from .model import save_models
@@ -99,7 +99,20 @@ def device_lines(corner, results, grid, stack_results):
 
 # CELLS
 # Each characterised cell gets its written model, the structural study from
-# the device fits and the junction and GIDL tables, and its capacitance.
+# the device fits and the junction and GIDL tables, and its capacitance. The
+# vectors are every 0/1 vector and the L vectors that the blocks put on the
+# cell. The structural study reads 0/1 vectors only.
+
+def block_cases(found_cells):
+    return [composition.load_case(path, found_cells) for path in block.BLOCK_CASES]
+
+
+def cell_vectors(cell, cases, found_cells):
+    needed = set()
+    for case in cases:
+        needed.update(composition.needed_vectors(case, found_cells).get(cell.name, []))
+    plain = cells.vectors(cell)
+    return plain + sorted(needed - set(plain))
 
 @dataclass
 class CellStudy:
@@ -113,10 +126,11 @@ def structural_models(results):
             "paper": {r.paper.name: r.paper for r in results}}
 
 
-def study_cell(corner, header, netlist, cell, folder, cache, models, tables):
-    result = cells.characterise(corner, header, netlist, cell, folder, cache)
+def study_cell(corner, header, netlist, cell, folder, cache, models, tables, vector_list):
+    result = cells.characterise(corner, header, netlist, cell, folder, cache, vector_list)
     top = cells.fine_grid(corner)[-1]
-    judged = {v.vector: structural.judge(cell, v, models, tables, corner.vdd, top) for v in result.vectors}
+    judged = {v.vector: structural.judge(cell, v, models, tables, corner.vdd, top) for v in result.vectors
+              if set(v.vector) <= set("01")}
     measured = capacitance.characterise(corner, header, netlist, cell, folder, cache, result.vectors)
     return CellStudy(result, judged, measured)
 
@@ -139,6 +153,54 @@ def cell_figures(cell, study):
         if found is not None:
             figures.append((f"{cell.short_name}_{name}_worst_pct", found[1]))
     return figures
+
+
+# FOOTER
+# Each block's footer at its two sizes: the current model, the drain table
+# and the kick table with its check against floating-drain transients.
+
+@dataclass
+class FooterStudy:
+    current: object
+    drain: object
+    kick: object
+    check: object
+
+
+def study_footer(corner, header, width, folder, cache):
+    current = footer.characterise(corner, header, width, folder, cache)
+    drain = capacitance.footer_drain(corner, header, width, folder, cache)
+    kick = footer.kick_table(corner, header, width, folder, cache)
+    check = footer.kick_check(corner, header, width, folder, cache, kick)
+    return FooterStudy(current, drain, kick, check)
+
+
+def footer_lines(case, size, found):
+    drain = found.drain.capacitance
+    lines = [f"footer of {case.name}, {size} size, {found.current.width:g} um"]
+    lines += footer.summary(found.current) + footer.kick_summary(found.kick, found.check)
+    lines.append(f"  drain table: {len(drain.table.vvg)} points, {drain.table.c[0]:.4f} fF at "
+                 f"{drain.table.vvg[0]:+.3f} V, {capacitance.capacitance_at(drain.table, 0.0):.4f} fF at 0 V, "
+                 f"frequency change {drain.frequency_pct:.2e} %, mid-points {drain.midpoint_pct:.3f} %, "
+                 f"{'written' if drain.written else 'not written'}")
+    return lines
+
+
+def write_footer(path, case, size, found, corner):
+    misses = []
+    entry = {"block": case.name, "size": size, "kick": found.kick.to_dict()}
+    if footer.written(found.current):
+        entry["current"] = footer.to_dict(found.current)
+    else:
+        misses.append(f"miss:footer/{case.name}/{size}/{corner.name}  current left out: worst "
+                      f"{found.current.worst_pct:.2f} % at unseen VVG, limit {devices.LIMIT_PCT:g} %")
+    if found.drain.capacitance.written:
+        entry["drain"] = found.drain.capacitance.table.to_dict()
+    else:
+        misses.append(f"miss:footer/{case.name}/{size}/{corner.name}  drain table left out")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(entry, indent=1))
+    return misses
 
 
 # MAIN JOB
@@ -187,9 +249,11 @@ def corner_job(arguments):
     lines += components.summary(tables)
     say(f"junction and GIDL tables measured, {time.monotonic() - start:.1f} s")
     models = structural_models(results)
+    cases = block_cases(characterised)
     for name, cell in characterised.items():
         netlist = Path(netlists) / f"{name}.spice"
-        study = study_cell(corner, header, netlist, cell, run, cache, models, tables)
+        study = study_cell(corner, header, netlist, cell, run, cache, models, tables,
+                           cell_vectors(cell, cases, characterised))
         result = study.result
         say(f"cell {cell.short_name}: worst {result.worst_pct:.3f} %, {time.monotonic() - start:.1f} s")
         lines += cell_lines(study)
@@ -199,6 +263,19 @@ def corner_job(arguments):
         if cells.write_if_passing(result, folder / "cells", tables_written) is None:
             misses.append(f"miss:{cell.short_name}/{corner.name}  left out of cells/: worst "
                           f"{result.worst_pct:.2f} % at unseen VVG, limit {cells.LIMIT_PCT:g} %")
+    combined = Path(out).parent / "run" / f"cells.{corner.name}.spice"
+    combined.write_text("".join(cell.text() for cell in characterised.values()))
+    for case in cases:
+        for size, width in block.footer_widths(case, characterised).items():
+            found = study_footer(corner, header, width, run, cache)
+            lines += footer_lines(case, size, found)
+            misses += write_footer(folder / "footer" / f"{case.name}_{size}.json", case, size, found, corner)
+            say(f"footer {case.name} {size}: worst {found.current.worst_pct:.3f} %, "
+                f"{time.monotonic() - start:.1f} s")
+        studied = block.study(case, characterised, corner, header, combined, run, cache, say)
+        lines += block.study_lines(studied)
+        block.write_table(studied.references, folder / "blocks" / f"{case.name}.json")
+        say(f"block {case.name}: {len(studied.references)} transients, {time.monotonic() - start:.1f} s")
     lines.append(f"corner {corner.name} done in {time.monotonic() - start:.1f} s")
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return lines, misses
@@ -284,9 +361,11 @@ def bench_cells(log):
     for line in components.summary(tables):
         log(line)
     models = structural_models(results)
+    cases = block_cases(characterised)
     figures = []
     for name, cell in characterised.items():
-        study = study_cell(corner, header, netlist, cell, folder, cache, models, tables)
+        study = study_cell(corner, header, netlist, cell, folder, cache, models, tables,
+                           cell_vectors(cell, cases, characterised))
         for line in cell_lines(study):
             log(line)
         figures += cell_figures(cell, study)
@@ -294,9 +373,44 @@ def bench_cells(log):
     return figures
 
 
+def bench_footer(log):
+    corner, header, netlist, folder = bench_environment()
+    characterised = netlist_cells([netlist], CHARACTERISED)
+    cache = default_cache()
+    start = time.monotonic()
+    figures = []
+    for case in block_cases(characterised):
+        for size, width in block.footer_widths(case, characterised).items():
+            found = study_footer(corner, header, width, folder, cache)
+            for line in footer_lines(case, size, found):
+                log(line)
+            figures += [(f"footer_{case.name}_{size}_worst_pct", found.current.worst_pct),
+                        (f"footer_{case.name}_{size}_kick_mv", found.check.worst_mv)]
+    log(f"footer bench {corner.name}: {time.monotonic() - start:.1f} s wall")
+    return figures
+
+
+def bench_block(log):
+    corner, header, netlist, folder = bench_environment()
+    characterised = netlist_cells([netlist], CHARACTERISED)
+    cache = default_cache()
+    start = time.monotonic()
+    figures = []
+    for case in block_cases(characterised):
+        found = block.study(case, characterised, corner, header, netlist, folder, cache, log)
+        for line in block.study_lines(found):
+            log(line)
+        figures += block.figures(found)
+    log(f"block bench {corner.name}: {time.monotonic() - start:.1f} s wall")
+    return figures
+
+
+BENCHES = {"devices": bench_devices, "cells": bench_cells, "footer": bench_footer, "block": bench_block}
+
+
 def command_bench(options):
     log_lines = []
-    benches = {"devices": bench_devices, "cells": bench_cells}
+    benches = BENCHES
     figures = benches[options.bench](log_lines.append)
     for line in log_lines:
         print(f"# {line}")
@@ -314,13 +428,13 @@ def main(argv=None):
     run.add_argument("--netlists", default="build/netlists")
     run.add_argument("--out", default="build/models")
     bench = commands.add_parser("bench", help="a signoff bench: print its figures")
-    bench.add_argument("bench", choices=["devices", "cells"])
+    bench.add_argument("bench", choices=sorted(BENCHES))
     options = parser.parse_args(argv)
     try:
         if options.command == "run":
             return command_run(options)
         return command_bench(options)
-    except (SetupError, NetlistError, NgspiceError, ValueError) as error:
+    except (SetupError, NetlistError, NgspiceError, composition.CaseError, ValueError) as error:
         print(f"leakfit: {error}", file=sys.stderr)
         return 1
 

@@ -1,6 +1,7 @@
 import _ctypes
 import ctypes
 import re
+import time as _time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -75,6 +76,22 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
                          ctypes.c_void_p)
 
 
+class _VectorValue(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("real", ctypes.c_double), ("imaginary", ctypes.c_double),
+                ("is_scale", ctypes.c_bool), ("is_complex", ctypes.c_bool)]
+
+
+class _VectorValues(ctypes.Structure):
+    _fields_ = [("count", ctypes.c_int), ("index", ctypes.c_int),
+                ("values", ctypes.POINTER(ctypes.POINTER(_VectorValue)))]
+
+
+_SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(_VectorValues), ctypes.c_int, ctypes.c_int,
+                              ctypes.c_void_p)
+
+
 # SHARED LIBRARY SESSION
 # libngspice keeps global state, so a process holds one session. Parallel work
 # runs in separate worker processes, one thread each.
@@ -111,10 +128,13 @@ class Session:
             raise NgspiceError(f"cannot load {LIBRARY}: {error}") from error
         self._lines = []
         self._exited = None
-        self._callbacks = (_SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0), _EXIT(self._on_exit))
+        self._scale = None
+        self._background = None
+        self._callbacks = (_SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0), _EXIT(self._on_exit),
+                           _SEND_DATA(self._on_data), _SEND_INIT(lambda *_: 0), _BACKGROUND(self._on_background))
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None,
-                               None, None)
+        # ngspice sends no data points to a caller that gives no init callback.
+        self._lib.ngSpice_Init(*self._callbacks, None)
         banner = " ".join(self._lines)
         match = re.search(r"ngspice-(\S+)", banner)
         if not match:
@@ -130,6 +150,50 @@ class Session:
     def _on_exit(self, status, unload, quit, ident, user):
         self._exited = status
         return 0
+
+    def _on_data(self, values, count, ident, user):
+        if self._scale is not None:
+            found = values.contents
+            for index in range(found.count):
+                value = found.values[index].contents
+                if value.is_scale:
+                    self._scale.append(value.real)
+                    break
+        return 0
+
+    def _on_background(self, exited, ident, user):
+        self._background = "ended" if exited else "running"
+        return 0
+
+    def watch(self, text, verdict, poll=0.05):
+        """Run a command in ngspice's background thread and halt it once
+        verdict(scale points so far) returns a reason. Returns the printed
+        lines and the reason, None for a run that ended by itself. The poll
+        only sets how soon a reason is seen; the reason itself counts steps."""
+        self._lines = []
+        self._scale = []
+        self._background = "starting"
+        reason = None
+        try:
+            if self._lib.ngSpice_Command(("bg_" + text).encode()) != 0:
+                raise NgspiceError(f"command 'bg_{text}' failed", self.deck, list(self._lines))
+            while self._background == "starting":
+                _time.sleep(poll / 10)
+            while True:
+                ended = self._background == "ended"
+                reason = verdict(self._scale)
+                if reason is not None or ended:
+                    break
+                _time.sleep(poll)
+
+            # bg_halt stops a thread that still runs and joins one that has
+            # ended, which ngspice needs before its next command.
+            self._lib.ngSpice_Command(b"bg_halt")
+        finally:
+            self._scale = None
+        if self._exited is not None:
+            raise NgspiceError(f"ngspice exited during '{text}'", self.deck, list(self._lines))
+        return list(self._lines), reason
 
     def command(self, text):
         self._lines = []
@@ -274,9 +338,24 @@ def _steady(values):
 
 
 # TRANSIENTS
-# A transient is bounded by its count of output points. ngspice writes every
-# accepted step, so a breakpoint one point past the cap stops a run that
-# crawls, and the run then fails with its last time point.
+# A transient is bounded by its count of accepted steps, which ngspice hands
+# over one output point each. It runs in ngspice's background thread while the
+# runner counts the points: a run whose last STALL_STEPS steps advance less
+# than STALL_ADVANCE seconds in all is halted as stalled, and one that passes
+# its cap is halted too, each failing with its last time point. A run paused
+# by a breakpoint and resumed failed to converge where the same run straight
+# through did not, so a run is never resumed.
+
+STALL_STEPS = 200
+STALL_ADVANCE = 1e-13
+TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
+
+
+class StallError(NgspiceError):
+    def __init__(self, message, last_time, deck=None, log=()):
+        self.last_time = last_time
+        super().__init__(message, deck, log)
+
 
 @dataclass
 class Transient:
@@ -293,29 +372,76 @@ class Transient:
                                "steps of the largest size")
 
     @property
-    def breakpoint(self):
-        return f"stop after {self.point_cap + 1}"
+    def bounds(self):
+        return f"cap {self.point_cap} points, stalled below {STALL_ADVANCE:g} s over {STALL_STEPS} steps"
 
     def command(self):
         return f"tran {self.max_step:.12g} {self.stop:.12g} 0 {self.max_step:.12g}"
 
 
+def stall_point(time, start=0):
+    """Index of the end of the first STALL_STEPS steps, beginning at or after
+    start, that together advance less than STALL_ADVANCE, or None."""
+    time = np.asarray(time, dtype=float)
+    first = max(start, 0)
+    if len(time) - first <= STALL_STEPS:
+        return None
+    advance = time[first + STALL_STEPS:] - time[first:-STALL_STEPS]
+    slow = np.flatnonzero(advance < STALL_ADVANCE)
+    return None if len(slow) == 0 else first + int(slow[0]) + STALL_STEPS
+
+
+class _Watch:
+    """Verdict on the points of a running transient: over its cap or stalled.
+    Windows are checked once each, from the first whose end was not seen."""
+
+    def __init__(self, cap):
+        self.cap = cap
+        self.start = 0
+        self.stalled = None
+
+    def __call__(self, points):
+        count = len(points)
+        if count > self.cap:
+            return "cap"
+        if count - self.start > STALL_STEPS:
+            found = stall_point(points[self.start:count])
+            if found is not None:
+                self.stalled = self.start + found
+                return "stall"
+            self.start = count - STALL_STEPS
+        return None
+
+
+def _halted(session, transient, reason, watch, time, lines):
+    if reason == "cap":
+        raise NgspiceError(f"transient passed its cap of {transient.point_cap} points at {time[-1]:.6g} s "
+                           f"of {transient.stop:.6g} s", session.deck, problems(lines))
+    index = min(watch.stalled, len(time) - 1)
+    raise StallError(f"transient stalled at {time[index]:.6g} s of {transient.stop:.6g} s: {STALL_STEPS} steps "
+                     f"advanced {time[index] - time[index - STALL_STEPS]:.3g} s", float(time[index]),
+                     session.deck, lines)
+
+
 def run_transient(session, transient, saves):
-    """One transient that fails on any problem line, on a stop short of its
-    end and on a point count above its cap."""
+    """One transient that fails on any problem line, on a stall, on a stop
+    short of its end and on a point count above its cap."""
     for alter in transient.alters:
         session.command(alter)
-    session.command(transient.breakpoint)
-    number = session.breakpoint_number(transient.breakpoint)
-    try:
-        lines = session.command(transient.command())
-    finally:
-        session.command(f"delete {number}")
+    watch = _Watch(transient.point_cap)
+    lines, reason = session.watch(transient.command(), watch)
     time = session.vector("time")
+    if reason is None:
+        reason = watch(time)
+    if reason is not None:
+        _halted(session, transient, reason, watch, time, lines)
     found = problems(lines)
-    if len(time) > transient.point_cap:
-        raise NgspiceError(f"transient passed its cap of {transient.point_cap} points at {time[-1]:.6g} s "
-                           f"of {transient.stop:.6g} s", session.deck, found)
+
+    # ngspice gives up by itself where its step falls below its own floor, as
+    # a footer's body node made it at the SLEEP edge. That is a stall too.
+    if any(TOO_SMALL.search(line) for line in found):
+        raise StallError(f"transient stalled at {time[-1]:.6g} s of {transient.stop:.6g} s: ngspice's step fell "
+                         "below its floor", float(time[-1]), session.deck, found)
     if found:
         raise NgspiceError(f"transient failed at {time[-1]:.6g} s of {transient.stop:.6g} s", session.deck,
                            found)

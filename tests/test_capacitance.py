@@ -9,7 +9,7 @@ from conftest import CASES
 from leakfit import cache as cache_module
 from leakfit import capacitance, cells, netlist
 from leakfit.cache import simulate, simulate_analyses
-from leakfit.ngspice import NgspiceError, Session, Sweep, Transient, run_transient
+from leakfit.ngspice import NgspiceError, Session, StallError, Sweep, Transient, run_transient
 
 NAND3 = "sky130_fd_sc_hd__nand3_1"
 FEMTO = 1e-15
@@ -494,24 +494,27 @@ class ScriptedSession:
 
     def command(self, text):
         self.commands.append(text)
-        if text.startswith("tran"):
-            return list(self.lines)
-        if text == "status":
-            return [f"stdout 3    {c}" for c in self.commands if c.startswith("stop after")]
         return []
 
-    def breakpoint_number(self, text):
-        return Session.breakpoint_number(self, text)
+    def watch(self, text, verdict):
+        self.commands.append(text)
+        return list(self.lines), verdict(list(self.time_points))
 
     def vector(self, name):
         return np.zeros(len(self.time_points)) if name != "time" else self.time_points
 
 
 def test_transient_with_a_problem_line_fails():
-    session = ScriptedSession(["stderr Warning: timestep too small; time = 1.2e-10"], np.linspace(0, 1.2e-10, 30))
+    session = ScriptedSession(["stderr singular matrix: check node x"], np.linspace(0, 1.2e-10, 30))
     with pytest.raises(NgspiceError, match="failed at 1.2e-10"):
         run_transient(session, Transient(1e-9, 1e-11, 400), ["i(vsense_vgnd)"])
-    assert session.commands[-1] == "delete 3"
+
+
+def test_transient_whose_step_fell_below_the_floor_is_a_stall():
+    session = ScriptedSession(["stderr Warning: timestep too small; time = 1.2e-10"], np.linspace(0, 1.2e-10, 30))
+    with pytest.raises(StallError, match="stalled at 1.2e-10") as caught:
+        run_transient(session, Transient(1e-9, 1e-11, 400), ["i(vsense_vgnd)"])
+    assert caught.value.last_time == pytest.approx(1.2e-10)
 
 
 def test_transient_over_its_cap_fails():
@@ -535,14 +538,15 @@ def linear_deck(vdd):
             "cground vgnd 0 7.5f\ncsupply vgnd pvdd 2.5f\n.end\n")
 
 
-def test_real_transient_over_its_cap_fails_and_clears_its_breakpoint(tmp_path):
+def test_real_transient_over_its_cap_fails_and_leaves_ngspice_ready(tmp_path):
     # The first steps of a run are smaller than the largest, so a cap of
     # exactly stop / largest step cannot hold it.
     run = capacitance.ramp(0.0, 0.5, capacitance.FAST_RATE, [])
     tight = Transient(run.stop, run.max_step, int(math.ceil(run.stop / run.max_step)), run.alters)
     with pytest.raises(NgspiceError, match="cap of"):
         simulate_analyses(linear_deck(1.8), tmp_path / "linear.sp", [tight], capacitance.saves([]))
-    assert not any("stop after" in line for line in Session.get().command("status"))
+    (again,) = simulate_analyses(linear_deck(1.8), tmp_path / "linear.sp", [run], capacitance.saves([]))
+    assert again["time"][-1] == pytest.approx(run.stop)
 
 
 # CACHE

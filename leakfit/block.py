@@ -1,0 +1,381 @@
+import itertools
+import json
+import math
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import composition, report
+from .cache import simulate_analyses
+from .capacitance import FOOTER_LENGTH
+from .devices import DECKS
+from .ngspice import NgspiceError, StallError, Sweep, Transient
+
+# SLEEP EDGE AND SAMPLES
+EDGE_START = 1e-9
+EDGE_END = 1.1e-9
+FIRST_SAMPLE = EDGE_START + 1e-9
+SAMPLE_COUNT = 18
+EARLY_TIME = 1e-6
+SETTLE_MV = 1.0
+
+# TRANSIENT SETTINGS
+# The largest step is a ten-thousandth of the stop time. A run that does not
+# come within SETTLE_MV of its balance is run again four times longer, at most
+# STOP_TRIES times in all. The step bound adds EDGE_STEPS to the count of
+# largest steps; the first runs here took about 60 steps more than that.
+STEP_SHARE = 1e-4
+FIRST_STOP = 1e-3
+STOP_TRIES = 3
+EDGE_STEPS = 2000
+ABSTOL = 1e-16
+RELTOL = 1e-4
+CHGTOL = 1e-17
+STALL_CHGTOL = 1e-16
+DEFAULT_CHGTOL = 1e-14
+LADDER = (CHGTOL, STALL_CHGTOL)
+
+# The repeat at reltol 1e-5 stalled at the SLEEP edge at 1e-17 and at 1e-16 on
+# the rule-sized footer at every corner, and ran at ngspice's default, so the
+# repeat may fall back to it. The table names the setting that ran.
+REPEAT_LADDER = (CHGTOL, STALL_CHGTOL, DEFAULT_CHGTOL)
+REPEAT_RELTOL = 1e-5
+REPEAT_STEP_DIVISOR = 4
+REPEAT_LIMIT_MV = 1.5
+
+# FOOTER SIZES
+# The paper's rule sizes the footer at the block's total NMOS width; the
+# quarter size shows a block on a weaker footer.
+SIZES = {"rule": 1.0, "quarter": 0.25}
+
+SURVEY_LIMIT = 1024
+NODES = {"VGND": "vgnd", "VNB": "0", "VPB": "pvdd", "VPWR": "pvdd"}
+
+
+def footer_widths(case, cells):
+    total = composition.nmos_width(case, cells)
+    return {size: round(total * share, 6) for size, share in SIZES.items()}
+
+
+def input_source(net):
+    return f"vin_{net}"
+
+
+def supply_saves(case):
+    return ["i(vsupply)"] + [f"i({input_source(net)})" for net in case.inputs]
+
+
+# DECKS
+
+def block_deck(case, cells, corner, header, netlist, vector, width=None, reltol=RELTOL, chgtol=CHGTOL):
+    """The block at one input vector. With no width VGND is tied to ground
+    through a 0 V source, the ungated block."""
+    instances = []
+    for instance in case.instances:
+        cell = cells[instance.cell]
+        ports = " ".join(NODES.get(port, instance.pins.get(port, "")) for port in cell.ports)
+        instances.append(f"x{instance.name} {ports} {instance.cell}")
+    inputs = [f"{input_source(net)} {net} 0 {corner.vdd if bit == '1' else 0:g}"
+              for net, bit in zip(case.inputs, vector)]
+    if width is None:
+        footer, text = "vtie vgnd 0 0", "ungated"
+    else:
+        footer = (f"xfooter vgnd sleep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={width:g} l={FOOTER_LENGTH:g}")
+        text = f"footer w={width:g}"
+    template = Template((DECKS / "block.sp").read_text())
+    return template.substitute(block=case.name, corner=corner.name, vector=vector, footer_text=text,
+                               header=header, netlist=netlist, reltol=f"{reltol:g}", chgtol=f"{chgtol:g}",
+                               abstol=f"{ABSTOL:g}", vdd=f"{corner.vdd:g}", edge_start=f"{EDGE_START:g}",
+                               edge_end=f"{EDGE_END:g}", footer=footer, inputs="\n".join(inputs),
+                               instances="\n".join(instances))
+
+
+# UNGATED BLOCK
+# One operating point a vector with VGND at ground. The current into the tie
+# is the block's leakage at VVG = 0, and the supply and input currents are the
+# ungated side of the Es check.
+
+@dataclass
+class Ungated:
+    vector: str
+    ground: float
+    currents: dict
+
+
+def ungated(case, cells, corner, header, netlist, folder, cache, vectors):
+    saves = ["i(vtie)"] + supply_saves(case)
+    deck = block_deck(case, cells, corner, header, netlist, "0" * len(case.inputs))
+    sweeps = []
+    for vector in vectors:
+        alters = [f"alter {input_source(net)} dc = {corner.vdd if bit == '1' else 0:g}"
+                  for net, bit in zip(case.inputs, vector)]
+        sweeps.append(Sweep("vtie", 0.0, 0.0, 1.0, alters=alters))
+    runs = simulate_analyses(deck, Path(folder) / f"{case.name}_ungated.sp", sweeps, saves, cache)
+    found = {}
+    for vector, run in zip(vectors, runs):
+        values = {name: float(run[name][0]) for name in saves}
+        if not all(math.isfinite(v) for v in values.values()):
+            raise NgspiceError(f"{case.name} {vector} at {corner.name}: non-finite ungated current")
+        found[vector] = Ungated(vector, values["i(vtie)"], {n: values[n] for n in saves[1:]})
+    return found
+
+
+def extremes(leakage):
+    """The most and the least leaky vectors, by the ungated ground current."""
+    ranked = sorted(leakage, key=lambda vector: (-leakage[vector], vector))
+    least = sorted(leakage, key=lambda vector: (leakage[vector], vector))[0]
+    return ranked[0], least
+
+
+def survey(case, cells, corner, header, netlist, folder, cache):
+    """Every input vector's leakage at VVG = 0, so the sample can be checked
+    to hold the block's most and least leaky."""
+    count = 2 ** len(case.inputs)
+    if count > SURVEY_LIMIT:
+        raise composition.CaseError(f"block {case.name} has {count} input vectors, more than the survey's "
+                                    f"{SURVEY_LIMIT}")
+    vectors = ["".join(bits) for bits in itertools.product("01", repeat=len(case.inputs))]
+    found = ungated(case, cells, corner, header, netlist, folder, cache, vectors)
+    return {vector: found[vector].ground for vector in vectors}
+
+
+def check_sample(case, leakage, corner_name):
+    most, least = extremes(leakage)
+    missing = [v for v in (most, least) if v not in case.sample]
+    if missing:
+        raise composition.CaseError(
+            f"block {case.name} at {corner_name}: the sample lacks the most leaky vector {most} "
+            f"({leakage[most] * 1e12:.2f} pA) or the least leaky {least} ({leakage[least] * 1e12:.2f} pA)")
+    return most, least
+
+
+# REFERENCE TRANSIENT
+
+@dataclass
+class Reference:
+    block: str
+    size: str
+    width: float
+    corner: str
+    vector: str
+    chgtol: float
+    reltol: float
+    stop: float
+    max_step: float
+    steps: int
+    balance: float
+    lowest: float
+    lowest_time: float
+    settle: float
+    last: float
+    times: list
+    samples: list
+    early_charge: dict
+    sample_charge: dict
+    seconds: float
+    stalls: list = field(default_factory=list)
+    wave: tuple = field(default=None, repr=False, compare=False)
+
+    def to_dict(self):
+        found = asdict(self)
+        found.pop("wave")
+        return found
+
+
+def sample_times(settle):
+    if not settle > FIRST_SAMPLE:
+        raise ValueError(f"settle time {settle:.3g} s is not after the first sample at {FIRST_SAMPLE:.3g} s")
+    return np.geomspace(FIRST_SAMPLE, settle, SAMPLE_COUNT)
+
+
+def settle_time(time, vvg, balance, after):
+    """First time at or after `after` from which VVG stays within SETTLE_MV of
+    the balance to the end of the run, or None."""
+    outside = np.flatnonzero((np.abs(vvg - balance) > SETTLE_MV * 1e-3) | (time < after))
+    if len(outside) == 0:
+        return float(time[0])
+    last = int(outside[-1])
+    return None if last == len(time) - 1 else float(time[last + 1])
+
+
+def delivered_charge(time, current, at):
+    """Charge a source delivered from the start to each time in at, in C.
+    ngspice's source current runs into its positive node, so a supply that
+    delivers charge reads negative."""
+    running = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return [float(-v) for v in np.interp(at, time, running)]
+
+
+def step_bound(stop, max_step):
+    return int(math.ceil(stop / max_step)) + EDGE_STEPS
+
+
+def _run(deck, path, corner, stop, divisor, saves, cache):
+    max_step = stop * STEP_SHARE / divisor
+    balance = Sweep("voffset", -corner.vdd, -corner.vdd, 1.0)
+    transient = Transient(stop, max_step, step_bound(stop, max_step), alters=["alter voffset dc = 0"])
+    return simulate_analyses(deck, path, [balance, transient], saves, cache), max_step
+
+
+def reference(case, cells, corner, header, netlist, folder, cache, size, width, vector, reltol=RELTOL,
+              divisor=1, log=lambda line: None, ladder=LADDER):
+    """The transistor-level transient of one block, footer size and vector.
+    A run that the stall rule stops before the first sample runs again at the
+    next charge tolerance of the ladder."""
+    start = time.monotonic()
+    saves = ["v(vgnd)"] + supply_saves(case)
+    stop = FIRST_STOP
+    stalls = []
+    for attempt in range(STOP_TRIES):
+        for step, chgtol in enumerate(ladder):
+            deck = block_deck(case, cells, corner, header, netlist, vector, width, reltol, chgtol)
+            path = Path(folder) / f"{case.name}_{size}_{vector}_{len(stalls)}.sp"
+            try:
+                (dc, run), max_step = _run(deck, path, corner, stop, divisor, saves, cache)
+                break
+            except StallError as error:
+                if step == len(ladder) - 1 or error.last_time > FIRST_SAMPLE:
+                    raise
+                stalls.append(f"chgtol {chgtol:g} stalled at {error.last_time:.6g} s")
+                log(f"{case.name} {size} {vector} {corner.name}: {stalls[-1]}, run again at {ladder[step + 1]:g}")
+        balance = float(dc["v(vgnd)"][0])
+        times, vvg = run["time"], run["v(vgnd)"]
+        after = times >= EDGE_START
+        lowest_index = int(np.flatnonzero(after)[np.argmin(vvg[after])])
+        settle = settle_time(times, vvg, balance, times[lowest_index])
+        if settle is not None:
+            break
+        log(f"{case.name} {size} {vector} {corner.name}: {vvg[-1]:+.5f} V at {stop:.3g} s is more than "
+            f"{SETTLE_MV:g} mV from the balance {balance:+.5f} V, run four times longer")
+        stop *= 4
+    else:
+        raise NgspiceError(f"{case.name} {size} {vector} at {corner.name} did not settle within {SETTLE_MV:g} mV "
+                           f"of its balance {balance:+.5f} V in {stop / 4:.3g} s")
+    at = sample_times(settle)
+    charges = {name: delivered_charge(times, run[name], at) for name in saves[1:]}
+    early = {name: delivered_charge(times, run[name], [EARLY_TIME])[0] for name in saves[1:]}
+    return Reference(case.name, size, width, corner.name, vector, chgtol, reltol, stop, max_step, len(times),
+                     balance, float(vvg[lowest_index]), float(times[lowest_index]), settle, float(vvg[-1]),
+                     [float(t) for t in at], [float(v) for v in np.interp(at, times, vvg)], early, charges,
+                     time.monotonic() - start, stalls, (times, vvg))
+
+
+# REPEAT
+# Each block's first vector runs again at reltol 1e-5 and a step four times
+# finer, and the finer waveform is read at the first run's sample times.
+
+@dataclass
+class Repeat:
+    first: Reference
+    finer: Reference
+    shift_mv: float
+    at: float
+
+    @property
+    def passes(self):
+        return report.decide(self.shift_mv, REPEAT_LIMIT_MV)
+
+
+def repeat(case, cells, corner, header, netlist, folder, cache, first, log=lambda line: None):
+    ladder = tuple(c for c in REPEAT_LADDER if c >= first.chgtol)
+    finer = reference(case, cells, corner, header, netlist, Path(folder) / "repeat", cache, first.size, first.width,
+                      first.vector, REPEAT_RELTOL, REPEAT_STEP_DIVISOR, log, ladder)
+    return compare_repeat(first, finer)
+
+
+def compare_repeat(first, finer):
+    """Largest sample shift of the finer run against the first, in mV."""
+    if finer.wave is None:
+        raise ValueError(f"the repeat of {first.block} {first.vector} kept no waveform to read")
+    times, vvg = finer.wave
+    if first.times[-1] > times[-1]:
+        raise ValueError(f"the repeat of {first.block} {first.vector} ends at {times[-1]:.3g} s, before the "
+                         f"first run's last sample at {first.times[-1]:.3g} s")
+    shifts = np.abs(np.interp(first.times, times, vvg) - np.asarray(first.samples)) * 1e3
+    worst = int(np.argmax(shifts))
+    return Repeat(first, finer, float(shifts[worst]), float(first.times[worst]))
+
+
+# TABLE
+# A small table per block and corner: the samples, the lowest VVG, the
+# balance and the run's cost, with no waveform.
+
+def write_table(references, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([r.to_dict() for r in references], indent=1))
+    return path
+
+
+def summary(references, repeats, leakage=None, sample_extremes=None):
+    lines = []
+    if leakage is not None:
+        most, least = sample_extremes
+        lines.append(f"  leakage at VVG = 0 over all {len(leakage)} vectors, ungated: most {most} "
+                     f"{leakage[most] * 1e12:.2f} pA, least {least} {leakage[least] * 1e12:.2f} pA, both sampled")
+    lines.append(f"  {'size':8} {'W um':>8} {'vector':10} {'chgtol':>7} {'stop s':>8} {'steps':>6} {'lowest V':>9} "
+                 f"{'at ns':>6} {'2 ns V':>8} {'balance V':>9} {'last V':>9} {'settle s':>9} {'wall s':>7}")
+    for r in references:
+        lines.append(f"  {r.size:8} {r.width:8.4f} {r.vector:10} {r.chgtol:7.0e} {r.stop:8.1e} {r.steps:6d} "
+                     f"{r.lowest:+9.5f} {r.lowest_time * 1e9:6.3f} {r.samples[0]:+8.5f} {r.balance:+9.5f} "
+                     f"{r.last:+9.5f} {r.settle:9.3e} {r.seconds:7.1f}")
+        for stall in r.stalls:
+            lines.append(f"  {'':8} {'':8} {r.vector:10} {stall}")
+    for r in repeats:
+        lines.append(f"  repeat of {r.first.size} {r.first.vector} at reltol {REPEAT_RELTOL:g} and a step "
+                     f"{REPEAT_STEP_DIVISOR} times finer ({r.finer.steps} steps, chgtol {r.finer.chgtol:g}, "
+                     f"{r.finer.seconds:.1f} s): largest shift {r.shift_mv:.3f} mV at {r.at:.3e} s, "
+                     f"limit {REPEAT_LIMIT_MV:g} mV")
+    return lines
+
+
+# BLOCK STUDY
+# Every footer size and sampled vector of a block at one corner, the first
+# vector repeated finer on each size.
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+BLOCK_CASES = [CASES / "block_gates16.toml"]
+
+
+@dataclass
+class BlockStudy:
+    case: object
+    corner: str
+    leakage: dict
+    extremes: tuple
+    references: list
+    repeats: list
+    seconds: float
+
+    @property
+    def repeat_mv(self):
+        return report.worst({f"{r.first.size} {r.first.vector}": r.shift_mv for r in self.repeats})[1]
+
+
+def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: None):
+    start = time.monotonic()
+    leakage = survey(case, cells, corner, header, netlist, folder, cache)
+    sampled = check_sample(case, leakage, corner.name)
+    references, repeats = [], []
+    for size, width in footer_widths(case, cells).items():
+        for vector in case.sample:
+            found = reference(case, cells, corner, header, netlist, folder, cache, size, width, vector, log=log)
+            log(f"{case.name} {size} {vector} {corner.name}: 2 ns {found.samples[0]:+.5f} V, balance "
+                f"{found.balance:+.5f} V, {found.steps} steps, {found.seconds:.1f} s")
+            references.append(found)
+        first = next(r for r in references if r.size == size and r.vector == case.sample[0])
+        repeats.append(repeat(case, cells, corner, header, netlist, folder, cache, first, log))
+    return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start)
+
+
+def study_lines(found):
+    lines = [f"block {found.case.name} at {found.corner}: {len(found.references)} transients and "
+             f"{len(found.repeats)} repeats in {found.seconds:.1f} s"]
+    return lines + summary(found.references, found.repeats, found.leakage, found.extremes)
+
+
+def figures(found):
+    return [(f"{found.case.name}_repeat_mv", found.repeat_mv)]

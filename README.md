@@ -20,10 +20,10 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 
 | module | holds |
 |---|---|
-| `cli` | `python3 -m leakfit run` (the main job, one worker a corner) and `bench devices`, `bench cells` for signoff |
+| `cli` | `python3 -m leakfit run` (the main job, one worker a corner) and `bench devices`, `bench cells`, `bench footer`, `bench block` for signoff |
 | `corners` | the corner table from signoff/leakfit.limits.toml and the deck header of model files |
 | `netlist` | reading cell netlists and their transistors |
-| `ngspice` | the libngspice session through ctypes, DC sweeps, transients bounded by a point count, AC runs at many DC points, refusal of fallback points and of failed stepping, continuation, the sentinel |
+| `ngspice` | the libngspice session through ctypes, DC sweeps, transients in ngspice's background thread bounded by a count of accepted steps and a stall rule, AC runs at many DC points, refusal of fallback points and of failed stepping, continuation, the sentinel |
 | `cache` | ngspice results under build/cache, keyed by deck content |
 | `model` | the device model and its windows |
 | `fitting` | the paper and refined device fits, window splitting, the gate set |
@@ -35,6 +35,9 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `structural` | the paper's derivation of a vector's pin current from the device fits, at both levels |
 | `components` | junction and GIDL currents of each cell transistor's diffusions, tabulated from a device-level circuit |
 | `capacitance` | capacitance tables per vector from AC runs at 0.01 Hz with their frequency and mid-point checks, the slow-ramp second simulation, the fast-ramp study and the footer's drain table |
+| `footer` | the footer's current model against VVG, its kick table from transients on linear loads and the table's check against floating-drain runs |
+| `composition` | block case files, their checks, the switch-level logic of a cell and each instance's vector |
+| `block` | a block's deck, the leakage survey of every vector, the transistor-level reference transient with its balance, settle time, samples and supply charges, and its finer repeat |
 | `report` | worst and least pickers, histograms, figure lines for signoff |
 | `pending` | reading signoff/pending and refusing accuracy rows on it |
 
@@ -50,6 +53,8 @@ The SPICE deck templates are in decks/, and the method is described in doc/metho
 | build/models/CORNER/cells/ | characterised models of the cells that pass their check, one file a cell, per input vector, with the capacitance tables of the vectors that pass the frequency and mid-point checks |
 | build/models/CORNER/components.npz | junction and GIDL currents of every device on the fit grid, as the device circuit reads them |
 | build/models/CORNER/components.json | junction and GIDL tables of the characterised cells' transistors, at their own junction geometry |
+| build/models/CORNER/footer/ | each block's footer at its two sizes: the current model and drain table where they pass, and the kick table |
+| build/models/CORNER/blocks/ | the reference table of each block, footer size and sampled vector |
 | build/models/CORNER/report.txt | the corner's report |
 | build/run/CORNER/ | the decks and header of the last run |
 | build/cache/ | cached ngspice results (`LEAKFIT_CACHE` moves it) |

@@ -252,6 +252,35 @@ Q(V), Qvdd(V) and each pin's charge are integrals of the 0.01 Hz table, counted 
 
 **Footer drain.** `capacitance.footer_drain` tabulates an nfet_g5v0d10v5 footer's drain capacitance for a given width and corner by the same runs (decks/footer_drain.sp), with gate, source and bulk at ground and no diffusion areas given. Its table has `c` and `c_fast` only. The capacitance nearly doubles at 0 V, where source and drain exchange, and the mid-point cuts find that step and keep both sides of it. A test holds the 20.8 um footer at tt to 5.47 fF at -0.1 mV and 10.64 fF at 0 V within 1 % (RV-10).
 
+## Footer
+
+The footer is an nfet_g5v0d10v5 with L = 0.5 um, drawn as one device with no diffusion areas. Asleep, its gate, source and bulk sit at ground and its drain on the virtual ground. We size it per block, at the paper's rule (W equal to the block's total NMOS width) and at a quarter of that, and every footer figure is per block, size and corner.
+
+- **Current.** `footer.characterise` sweeps VVG on the cells' 1 mV grid from -0.45 V to VDD - 4 vT (decks/footer.sp), so the reverse branch below 0 V, where source and drain exchange, is measured and not extrapolated (DR-4). The model is a piecewise two-parameter model like a cell's. It is judged at the grid's mid-points and 16 seeded points, on both sides of 0 V, and `footer_BLOCK_SIZE_worst_pct` is gated at 5 %. The footer carries no current at VVG = 0, so its error floor is 1 % of its current one step above 0 V.
+- **Drain.** `capacitance.footer_drain` gives the drain table by the cells' AC runs, fine at 0 V, where it nearly doubles across a millivolt (RV-10).
+- **Kick.** `footer.kick_table` runs the footer alone on a linear load from 20 to 320 fF with the block's SLEEP edge (VDD to 0 from 1 to 1.1 ns) and tabulates the charge that the edge draws out of the load, read 1 ns after SLEEP starts to fall. These decks keep ngspice's default chgtol and a 1 ps step, as the architecture's notes on ngspice runs ask. Between loads the lookup interpolates, and beyond the axis it holds the end value, so a load read in the wrong unit gives a small kick and not an exception (RV-5). Floating-drain transients at 20, 40 and 80 fF check the table's VVG, -Q(C)/C, and `footer_BLOCK_SIZE_kick_mv` is gated at 3 mV (DR-5).
+
+## Composed block
+
+A block is a TOML case file in tests/cases/: its primary inputs, its instances with their cells and pin nets, and a fixed sample of at most eight input vectors. `composition.load_case` refuses an unknown cell, a pin left open, a net that nothing drives or that two outputs drive, a combinational loop and a sample vector of the wrong width or alphabet, each with the file and the instance in its message.
+
+- **Logic.** Each cell is evaluated at switch level from its own transistors: a node takes a level once an on path of one polarity joins it to a rail and none of the other does, until nothing more is decided. The instances are evaluated in rank order.
+- **Cell vectors.** A high net reads `1`. A low net driven by a gated cell sits at VVG and reads `0`. A low primary input sits on an always-on source at ground and reads `L`. The cells bench and the main job characterise every 0/1 vector and the `L` vectors that the blocks' samples need, with their capacitance. The structural study reads the 0/1 vectors only.
+- **Sample.** The block bench reads every input vector's leakage at VVG = 0 from operating points of the ungated block, and fails if the sample lacks the most or the least leaky vector of any corner.
+
+gates16 (tests/cases/block_gates16.toml) holds seven nand3_1 and nine nor2_2 in four ranks on eight inputs. Its NMOS add up to 37.05 um, so its footers are 37.05 and 9.2625 um. The sample holds the most and least leaky vectors of each corner, and 10111111 and 11101010 put four and five nor2_2 gates on A = 1 with B low, the slow node of RV-6.
+
+## Block reference
+
+`block.reference` runs the transistor-level transient of one block, footer size and vector (decks/block.sp), built from the extracted netlists that the cell models come from (LR-11). VNB sits at ground, VPWR and VPB hang on one supply source, and each primary input has a source of its own.
+
+- **Settings.** SLEEP falls from VDD to 0 between 1 and 1.1 ns. The transient uses gear, abstol 1e-16, reltol 1e-4 and chgtol 1e-17 (LR-9), with a largest step of a ten-thousandth of the stop time (LR-2).
+- **Stall and bound.** Every transient fails when 200 consecutive accepted steps advance less than 1e-13 s in all, and when its accepted steps pass a bound of stop time over largest step plus 2,000 for the edge (LR-7, RV-1). A run that the stall rule stops before the first sample runs once more at chgtol 1e-16, and the table names the setting that ran (LR-14).
+- **End point.** The DC balance is an operating point of the same deck with SLEEP held low by an offset source. A completed gmin or source stepping is kept and a fallback refused, as everywhere (LR-12). The settle time is the time from which VVG stays within 1 mV of the balance to the end of the run (LR-3). A run that does not settle runs again four times longer, from 1 ms, at most three times in all.
+- **Table.** Per block, size, vector and corner we keep 18 samples log-spaced from 2 ns (1 ns after SLEEP starts to fall) to the settle time, the lowest VVG after the edge, the balance, the step count, the setting and the wall time. The charge each supply source delivered from the start of the run is kept at every sample and at 1 us, with VPWR and VPB together and each input source apart, for the Es check (RV-8). The main job writes the table as build/models/CORNER/blocks/BLOCK.json, with no waveform.
+- **Ungated side.** Operating points of the same block with VGND tied to ground give each source's current at VVG = 0 for every vector.
+- **Repeat.** Each footer size's first sampled vector runs again at reltol 1e-5 with a step four times finer and its bound scaled to match, and the finer waveform is read at the first run's sample times. `BLOCK_repeat_mv`, the largest shift, is gated at 1.5 mV (LR-2). At reltol 1e-5 the rule-size footer stalled at the edge at chgtol 1e-17 and 1e-16 at every corner in development runs, so the repeat steps on to ngspice's default chgtol where both stall, and the table says so. That repeat judges the reference's reltol and step but not its charge tolerance, which stands on signoff/pending as a weakness.
+
 ## Main job output
 
 The main job writes one folder a corner, build/models/CORNER.
@@ -263,6 +292,8 @@ The main job writes one folder a corner, build/models/CORNER.
 | components.npz | junction and GIDL currents of the device circuit's instances on the fit grid |
 | components.json | junction and GIDL tables of the characterised cells' transistors |
 | cells/CELL.json | characterised models of the written cells, in amperes, with the capacitance tables in fF of the vectors that pass the frequency and mid-point checks |
+| footer/BLOCK_SIZE.json | the footer's current model and drain table where they pass, and its kick table |
+| blocks/BLOCK.json | the reference table of every footer size and sampled vector |
 | report.txt | the corner's printout |
 
 While it runs, each corner's worker prints a progress line as each device is fitted, when the stack check is done, when the junction and GIDL tables are measured and as each cell is characterised, each with the seconds since the corner began. The report follows when every corner has finished.
@@ -278,6 +309,7 @@ ngspice keeps something of every circuit it loads, and each load takes longer th
 - Every point of a voided sweep is solved again by continuation, a short DC sweep of 8 steps from its neighbour. On an index sweep the pwl tables move the frame voltages in a straight line from the neighbouring point. If that sweep also prints such a line, the run fails. A one-point sweep has no neighbour and fails at once.
 - The device circuit holds a sentinel, an nfet_01v8 of 0.65/0.15 with its drain at a fixed 1 V and gate, source and bulk at ground. Its current may move by at most one part in a million across each sweep. A sentinel that moves voids the sweep like a fallback line, and one that still moves after continuation fails the run.
 - A result that needed continuation is never cached.
+- A transient runs in ngspice's background thread, which hands over each accepted point. The runner counts them and halts a run that passes its bound or stalls, and the run then fails with its last time point. A run paused by a `stop after` breakpoint and resumed failed to converge where the same run straight through did not, so a run is never resumed. ngspice sends no points to a caller that gives no init callback, so the session gives one.
 
 ## Cache
 
