@@ -224,8 +224,8 @@ def reference(case, cells, corner, header, netlist, folder, cache, size, width, 
               divisor=1, log=lambda line: None, ladder=LADDER):
     """The transistor-level transient of one block, footer size and vector.
     A run that the stall rule stops before the first sample runs again at the
-    next charge tolerance of the ladder."""
-    start = time.monotonic()
+    next charge tolerance of the ladder. Its seconds are the transient's own
+    wall time, which the cache keeps with the run."""
     saves = ["v(vgnd)"] + supply_saves(case)
     stop = FIRST_STOP
     stalls = []
@@ -260,7 +260,7 @@ def reference(case, cells, corner, header, netlist, folder, cache, size, width, 
     return Reference(case.name, size, width, corner.name, vector, chgtol, reltol, stop, max_step, len(times),
                      balance, float(vvg[lowest_index]), float(times[lowest_index]), settle, float(vvg[-1]),
                      [float(t) for t in at], [float(v) for v in np.interp(at, times, vvg)], early, charges,
-                     time.monotonic() - start, stalls, (times, vvg))
+                     float(run["seconds"]), stalls, (times, vvg))
 
 
 # REPEAT
@@ -317,7 +317,7 @@ def summary(references, repeats, leakage=None, sample_extremes=None):
         lines.append(f"  leakage at VVG = 0 over all {len(leakage)} vectors, ungated: most {most} "
                      f"{leakage[most] * 1e12:.2f} pA, least {least} {leakage[least] * 1e12:.2f} pA, both sampled")
     lines.append(f"  {'size':8} {'W um':>8} {'vector':10} {'chgtol':>7} {'stop s':>8} {'steps':>6} {'lowest V':>9} "
-                 f"{'at ns':>6} {'2 ns V':>8} {'balance V':>9} {'last V':>9} {'settle s':>9} {'wall s':>7}")
+                 f"{'at ns':>6} {'2 ns V':>8} {'balance V':>9} {'last V':>9} {'settle s':>9} {'run s':>7}")
     for r in references:
         lines.append(f"  {r.size:8} {r.width:8.4f} {r.vector:10} {r.chgtol:7.0e} {r.stop:8.1e} {r.steps:6d} "
                      f"{r.lowest:+9.5f} {r.lowest_time * 1e9:6.3f} {r.samples[0]:+8.5f} {r.balance:+9.5f} "

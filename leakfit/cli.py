@@ -373,10 +373,13 @@ def bench_cells(log):
     return figures
 
 
-def bench_footer(log):
+def characterised_bench():
     corner, header, netlist, folder = bench_environment()
-    characterised = netlist_cells([netlist], CHARACTERISED)
-    cache = default_cache()
+    return corner, header, netlist, folder, netlist_cells([netlist], CHARACTERISED), default_cache()
+
+
+def bench_footer(log):
+    corner, header, netlist, folder, characterised, cache = characterised_bench()
     start = time.monotonic()
     figures = []
     for case in block_cases(characterised):
@@ -391,9 +394,7 @@ def bench_footer(log):
 
 
 def bench_block(log):
-    corner, header, netlist, folder = bench_environment()
-    characterised = netlist_cells([netlist], CHARACTERISED)
-    cache = default_cache()
+    corner, header, netlist, folder, characterised, cache = characterised_bench()
     start = time.monotonic()
     figures = []
     for case in block_cases(characterised):

@@ -3,7 +3,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import polarity_of
+from .netlist import polarity_of, reached
 
 SUPPLY, GROUND = "VPWR", "VGND"
 RAILS = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
@@ -21,18 +21,6 @@ class CaseError(ValueError):
 # none of the other does. Each stage's output then gates the next stage, so
 # the loop runs until nothing more is decided.
 
-def _joined(start, devices):
-    seen, frontier = {start}, [start]
-    while frontier:
-        node = frontier.pop()
-        for t in devices:
-            for a, b in ((t.drain, t.source), (t.source, t.drain)):
-                if a == node and b not in seen:
-                    seen.add(b)
-                    frontier.append(b)
-    return seen
-
-
 def evaluate_cell(cell, levels):
     """Levels of every node of a static cell, given its input levels (True is
     high). Nodes that no on path reaches, such as an off stack's inner nodes,
@@ -45,8 +33,8 @@ def evaluate_cell(cell, levels):
     while True:
         on = [t for t in cell.transistors
               if t.gate in known and known[t.gate] == (polarity_of(t.flavour) == "n")]
-        high = _joined(SUPPLY, [t for t in on if polarity_of(t.flavour) == "p"])
-        low = _joined(GROUND, [t for t in on if polarity_of(t.flavour) == "n"])
+        high = reached(SUPPLY, [t for t in on if polarity_of(t.flavour) == "p"])
+        low = reached(GROUND, [t for t in on if polarity_of(t.flavour) == "n"])
         clash = sorted(high & low)
         if clash:
             raise CaseError(f"{cell.name}: {', '.join(clash)} driven both ways at "

@@ -175,6 +175,19 @@ def read_all(paths):
     return cells
 
 
+def reached(start, transistors):
+    """Nodes joined to start through the given transistors' channels."""
+    seen, frontier = {start}, [start]
+    while frontier:
+        node = frontier.pop()
+        for t in transistors:
+            for a, b in ((t.drain, t.source), (t.source, t.drain)):
+                if a == node and b not in seen:
+                    seen.add(b)
+                    frontier.append(b)
+    return seen
+
+
 def geometries(cells):
     found = set()
     for cell in cells.values():

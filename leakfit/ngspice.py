@@ -373,7 +373,8 @@ class Transient:
 
     @property
     def bounds(self):
-        return f"cap {self.point_cap} points, stalled below {STALL_ADVANCE:g} s over {STALL_STEPS} steps"
+        return (f"cap {self.point_cap} points, stalled below {STALL_ADVANCE:g} s over {STALL_STEPS} steps, "
+                "wall time kept")
 
     def command(self):
         return f"tran {self.max_step:.12g} {self.stop:.12g} 0 {self.max_step:.12g}"
@@ -425,11 +426,14 @@ def _halted(session, transient, reason, watch, time, lines):
 
 def run_transient(session, transient, saves):
     """One transient that fails on any problem line, on a stall, on a stop
-    short of its end and on a point count above its cap."""
+    short of its end and on a point count above its cap. Its wall time comes
+    back beside the saves, so that a cached run still gives its own cost."""
     for alter in transient.alters:
         session.command(alter)
     watch = _Watch(transient.point_cap)
+    start = _time.monotonic()
     lines, reason = session.watch(transient.command(), watch)
+    seconds = _time.monotonic() - start
     time = session.vector("time")
     if reason is None:
         reason = watch(time)
@@ -450,6 +454,7 @@ def run_transient(session, transient, saves):
                            session.deck, lines)
     data = _read(session, saves, len(time))
     data["time"] = time
+    data["seconds"] = np.array(seconds)
     return data
 
 

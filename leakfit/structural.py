@@ -7,6 +7,7 @@ import numpy as np
 from . import report, stacks
 from .devices import LOWEST_VVG
 from .model import Window
+from .netlist import reached
 from .pieces import relative_error
 
 SUPPLY, GROUND = "VPWR", "VGND"
@@ -82,18 +83,6 @@ def _is_on(transistor, inputs):
     return inputs[transistor.gate] == ("1" if transistor.polarity == "n" else "0")
 
 
-def _reached(start, transistors):
-    seen, frontier = {start}, [start]
-    while frontier:
-        node = frontier.pop()
-        for t in transistors:
-            for a, b in ((t.drain, t.source), (t.source, t.drain)):
-                if a == node and b not in seen:
-                    seen.add(b)
-                    frontier.append(b)
-    return seen
-
-
 def off_network(cell, vector):
     if len(cell.outputs) != 1:
         raise StructureError(f"{cell.name} has outputs {cell.outputs}; a single static stage has one")
@@ -102,8 +91,8 @@ def off_network(cell, vector):
     output = cell.outputs[0]
     inputs = dict(zip(cell.inputs, vector))
     on = tuple(t for t in cell.transistors if _is_on(t, inputs))
-    low = output in _reached(GROUND, [t for t in on if t.polarity == "n"])
-    high = output in _reached(SUPPLY, [t for t in on if t.polarity == "p"])
+    low = output in reached(GROUND, [t for t in on if t.polarity == "n"])
+    high = output in reached(SUPPLY, [t for t in on if t.polarity == "p"])
     if low == high:
         state = "both networks conduct" if low else "neither network conducts"
         raise StructureError(f"{cell.name} {vector}: {state}, so {output} is not a static level")
@@ -306,7 +295,7 @@ def node_sinks(cell, network, chain, components, vdd, vvg):
 
 
 def tied_to_pin(network):
-    return _reached(GROUND, [t for t in network.on_devices if t.polarity == "n"])
+    return reached(GROUND, [t for t in network.on_devices if t.polarity == "n"])
 
 
 def component_current(cell, network, components, vdd, vvg):

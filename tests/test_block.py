@@ -109,6 +109,7 @@ class Outcomes:
         vvg = np.where(time < 1.1e-9, 0.0, 0.1 - 0.3 * np.exp(-time / 2e-5))
         run = {"time": time, "v(vgnd)": vvg}
         run.update({name: np.full(len(time), -1e-10) for name in saves[1:]})
+        run["seconds"] = np.array(1.0)
         return ({"v(vgnd)": np.array([0.1])}, run), stop * block.STEP_SHARE / divisor
 
 
@@ -217,3 +218,39 @@ def test_repeat_may_fall_back_to_the_default_tolerance(cells, tt, tmp_path, monk
     found = block.repeat(small_case(cells), cells, tt[0], tt[1], "cells.spice", tmp_path, None, first)
     assert outcomes.chgtols == [block.CHGTOL, block.STALL_CHGTOL, block.DEFAULT_CHGTOL]
     assert found.finer.chgtol == block.DEFAULT_CHGTOL and found.finer.reltol == block.REPEAT_RELTOL
+
+
+# SECOND SIMULATION
+
+def test_ungated_leakage_against_the_cells_own_circuits(cells, tt, tmp_path):
+    # pair at 1110 puts nand3_1 at 111 and nor2_2 at 0L. Each cell's circuit
+    # at VVG = 0 reads its own VGND current, and the two add up to the
+    # ungated block's ground current.
+    from leakfit import cells as cell_circuits
+    from leakfit.cache import simulate
+    from leakfit.ngspice import Sweep
+
+    corner, header = tt
+    case = small_case(cells)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(c.text() for c in cells.values()))
+    assert composition.instance_vectors(case, cells, "1110") == {"u1": "111", "u2": "0L"}
+    total = 0.0
+    for name, vector in (("sky130_fd_sc_hd__nand3_1", "111"), ("sky130_fd_sc_hd__nor2_2", "0L")):
+        cell = cells[name]
+        deck = cell_circuits.cell_deck(corner, header, netlist, cell)
+        sweep = Sweep("vvg", 0.0, 0.0, 1.0, alters=cell_circuits.vector_alters(cell, vector, corner.vdd))
+        (run,) = simulate(deck, tmp_path / f"{cell.short_name}.sp", [sweep], [cell_circuits.PIN_CURRENT])
+        total += float(run[cell_circuits.PIN_CURRENT][0])
+    found = block.ungated(case, cells, corner, header, netlist, tmp_path, None, ["1110"])["1110"]
+    assert total > 0 and found.ground > 0
+    assert found.ground == pytest.approx(total, rel=1e-3), f"block {found.ground:.5e} A, cells {total:.5e} A"
+
+
+def test_cached_transient_keeps_its_own_wall_time(tmp_path, cache):
+    run = Transient(1e-9, 1e-11, 400)
+    deck = "* rc\nv1 in 0 pwl(0 0 1n 1)\nr1 in out 1k\nc1 out 0 10f\n.end\n"
+    (first,) = simulate_analyses(deck, tmp_path / "rc.sp", [run], ["v(out)"], cache)
+    (again,) = simulate_analyses(deck, tmp_path / "rc.sp", [run], ["v(out)"], cache)
+    assert float(first["seconds"]) > 0
+    assert float(again["seconds"]) == float(first["seconds"])
