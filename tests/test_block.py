@@ -254,3 +254,12 @@ def test_cached_transient_keeps_its_own_wall_time(tmp_path, cache):
     (again,) = simulate_analyses(deck, tmp_path / "rc.sp", [run], ["v(out)"], cache)
     assert float(first["seconds"]) > 0
     assert float(again["seconds"]) == float(first["seconds"])
+
+
+@pytest.mark.parametrize("shifts", [(0.4, 1.2), (1.2, 0.4)])
+def test_block_repeat_figure_is_the_larger_shift_in_either_order(shifts):
+    repeats = [block.Repeat(fake_reference([2e-9], [0.0]), None, shift, 2e-9) for shift in shifts]
+    for repeat, size in zip(repeats, ("rule", "quarter")):
+        repeat.first.size = size
+    found = block.BlockStudy(None, "tt_110C_1v80", {}, (), [], repeats, 0.0)
+    assert found.repeat_mv == 1.2

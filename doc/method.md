@@ -258,7 +258,10 @@ The footer is an nfet_g5v0d10v5 with L = 0.5 um, drawn as one device with no dif
 
 - **Current.** `footer.characterise` sweeps VVG on the cells' 1 mV grid from -0.45 V to VDD - 4 vT (decks/footer.sp), so the reverse branch below 0 V, where source and drain exchange, is measured and not extrapolated (DR-4). The model is a piecewise two-parameter model like a cell's. It is judged at the grid's mid-points and 16 seeded points, on both sides of 0 V, and `footer_BLOCK_SIZE_worst_pct` is gated at 5 %. The footer carries no current at VVG = 0, so its error floor is 1 % of its current one step above 0 V.
 - **Drain.** `capacitance.footer_drain` gives the drain table by the cells' AC runs, fine at 0 V, where it nearly doubles across a millivolt (RV-10).
-- **Kick.** `footer.kick_table` runs the footer alone on a linear load from 20 to 320 fF with the block's SLEEP edge (VDD to 0 from 1 to 1.1 ns) and tabulates the charge that the edge draws out of the load, read 1 ns after SLEEP starts to fall. These decks keep ngspice's default chgtol and a 1 ps step, as the architecture's notes on ngspice runs ask. Between loads the lookup interpolates, and beyond the axis it holds the end value, so a load read in the wrong unit gives a small kick and not an exception (RV-5). Floating-drain transients at 20, 40 and 80 fF check the table's VVG, -Q(C)/C, and `footer_BLOCK_SIZE_kick_mv` is gated at 3 mV (DR-5).
+- **Kick.** `footer.kick_table` runs the footer alone on 16 linear loads from 20 to 320 fF with the block's SLEEP edge (VDD to 0 from 1 to 1.1 ns) and tabulates the charge that the edge draws out of the load, read 1 ns after SLEEP starts to fall. One circuit a width and corner holds the footer, and each load is set by `alter`.
+  - These decks keep ngspice's default chgtol and a 1 ps step, as the architecture's notes on ngspice runs ask, with abstol 1e-14, because at 1e-16 the 37.05 um footer stopped at start-up on one load at tt.
+  - The charge approaches a limit on large loads, so between loads the lookup is linear in 1/Q against 1/C. Beyond the axis it holds the end value, so a load read in the wrong unit gives a small kick and not an exception (RV-5).
+  - Floating-drain transients at 20, 40 and 80 fF check the table's VVG, -Q(C)/C, and `footer_BLOCK_SIZE_kick_mv` is gated at 3 mV (DR-5).
 
 ## Composed block
 

@@ -1,6 +1,6 @@
 # Results
 
-These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables and capacitance at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
+These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables, capacitance, footer and block reference at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
 
 | run | command | gives |
 |---|---|---|
@@ -24,6 +24,10 @@ These are the figures of the device fits, stack folds, characterised cell models
 | Y | `python3 -m leakfit run` on commit 11b71f9, three workers on three cores of an 8-core machine, on a cache that held the device sweeps | the AC capacitance tables and their checks |
 | A | probe scripts, not kept: AC runs of nand3_1 111 and 110 at tt at 0.1 mV steps across the points where their tables miss, the 20.8 um footer at tt from -0.3 to +1 V, the hand case of tests/test_capacitance.py, and the cost of an AC point at tt and ff, with the runner of commit 11b71f9 | the steps that the mid-point cuts keep, and the cost of a point |
 | E | `python3 benchmarks/corner_steps.py --corner CORNER --cpu N` for the three corners at once on cores 5, 6 and 7 of an 8-core machine, on commit da2bc97 (before the AC change) and on commit 11b71f9 (after it) | the wall time of each cell step on one core |
+| F | `signoff run signoff/leakfit.toml` on commit 72b5c7f, on a cache that held the device, cell and tt block runs, on an 8-core machine beside run Z | the footer and block figures, the repeat shifts and the ss and ff transients' wall times |
+| Z | `python3 -m leakfit run` on commit 72b5c7f, three workers, beside run F | the cells with the `L` vectors that gates16 needs |
+| G | `signoff sim signoff/leakfit.toml block --corner tt_110C_1v80` on the tree of commit 72b5c7f before it was committed, from an empty cache for the block | the tt transients' wall times |
+| U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
 
@@ -217,6 +221,80 @@ The 20.8 um footer's drain table at tt reads 5.466 fF at -0.1 mV, 5.456 fF at -1
 The hand case of the tests, VGND through 1 GOhm into 10 fF with 3 GOhm to ground, reads 5.625 fF at 0.01 Hz and at 0.1 Hz, which is C2 * a^2 with a = 0.75 (run A). With R = 15.9 POhm, R_leak three times that and C2 = 1 fF, where 2 pi f R C2 is 1 at 0.01 Hz, it reads 0.360 fF at 0.01 Hz and 0.0098 fF at 0.1 Hz, 97 % apart, and the frequency check refuses it.
 
 The ramp tables of run X, which these replace, missed the rate check on 34 of 36 vectors and were not written.
+
+## Footer
+
+Run F characterises gates16's footer at its two sizes, 37.05 um (the block's NMOS width) and 9.2625 um (a quarter). Every model is written. The worst point of each sits at +0.5 mV, the mid-point next to 0 V, where the floor of 1 % of the current at +1 mV applies.
+
+| size | corner | pieces (linear) | worst % | current at -0.3 / -0.1 / +0.02 / +0.3 V, pA | drain at -0.45 V / 0 V, fF |
+|---|---|---|---|---|---|
+| 37.05 um | tt | 31 (7) | 1.482 | -233,400 / -3,017 / 160.9 / 543.5 | 29.57 / 18.96 |
+| 37.05 um | ss | 31 (7) | 1.494 | -126,557 / -1,599 / 84.5 / 278.9 | 28.40 / 17.67 |
+| 37.05 um | ff | 32 (7) | 1.469 | -431,158 / -5,712 / 307.4 / 1,064.6 | 30.62 / 20.42 |
+| 9.2625 um | tt | 31 (7) | 1.482 | -69,197 / -961.6 / 53.0 / 177.8 | 7.40 / 4.83 |
+| 9.2625 um | ss | 31 (7) | 1.495 | -36,517 / -490.8 / 26.7 / 87.5 | 7.10 / 4.48 |
+| 9.2625 um | ff | 32 (7) | 1.469 | -131,055 / -1,890 / 105.6 / 362.9 | 7.66 / 5.22 |
+
+- At -0.3 V the reverse branch carries over 400 times the forward current at +0.3 V, which is why it is measured and not taken from the forward fit (DR-4).
+- `tests/test_footer.py::test_reverse_branch_against_a_second_deck` reads the 9.2625 um footer at -0.1 V at tt from a deck with every terminal raised by 0.1 V. The model's -961.6 pA stands 0.95 % from that deck's 970.8 pA, and the sign is right.
+- Each drain table holds 45 or 46 points and keeps the step at 0 V on both sides.
+
+## Kick
+
+Run F tabulates the charge that the SLEEP edge draws out of a linear load, 1 ns after SLEEP starts to fall, on 16 loads from 20 to 320 fF. The charge rises with the load, as the architecture's note expects. At ss our 22.1 um footer read 11.49, 14.34, 16.15 and 18.34 fC on 30, 45, 60 and 90 fF (run U), against the 11.5, 14.3, 16.2 and 18.3 fC that the architecture quotes.
+
+| size | corner | charge on 20 / 320 fF, fC | VVG on 20 / 320 fF, mV | floating-drain check on 20 / 40 / 80 fF, mV apart | worst |
+|---|---|---|---|---|---|
+| 37.05 um | tt | 8.236 / 39.72 | -411.8 / -124.1 | 0.000 / -1.048 / -0.140 | 1.048 mV |
+| 37.05 um | ss | 8.752 / 35.53 | -437.6 / -111.0 | 0.000 / -1.144 / -0.134 | 1.144 mV |
+| 37.05 um | ff | 7.689 / 42.43 | -384.4 / -132.6 | 0.000 / -0.908 / -0.177 | 0.908 mV |
+| 9.2625 um | tt | 6.241 / 11.53 | -312.0 / -36.0 | 0.000 / -0.014 / -0.002 | 0.014 mV |
+| 9.2625 um | ss | 6.146 / 9.850 | -307.3 / -30.8 | 0.000 / -0.043 / -0.004 | 0.043 mV |
+| 9.2625 um | ff | 6.183 / 12.85 | -309.2 / -40.1 | 0.000 / +0.013 / +0.001 | 0.013 mV |
+
+- On eight loads with a straight line in Q, the 22.1 and 37.05 um footers missed the floating-drain runs by 3.3 to 4.6 mV at every corner, at 40 or 80 fF (run U). Linear in 1/Q against 1/C on the same eight loads the worst was 2.45 mV, and on the 16 loads above it is 1.14 mV.
+- At abstol 1e-16 the 37.05 um footer stopped at start-up on 85 fF at tt, and on 200 fF at tt it crawled after the edge (run U). The kick decks run at abstol 1e-14, and the 16 loads ran at every corner.
+- The 20 fF point is on the axis, so its check reads the table's own run and shows 0.
+- On a 37.05 um footer at ff, VVG on 20 fF (-384.4 mV) is shallower than on 30 fF (-385.3 mV) (run U), so the depth need not fall with the load on a wide footer.
+- During the edge VVG dips below -0.45 V on small loads (ss 37.05 um on 20 fF: -526 mV). At 2 ns every run stood above -0.45 V, the deepest at -437.6 mV (run U).
+
+## Block reference
+
+gates16 holds seven nand3_1 and nine nor2_2 (tests/cases/block_gates16.toml). The ungated block's leakage at VVG = 0 over all 256 input vectors picks the sample's extremes (run F).
+
+| corner | most leaky | least leaky |
+|---|---|---|
+| tt | 01001000, 502.6 pA | 10111111, 301.2 pA |
+| ss | 01001000, 149.3 pA | 10011101, 95.1 pA |
+| ff | 11101010, 7,587 pA | 00100100, 3,704 pA |
+
+`tests/test_block.py::test_ungated_leakage_against_the_cells_own_circuits` reads the two-gate block pair at 1110 at tt as 9.79968e-11 A, against 9.79967e-11 A from the cells' own circuits at VVG = 0.
+
+The reference of every size, vector and corner, run F (tt from the same cache entries as run G):
+
+| size | corner | lowest VVG, V | VVG at 2 ns, V | balance, V | settle | runs at chgtol 1e-17 / 1e-16 |
+|---|---|---|---|---|---|---|
+| 37.05 um | tt | -0.301 to -0.252 | -0.264 to -0.213 | +0.0276 to +0.0457 | 52 to 97 us | 1 / 6 |
+| 37.05 um | ss | -0.289 to -0.239 | -0.249 to -0.197 | +0.0126 to +0.0180 | 65 to 90 us | 1 / 6 |
+| 37.05 um | ff | -0.309 to -0.262 | -0.270 to -0.224 | +0.482 to +0.943 | 160 to 210 us | 6 / 1 |
+| 9.2625 um | tt | -0.116 to -0.090 | -0.102 to -0.076 | +0.0775 to +0.2084 | 197 us to 1.01 ms | 7 / 0 |
+| 9.2625 um | ss | -0.104 to -0.079 | -0.088 to -0.066 | +0.0244 to +0.0363 | 123 to 202 us | 7 / 0 |
+| 9.2625 um | ff | -0.126 to -0.098 | -0.113 to -0.085 | +0.929 to +1.381 | 302 to 404 us | 7 / 0 |
+
+- The lowest VVG falls at the end of the edge, 1.1 ns, in every run. The deepest, -0.309 V at ff, stays above the characterised -0.45 V.
+- The rule-size footer stalled at chgtol 1e-17 just after the edge, between 1.10006 and 1.10194 ns, in 13 of 21 runs, and each ran at 1e-16. The quarter-size footer never stalled.
+- Every run's last VVG stands within 0.05 mV of its balance. The quarter-size 11101010 run at tt had not settled by 1 ms and ran again to 4 ms.
+- Every run took 10,059 to 10,127 accepted steps, within its bound of 12,000.
+
+The repeat of each size's first vector (01001000) at reltol 1e-5 and a step four times finer, run F. Both ran at ngspice's default chgtol, because they stalled at the edge at 1e-17 and 1e-16 (R-16).
+
+| corner | 37.05 um shift | at | 9.2625 um shift | at | steps |
+|---|---|---|---|---|---|
+| tt | 0.856 mV | 0.84 us | 0.584 mV | 2 ns | 40,070 / 40,053 |
+| ss | 0.976 mV | 0.49 us | 0.265 mV | 2 ns | 40,065 / 40,050 |
+| ff | 0.933 mV | 0.79 us | 0.627 mV | 2 ns | 40,074 / 40,051 |
+
+`gates16_repeat_mv` is gated at 1.5 mV. The largest shift is 0.976 mV, at ss.
 
 ## Second simulation
 
