@@ -221,15 +221,14 @@ def _run(deck, path, corner, stop, divisor, saves, cache):
 
 
 def reference(case, cells, corner, header, netlist, folder, cache, size, width, vector, reltol=RELTOL,
-              divisor=1, log=lambda line: None, ladder=LADDER):
+              divisor=1, log=lambda line: None, ladder=LADDER, stop=FIRST_STOP):
     """The transistor-level transient of one block, footer size and vector.
     A run that the stall rule stops before the first sample runs again at the
     next charge tolerance of the ladder. Its seconds are the transient's own
     wall time, which the cache keeps with the run."""
     saves = ["v(vgnd)"] + supply_saves(case)
-    stop = FIRST_STOP
     stalls = []
-    for attempt in range(STOP_TRIES):
+    for _ in range(STOP_TRIES):
         for step, chgtol in enumerate(ladder):
             deck = block_deck(case, cells, corner, header, netlist, vector, width, reltol, chgtol)
             path = Path(folder) / f"{case.name}_{size}_{vector}_{len(stalls)}.sp"
@@ -241,6 +240,7 @@ def reference(case, cells, corner, header, netlist, folder, cache, size, width, 
                     raise
                 stalls.append(f"chgtol {chgtol:g} stalled at {error.last_time:.6g} s")
                 log(f"{case.name} {size} {vector} {corner.name}: {stalls[-1]}, run again at {ladder[step + 1]:g}")
+        ladder = ladder[step:]
         balance = float(dc["v(vgnd)"][0])
         times, vvg = run["time"], run["v(vgnd)"]
         after = times >= EDGE_START
@@ -282,7 +282,7 @@ class Repeat:
 def repeat(case, cells, corner, header, netlist, folder, cache, first, log=lambda line: None):
     ladder = tuple(c for c in REPEAT_LADDER if c >= first.chgtol)
     finer = reference(case, cells, corner, header, netlist, Path(folder) / "repeat", cache, first.size, first.width,
-                      first.vector, REPEAT_RELTOL, REPEAT_STEP_DIVISOR, log, ladder)
+                      first.vector, REPEAT_RELTOL, REPEAT_STEP_DIVISOR, log, ladder, first.stop)
     return compare_repeat(first, finer)
 
 

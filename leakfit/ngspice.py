@@ -103,6 +103,11 @@ _SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(_VectorValues), ctype
 LOADS_PER_SESSION = 12
 
 
+# A background run that has not started after START_POLLS short polls never
+# will, as when ngspice refuses the command.
+START_POLLS = 2000
+
+
 class Session:
     _current = None
 
@@ -177,8 +182,13 @@ class Session:
         try:
             if self._lib.ngSpice_Command(("bg_" + text).encode()) != 0:
                 raise NgspiceError(f"command 'bg_{text}' failed", self.deck, list(self._lines))
-            while self._background == "starting":
+            for _ in range(START_POLLS):
+                if self._background != "starting":
+                    break
                 _time.sleep(poll / 10)
+            else:
+                raise NgspiceError(f"ngspice's background thread did not start for '{text}'", self.deck,
+                                   list(self._lines))
             while True:
                 ended = self._background == "ended"
                 reason = verdict(self._scale)

@@ -263,3 +263,22 @@ def test_block_repeat_figure_is_the_larger_shift_in_either_order(shifts):
         repeat.first.size = size
     found = block.BlockStudy(None, "tt_110C_1v80", {}, (), [], repeats, 0.0)
     assert found.repeat_mv == 1.2
+
+
+def test_run_that_does_not_settle_runs_longer_at_the_setting_that_ran(cells, tt, tmp_path, monkeypatch):
+    outcomes = Outcomes([1.1002e-9])
+    stops = []
+
+    def unsettled_first(deck, path, corner, stop, divisor, saves, cache):
+        stops.append(stop)
+        found, max_step = outcomes(deck, path, corner, stop, divisor, saves, cache)
+        if len(stops) == 2:
+            found[1]["v(vgnd)"][-1] += 0.01
+        return found, max_step
+
+    monkeypatch.setattr(block, "_run", unsettled_first)
+    found = block.reference(small_case(cells), cells, tt[0], tt[1], "cells.spice", tmp_path, None, "rule", 4.55,
+                            "1110")
+    assert stops == [block.FIRST_STOP, block.FIRST_STOP, 4 * block.FIRST_STOP]
+    assert outcomes.chgtols == [block.CHGTOL, block.STALL_CHGTOL, block.STALL_CHGTOL]
+    assert found.stop == 4 * block.FIRST_STOP
