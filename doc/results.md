@@ -24,9 +24,9 @@ These are the figures of the device fits, stack folds, characterised cell models
 | Y | `python3 -m leakfit run` on commit 11b71f9, three workers on three cores of an 8-core machine, on a cache that held the device sweeps | the AC capacitance tables and their checks |
 | A | probe scripts, not kept: AC runs of nand3_1 111 and 110 at tt at 0.1 mV steps across the points where their tables miss, the 20.8 um footer at tt from -0.3 to +1 V, the hand case of tests/test_capacitance.py, and the cost of an AC point at tt and ff, with the runner of commit 11b71f9 | the steps that the mid-point cuts keep, and the cost of a point |
 | E | `python3 benchmarks/corner_steps.py --corner CORNER --cpu N` for the three corners at once on cores 5, 6 and 7 of an 8-core machine, on commit da2bc97 (before the AC change) and on commit 11b71f9 (after it) | the wall time of each cell step on one core |
-| F | `signoff run signoff/leakfit.toml` on commit 72b5c7f, on a cache that held the device, cell and tt block runs, on an 8-core machine beside run Z | the footer and block figures, the repeat shifts and the ss and ff transients' wall times |
+| F | `signoff run signoff/leakfit.toml` on commit 72b5c7f, on a cache that held the device, cell and tt block runs, on an 8-core machine beside run Z | the footer and block figures and the repeat shifts |
 | Z | `python3 -m leakfit run` on commit 72b5c7f, three workers, beside run F | the cells with the `L` vectors that gates16 needs |
-| G | `signoff sim signoff/leakfit.toml block --corner tt_110C_1v80` on the tree of commit 72b5c7f before it was committed, from an empty cache for the block | the tt transients' wall times |
+| I | `.ci/run` on a clean clone of commit 985f385 with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine | the CI wall time, each bench's wall time per corner and each block transient's wall time |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
@@ -120,6 +120,15 @@ Per vector at tt, run M. I(0) is the VGND pin current at VVG = 0.
 | nor2_2 | 01 | 27.9895 | 38 | 1 | 1.00 | -0.279 |
 | nor2_2 | 10 | 29.1401 | 35 | 4 | 1.00 | 0.539 |
 | nor2_2 | 11 | 12.3965 | 30 | 5 | 1.08 | 0.099 |
+
+The cells also carry the `L` vectors that gates16's sample needs, seven of nand3_1 and three of nor2_2, with their capacitance tables, and every one is written (run Z). Their worst errors:
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| nand3_1, 11L 1L1 1LL L11 L1L LL1 LLL | 2.865 (LL1) | 4.106 (LL1) | 1.547 (LLL) |
+| nor2_2, 1L L1 LL | 1.079 (LL) | 1.446 (L1) | 1.000 (1L) |
+
+So nand3_1 LL1 sets the cell's worst figure at ss, 4.106 % against 1.28 % on the 0/1 vectors, and LLL sets it at ff. Each of these worst points lies within 20 mV of 0 V, where these vectors carry their smallest currents (0.4 pA for LL1 at ss).
 
 - The nand3_1 vectors with a single high input, and 000, change sign near VVG = 0. Their error floor is 1 % of a small I(0), so they set the cell's worst figure. On the plan's 25 mV grid, nand3_1 001 read 407 % at 13 mV (a development run at tt before commit aedb946). The 1 mV grid and lines for pieces steeper than 100 /V hold it to 1 %.
 - At ff the pin currents at VVG = 0 are 3 to 31 times those at tt (nand3_1 111 reads 1406 pA).
@@ -270,7 +279,7 @@ gates16 holds seven nand3_1 and nine nor2_2 (tests/cases/block_gates16.toml). Th
 
 `tests/test_block.py::test_ungated_leakage_against_the_cells_own_circuits` reads the two-gate block pair at 1110 at tt as 9.79968e-11 A, against 9.79967e-11 A from the cells' own circuits at VVG = 0.
 
-The reference of every size, vector and corner, run F (tt from the same cache entries as run G):
+The reference of every size, vector and corner, run F. Run I, from an empty cache, gave the same samples.
 
 | size | corner | lowest VVG, V | VVG at 2 ns, V | balance, V | settle | runs at chgtol 1e-17 / 1e-16 |
 |---|---|---|---|---|---|---|
@@ -295,6 +304,8 @@ The repeat of each size's first vector (01001000) at reltol 1e-5 and a step four
 | ff | 0.933 mV | 0.79 us | 0.627 mV | 2 ns | 40,074 / 40,051 |
 
 `gates16_repeat_mv` is gated at 1.5 mV. The largest shift is 0.976 mV, at ss.
+
+Run I ran each transient from an empty cache on two cores. A reference transient of gates16 took 5.2 to 9.5 s for about 10,070 steps, and a repeat 21.5 to 28.8 s for about 40,060. The block bench took 204, 193 and 175 s at tt, ss and ff, with the leakage survey of 256 operating points and the runs that stalled before their rerun. The footer bench took 9 to 10 s a corner.
 
 ## Second simulation
 
@@ -327,6 +338,16 @@ The lowest VVG moved from -0.3 to -0.45 V. Runs M and R give the cost at tt.
 Both runs shared the machine with other work and found ngspice's results partly in the cache, so the wall times compare roughly.
 
 ## Wall time
+
+Run I, the whole of `.ci/run` on two cores from a clean clone, took 15 min 43 s: 130 s of tests, 696 s for the benches and rows and 104 s for the planted fault. Its benches' wall times per corner:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| devices | 102.6 s | 81.2 s | 88.3 s |
+| cells | 107.0 s | 101.0 s | 165.9 s |
+| footer | 10.0 s | 10.1 s | 9.2 s |
+| block | 204.2 s | 192.7 s | 174.9 s |
+
 
 Run B characterises one corner on one core, first from an empty cache and then again on the cache it filled. It books the time inside ngspice runs and cache reads as devices, the rest of the device characterisation as fits, then the stack check and the two cells. Loads counts the decks that ngspice loaded for the devices.
 
