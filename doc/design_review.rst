@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-7, LR-10 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, and rows R-1 to R-16 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, and rows R-1 to R-16 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-5
      - A V0 taken from charge with the footer's drain held at 0 V overstates the kick, because the footer still conducts during the edge.
      - serious
-     - The kick comes from short transients of the footer alone on linear loads of 20 to 320 fF, tabulated as the charge drawn out of the load, and the table is checked against floating-drain transients at 20, 40 and 80 fF. V0 itself needs a model of the edge (LR-8) and is not built yet.
-     - Footer bench rows ``footer_gates16_rule_kick_mv`` and ``footer_gates16_quarter_kick_mv`` (3 mV), ``tests/test_footer.py``. V0: ``unbuilt:v0``.
+     - The kick comes from short transients of the footer alone on linear loads of 20 to 320 fF, tabulated as the charge drawn out of the load, and the table is checked against floating-drain transients at 20, 40 and 80 fF. V0 itself comes from the edge network beside the footer transistor (LR-8), so no charge is taken with the drain held.
+     - Footer bench rows ``footer_gates16_rule_kick_mv`` and ``footer_gates16_quarter_kick_mv`` (3 mV), ``tests/test_footer.py``, and the block bench row ``gates16_start_mv``.
    * - DR-6
      - A fixed-point loop on the series fold with the factor puts an o211ai_1 0000 node below VVG, where the factor's log is undefined, and oscillates on nand3_1 000.
      - serious
@@ -90,8 +90,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - SR-3
      - The V0 lookup counted the footer's drain capacitance twice, once in the load table and once in the block's capacitance.
      - serious
-     - Look V0 up at the cells' capacitance alone and keep the footer drain in the solver's Q(V). Not built yet.
-     - Not built yet: ``unbuilt:v0``.
+     - V0 reads no load table. The edge network holds the footer transistor itself, so its drain is counted once, and the solver's Q(V) will take the footer's drain table.
+     - ``tests/test_edge.py::test_zero_pin_charge_sits_on_its_driver_branch`` (the network's fast capacitance holds the cells' alone). Solver half: ``unbuilt:solver``.
    * - R-1
      - The plan's 64 windows leave nfet_01v8 0.65/0.15 at about 9 % over the plan's domain (tt, a development run before commit aedb946).
      - serious
@@ -105,8 +105,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - LR-1
      - Footer-gated blocks of nand3_1 and nor2_2 on the paper's footer sizing kick VVG to -0.30 to -0.37 V at every corner, below the lowest VVG of -0.3 V, so every block's V0 would lie outside the characterised range.
      - serious
-     - The lowest VVG is -0.45 V for devices, chains and cells. The footer takes it when it is built.
-     - ``tests/test_devices.py::test_domain_edges`` (-0.45 V inside, -0.46 V outside) and the cells bench rows, whose grid starts at -0.45 V. The V0 half: ``unbuilt:v0`` and ``unbuilt:block``.
+     - The lowest VVG is -0.45 V for devices, chains, cells and the footer. A V0 below it is an error, and the references of gates16 reach at most -0.309 V at the edge and -0.270 V at the first sample (run F in the Results note).
+     - ``tests/test_devices.py::test_domain_edges`` (-0.45 V inside, -0.46 V outside), the cells and footer bench rows, whose grids start at -0.45 V, and ``tests/test_edge.py::test_start_below_the_lowest_vvg_fails``.
    * - LR-2
      - With the trapezoidal rule a ten-cell block at ff ended 6.1 mV above its DC balance, and a step of a thousandth of the stop time read up to 4.5 mV off near 1 us.
      - serious
@@ -137,6 +137,16 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - serious
      - Every transient runs in ngspice's background thread and is halted when its accepted steps pass a bound scaled from stop time over step, or when 200 of them advance less than 1e-13 s. The ISCAS85 blocks are a later release.
      - ``tests/test_block.py::test_step_bound_just_below_and_at_a_small_block_step_count``, ``::test_deck_forced_to_a_tiny_step_fails_on_the_stall_rule`` and the stall rule's unit tests there.
+   * - LR-8
+     - During the SLEEP edge the low outputs and stack nodes lag VVG through the on NMOS and share their charge within about 0.3 ns, lifting VVG by 17 to 59 mV. Exact quasi-static tables started from the lowest VVG miss the first sample by 8.3 to 58.2 mV.
+     - serious
+     - V0 comes from an edge network of the block solved beside its footer transistor over the first 2.5 ns. Each cell vector's VGND charge under a 100 ps edge is fitted by a fast capacitance and a branch through a resistance, and each `0` pin's charge sits on its driver's branch node. The cells' DC current enters as a polynomial. The network's lowest VVG is printed beside the transient's lowest VVG.
+     - Block bench row ``gates16_start_mv`` (10 mV, three ff cases on signoff/pending as misses) and stretch row ``gates16_edge_mv``, ``tests/test_edge.py::test_edge_network_of_one_vector_against_the_cell_at_another_depth`` and ``::test_block_whose_cells_are_off_the_table_fails``.
+   * - LR-9
+     - ngspice's default chgtol (1e-14 C) is as large as the charge on VVG, so transient steps ran at their maximum and the early samples sat 2.5 mV from a run with a step ten times finer.
+     - serious
+     - Block references run at chgtol 1e-17, and at 1e-16 where the stall rule stops them at the edge. The footer-alone decks and the edge network keep the default, as the review found that 1e-17 stops them. The repeat judges the reference, but at the default chgtol where it stalls at 1e-17 and 1e-16 (R-16).
+     - Block bench row ``gates16_repeat_mv`` and the chgtol column of the block bench's table.
    * - LR-10
      - A rising ramp of 1 V in 10 ns is not quasi-static where nodes hang on weak channels. nand3_1 111 at tt read 3.36, 4.57, 5.39 and 5.59 fF at 1.1 V on ramps of 1e8, 1e7, 1e6 and 1e5 V/s, against 5.62 fF from AC, so 34 of 36 ramp tables missed the rate check and were not written.
      - serious
@@ -170,8 +180,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-3
      - V0 read at the cells' 0 V capacitance is 4.7 to 7.4 mV off for kicks of -0.23 to -0.33 V, because the capacitance rises below 0 V.
      - serious
-     - Superseded by LR-8: the start needs a model of the edge itself. The cells' tables reach -0.45 V, so a V0 model can read the capacitance below 0 V.
-     - Not built yet: ``unbuilt:v0``.
+     - Superseded by LR-8: the start needs a model of the edge itself. The edge network takes each cell's fit at the depth that its first solve reaches, between fits at 0.1 and 0.3 V, so the capacitance below 0 V enters at the depth the block reaches.
+     - ``tests/test_edge.py::test_fit_between_depths_and_beyond_them`` and the block bench row ``gates16_start_mv``.
    * - RV-4
      - Es counted from V0 books the return of the charge that VDD delivered during the edge as saved.
      - serious
@@ -180,7 +190,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-5
      - With the capacitance read in pF the cells' 48 fF becomes 48,000 fF, past the kick table's axis, so a lookup that raises makes the planted fault fail on an error.
      - serious
-     - The kick table holds its end value beyond its axis in both directions. The planted fault waits for the solver.
+     - The kick table holds its end value beyond its axis in both directions. V0 no longer reads the kick table, so a capacitance read in pF reaches the edge network and the solver. The planted fault waits for the solver.
      - ``tests/test_footer.py`` (lookup off the grid, in the last interval and beyond both ends). Fault: ``unbuilt:fault-pf``.
    * - RV-6
      - The quasi-static premise fails where a PMOS passes a low level into a stack node. Eight nor2_2 at A = 1, B = 0 on a 20.8 um footer miss their transient by about 10 mV at tt and ss with exact quasi-static tables, because about 13 % of the capacitance follows only below about 10 kHz.

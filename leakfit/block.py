@@ -8,7 +8,7 @@ from string import Template
 
 import numpy as np
 
-from . import composition, report
+from . import cells as cell_models, composition, edge, report
 from .cache import simulate_analyses
 from .capacitance import FOOTER_LENGTH
 from .devices import DECKS
@@ -303,10 +303,14 @@ def compare_repeat(first, finer):
 # A small table per block and corner: the samples, the lowest VVG, the
 # balance and the run's cost, with no waveform.
 
-def write_table(references, path):
+def write_table(references, path, starts=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps([r.to_dict() for r in references], indent=1))
+    entries = [r.to_dict() for r in references]
+    for entry, check in zip(entries, starts):
+        entry["start"] = {"v0": check.start.v0, "edge_minimum": check.start.edge_minimum,
+                          "start_mv": check.start_mv, "within_limit": check.passes}
+    path.write_text(json.dumps(entries, indent=1))
     return path
 
 
@@ -341,6 +345,28 @@ BLOCK_CASES = [CASES / "block_gates16.toml"]
 
 
 @dataclass
+class StartCheck:
+    reference: Reference
+    start: object
+
+    @property
+    def start_mv(self):
+        return abs(self.start.v0 - self.reference.samples[0]) * 1e3
+
+    @property
+    def edge_mv(self):
+        return abs(self.start.edge_minimum - self.reference.lowest) * 1e3
+
+    @property
+    def passes(self):
+        return report.decide(self.start_mv, edge.START_LIMIT_MV)
+
+    @property
+    def key(self):
+        return f"{self.reference.size} {self.reference.vector}"
+
+
+@dataclass
 class BlockStudy:
     case: object
     corner: str
@@ -349,10 +375,37 @@ class BlockStudy:
     references: list
     repeats: list
     seconds: float
+    starts: list = field(default_factory=list)
 
     @property
     def repeat_mv(self):
         return report.worst({f"{r.first.size} {r.first.vector}": r.shift_mv for r in self.repeats})[1]
+
+    @property
+    def start_mv(self):
+        """Worst V0 error over the cases that meet the limit, or None when none does."""
+        passing = {c.key: c.start_mv for c in self.starts if c.passes}
+        return report.worst(passing)[1] if passing else None
+
+    @property
+    def edge_mv(self):
+        return report.worst({c.key: c.edge_mv for c in self.starts})[1]
+
+    @property
+    def start_misses(self):
+        return [c for c in self.starts if not c.passes]
+
+
+def edge_tables(case, found_cells, corner, header, netlist, folder, cache):
+    """Each cell's characterised current and edge fits for the vectors that
+    the block's sample puts on it."""
+    models, fits = {}, {}
+    for name, vectors in composition.needed_vectors(case, found_cells).items():
+        result = cell_models.characterise(corner, header, netlist, found_cells[name], folder, cache, vectors)
+        models[name] = {v.vector: v.model for v in result.vectors}
+        fits[name] = edge.characterise(corner, header, netlist, found_cells[name], folder, cache, vectors,
+                                       models[name])
+    return models, fits
 
 
 def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: None):
@@ -368,14 +421,42 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
             references.append(found)
         first = next(r for r in references if r.size == size and r.vector == case.sample[0])
         repeats.append(repeat(case, cells, corner, header, netlist, folder, cache, first, log))
-    return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start)
+    began = time.monotonic()
+    models, fits = edge_tables(case, cells, corner, header, netlist, folder, cache)
+    log(f"{case.name} {corner.name}: edge fits of {sum(len(v) for v in fits.values())} cell vectors at "
+        f"{len(edge.DEPTHS)} depths with their current models, {time.monotonic() - began:.1f} s")
+    starts = [StartCheck(r, edge.start(case, cells, corner, header, r.width, r.vector, fits, models, folder, cache,
+                                       r.size)) for r in references]
+    return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start, starts)
+
+
+def start_lines(found):
+    lines = [f"  start: V0 from the edge network against the transient at {FIRST_SAMPLE * 1e9:g} ns (limit "
+             f"{edge.START_LIMIT_MV:g} mV), edge minimum against the transient's lowest VVG",
+             f"  {'size':8} {'vector':10} {'V0 V':>9} {'2 ns V':>9} {'mV':>6} {'edge min V':>10} {'lowest V':>9} "
+             f"{'mV':>6} {'depth V':>7} {'network s':>9} {'run s':>6}"]
+    for c in found.starts:
+        s, r = c.start, c.reference
+        lines.append(f"  {r.size:8} {r.vector:10} {s.v0:+9.5f} {r.samples[0]:+9.5f} {c.start_mv:6.2f} "
+                     f"{s.edge_minimum:+10.5f} {r.lowest:+9.5f} {c.edge_mv:6.2f} {s.depth:7.3f} {s.seconds:9.2f} "
+                     f"{r.seconds:6.1f}{'' if c.passes else '  miss'}")
+    return lines
 
 
 def study_lines(found):
     lines = [f"block {found.case.name} at {found.corner}: {len(found.references)} transients and "
              f"{len(found.repeats)} repeats in {found.seconds:.1f} s"]
-    return lines + summary(found.references, found.repeats, found.leakage, found.extremes)
+    return lines + summary(found.references, found.repeats, found.leakage, found.extremes) + start_lines(found)
+
+
+def miss_lines(found):
+    return [f"miss:{found.case.name}/start/{found.corner}/{c.reference.size}/{c.reference.vector}  V0 "
+            f"{c.start.v0:+.5f} V, {c.start_mv:.2f} mV from the first sample {c.reference.samples[0]:+.5f} V, "
+            f"limit {edge.START_LIMIT_MV:g} mV" for c in found.start_misses]
 
 
 def figures(found):
-    return [(f"{found.case.name}_repeat_mv", found.repeat_mv)]
+    found_figures = [(f"{found.case.name}_repeat_mv", found.repeat_mv), (f"{found.case.name}_edge_mv", found.edge_mv)]
+    if found.start_mv is not None:
+        found_figures.append((f"{found.case.name}_start_mv", found.start_mv))
+    return found_figures

@@ -274,7 +274,8 @@ def corner_job(arguments):
                 f"{time.monotonic() - start:.1f} s")
         studied = block.study(case, characterised, corner, header, combined, run, cache, say)
         lines += block.study_lines(studied)
-        block.write_table(studied.references, folder / "blocks" / f"{case.name}.json")
+        block.write_table(studied.references, folder / "blocks" / f"{case.name}.json", studied.starts)
+        misses += block.miss_lines(studied)
         say(f"block {case.name}: {len(studied.references)} transients, {time.monotonic() - start:.1f} s")
     lines.append(f"corner {corner.name} done in {time.monotonic() - start:.1f} s")
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
@@ -399,7 +400,7 @@ def bench_block(log):
     figures = []
     for case in block_cases(characterised):
         found = block.study(case, characterised, corner, header, netlist, folder, cache, log)
-        for line in block.study_lines(found):
+        for line in block.study_lines(found) + block.miss_lines(found):
             log(line)
         figures += block.figures(found)
     log(f"block bench {corner.name}: {time.monotonic() - start:.1f} s wall")

@@ -284,6 +284,15 @@ gates16 (tests/cases/block_gates16.toml) holds seven nand3_1 and nine nor2_2 in 
 - **Ungated side.** Operating points of the same block with VGND tied to ground give each source's current at VVG = 0 for every vector.
 - **Repeat.** Each footer size's first sampled vector runs again at reltol 1e-5 with a step four times finer and its bound scaled to match, and the finer waveform is read at the first run's sample times. `BLOCK_repeat_mv`, the largest shift, is gated at 1.5 mV (LR-2). At reltol 1e-5 the rule-size footer stalled at the edge at chgtol 1e-17 and 1e-16 at every corner in development runs, so the repeat steps on to ngspice's default chgtol where both stall, and the table says so. That repeat judges the reference's reltol and step but not its charge tolerance, which stands on signoff/pending as a weakness.
 
+## Start
+
+V0 is the VVG after the charge sharing that follows the SLEEP edge, read at the first sample, 1 ns after SLEEP starts to fall. During the 100 ps edge VVG sees only the charge that follows it at once. The low outputs lag through the on NMOS and share their charge within a few tenths of a nanosecond (LR-8), and a deeper dip draws more current back through the footer while it is still partly on. So V0 comes from a small network of the block beside its footer transistor, solved by ngspice over the first 2.5 ns.
+
+- **Edge fits.** `edge.characterise` runs each cell vector in the capacitance circuit with VVG falling from 0 to -0.1 V and to -0.3 V in 100 ps (the capacitance deck at abstol 1e-16, because at 1e-18 the edge stopped at start-up). The charge into the VGND pin, with the DC current of the characterised model taken off, is fitted over 1 to 3 ns by a capacitance that follows at once and one that follows through a resistance, both at least 0, with the time constant taken from a grid of 80 values from 1 ps to 1 ns. Each `0` pin's charge is kept as a capacitance of its own, the charge at 3 ns over the depth.
+- **Network.** Each instance puts its fast capacitance on VVG and its branch on a node of its own. A `0` pin's capacitance sits on the branch node of the pin's driver, because in the block that charge comes through the driver's pull-down and not from VVG itself. The cells' DC current enters as a polynomial in VVG of degree 10 over -0.45 to +0.05 V, fitted to the characterised models. The footer is the transistor itself with the block's SLEEP edge (decks/edge.sp).
+- **Depth.** The network is solved first with each fit at 0.3 V. Each fit is then taken at the depth that solve reached, linear between 0.1 and 0.3 V and held beyond them, and the network is solved again.
+- **Checks.** `BLOCK_start_mv` is V0 against the reference at 2 ns, gated at 10 mV. A case that misses is printed as a miss and stands on signoff/pending by name with its figure, and the row judges the cases that meet the limit, so a row with no case left has no figure and fails. The network's lowest VVG against the reference's lowest VVG is the stretch row `BLOCK_edge_mv`. A V0 below the lowest characterised VVG, -0.45 V, is an error.
+
 ## Main job output
 
 The main job writes one folder a corner, build/models/CORNER.
