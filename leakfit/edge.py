@@ -1,5 +1,4 @@
 import math
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -234,14 +233,17 @@ def solve(found, corner, header, width, path, cache):
 
 
 def start(case, found_cells, corner, header, width, vector, fits, models, folder, cache, name):
-    began = time.monotonic()
+    """V0 and the edge minimum of one block, footer size and vector. Its
+    seconds are the two solves' own wall time, which the cache keeps."""
     depth = max(DEPTHS)
+    seconds = 0.0
     for attempt in range(2):
         found = network(case, found_cells, vector, fits, models, depth)
         path = Path(folder) / f"{case.name}_{name}_{vector}_edge_{attempt}.sp"
-        v0, minimum, when, _ = solve(found, corner, header, width, path, cache)
+        v0, minimum, when, spent = solve(found, corner, header, width, path, cache)
+        seconds += spent
         depth = -v0
     if not (math.isfinite(v0) and v0 >= LOWEST_VVG):
         raise ValueError(f"block {case.name} {name} {vector} at {corner.name}: V0 {v0:+.4f} V lies below the "
                          f"lowest VVG {LOWEST_VVG:g} V")
-    return Start(v0, minimum, when, found.depth, time.monotonic() - began)
+    return Start(v0, minimum, when, found.depth, seconds)

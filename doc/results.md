@@ -1,6 +1,6 @@
 # Results
 
-These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables, capacitance, footer and block reference at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
+These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables, capacitance, footer, block reference and start at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
 
 | run | command | gives |
 |---|---|---|
@@ -27,6 +27,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | F | `signoff run signoff/leakfit.toml` on commit 72b5c7f, on a cache that held the device, cell and tt block runs, on an 8-core machine beside run Z | the footer and block figures and the repeat shifts |
 | Z | `python3 -m leakfit run` on commit 72b5c7f, three workers, beside run F | the cells with the `L` vectors that gates16 needs |
 | I | `.ci/run` on a clean clone of commit 985f385 with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine | the CI wall time, each bench's wall time per corner and each block transient's wall time |
+| O | `signoff sim signoff/leakfit.toml block` on commit 9fadbdf, on the cache of runs F and I and of development runs of the edge fits | V0 and the edge minimum against the references |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
@@ -306,6 +307,26 @@ The repeat of each size's first vector (01001000) at reltol 1e-5 and a step four
 `gates16_repeat_mv` is gated at 1.5 mV. The largest shift is 0.976 mV, at ss.
 
 Run I ran each transient from an empty cache on two cores. A reference transient of gates16 took 5.2 to 9.5 s for about 10,070 steps, and a repeat 21.5 to 28.8 s for about 40,060. The block bench took 204, 193 and 175 s at tt, ss and ff, with the leakage survey of 256 operating points and the runs that stalled before their rerun. The footer bench took 9 to 10 s a corner.
+
+## Start
+
+Run O solves gates16's edge network beside its footer for every size, vector and corner and reads V0 at 2 ns against the reference's first sample, and the network's lowest VVG against the reference's lowest VVG. The references are those of run F.
+
+| size | corner | V0 from the network, V | V0 apart, mV | edge minimum apart, mV | misses (10 mV) |
+|---|---|---|---|---|---|
+| 37.05 um | tt | -0.267 to -0.218 | 3.32 to 5.00 | 2.97 to 7.94 | none |
+| 37.05 um | ss | -0.252 to -0.201 | 3.14 to 4.09 | 3.52 to 7.74 | none |
+| 37.05 um | ff | -0.281 to -0.229 | 4.63 to 11.41 | 0.88 to 12.21 | 10111111 (10.20), 10011101 (11.41), 00100100 (11.36) |
+| 9.2625 um | tt | -0.103 to -0.077 | 0.68 to 1.39 | 2.48 to 5.32 | none |
+| 9.2625 um | ss | -0.086 to -0.066 | 0.25 to 0.69 | 2.74 to 5.56 | none |
+| 9.2625 um | ff | -0.1125 to -0.086 | 0.24 to 1.71 | 2.41 to 5.90 | none |
+
+- The network's V0 lies below the reference's first sample in every rule-size case, by 3.1 to 11.4 mV. At tt and ss its edge minimum lies above the reference's, and on the three ff misses below it.
+- `gates16_start_mv`, the worst case that meets the limit, reads 5.00, 4.09 and 5.99 mV at tt, ss and ff. The three ff misses stand on signoff/pending by name with their figures.
+- A probe (run U) that fitted each cell's whole charge, its `0` pins' charge included, and put it all on VVG, put V0 15.2 mV below the reference and the edge minimum 15.4 mV above it (tt, 37.05 um, 01001000). The same case reads 4.70 and 6.85 mV with the pins on their drivers' branches. A per-instance reading of that reference's VGND currents (run U) found the cells holding 5.9 fC less than their quasi-static charge at the end of the edge and 0.17 fC less at 2 ns, out of 25.7 fC.
+- `tests/test_edge.py::test_edge_network_of_one_vector_against_the_cell_at_another_depth` holds nand3_1 111's fits at 0.1 and 0.3 V, read at 0.2 V, against a direct run of the cell at 0.2 V, within 3 % at the end of the edge.
+
+**Cost.** A corner's edge fits took 23 s from an empty cache in a development run at tt (the current models and two 3 ns runs of each of the 19 cell vectors that gates16's sample needs) and about 4 s from the cache in run O. Each start then takes two network solves, 0.8 to 1.7 s together, against 5.2 to 9.5 s for the reference transient it replaces (run I).
 
 ## Second simulation
 
