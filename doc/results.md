@@ -27,7 +27,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | F | `signoff run signoff/leakfit.toml` on commit 72b5c7f, on a cache that held the device, cell and tt block runs, on an 8-core machine beside run Z | the footer and block figures and the repeat shifts |
 | Z | `python3 -m leakfit run` on commit 72b5c7f, three workers, beside run F | the cells with the `L` vectors that gates16 needs |
 | I | `.ci/run` on a clean clone of commit 985f385 with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine | the CI wall time, each bench's wall time per corner and each block transient's wall time |
-| O | `signoff sim signoff/leakfit.toml block` on commit 9fadbdf, on the cache of runs F and I and of development runs of the edge fits | V0 and the edge minimum against the references |
+| O | `signoff sim signoff/leakfit.toml block` on commits 9fadbdf and ac8a2d9, on the cache of runs F and I and of development runs of the edge fits | V0 and the edge minimum against the references, and the network solves' wall time |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
@@ -326,7 +326,7 @@ Run O solves gates16's edge network beside its footer for every size, vector and
 - A probe (run U) that fitted each cell's whole charge, its `0` pins' charge included, and put it all on VVG, put V0 15.2 mV below the reference and the edge minimum 15.4 mV above it (tt, 37.05 um, 01001000). The same case reads 4.70 and 6.85 mV with the pins on their drivers' branches. A per-instance reading of that reference's VGND currents (run U) found the cells holding 5.9 fC less than their quasi-static charge at the end of the edge and 0.17 fC less at 2 ns, out of 25.7 fC.
 - `tests/test_edge.py::test_edge_network_of_one_vector_against_the_cell_at_another_depth` holds nand3_1 111's fits at 0.1 and 0.3 V, read at 0.2 V, against a direct run of the cell at 0.2 V, within 3 % at the end of the edge.
 
-**Cost.** A corner's edge fits took 23 s from an empty cache in a development run at tt (the current models and two 3 ns runs of each of the 19 cell vectors that gates16's sample needs) and about 4 s from the cache in run O. Each start then takes two network solves, 0.8 to 1.7 s together, against 5.2 to 9.5 s for the reference transient it replaces (run I).
+**Cost.** A corner's edge fits took 23 s from an empty cache in a development run at tt (the current models and two 3 ns runs of each of the 19 cell vectors that gates16's sample needs) and about 4 s from the cache in run O. Each start then takes two network solves, 0.26 to 0.41 s together inside ngspice (run O, which keeps each solve's own wall time with its cached run) and 0.8 to 1.7 s with the network's set-up and the decks' loads in the development run, against 5.2 to 9.5 s for the reference transient it replaces (run I).
 
 ## Second simulation
 
