@@ -12,12 +12,10 @@ from . import cells as cell_models, composition, edge, report
 from .cache import simulate_analyses
 from .capacitance import FOOTER_LENGTH
 from .devices import DECKS
+from .footer import EDGE_END, EDGE_START, READ_TIME as FIRST_SAMPLE
 from .ngspice import NgspiceError, StallError, Sweep, Transient
 
-# SLEEP EDGE AND SAMPLES
-EDGE_START = 1e-9
-EDGE_END = 1.1e-9
-FIRST_SAMPLE = EDGE_START + 1e-9
+# SAMPLES
 SAMPLE_COUNT = 18
 EARLY_TIME = 1e-6
 SETTLE_MV = 1.0

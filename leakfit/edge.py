@@ -10,6 +10,7 @@ from . import capacitance, cells, composition
 from .cache import simulate_analyses
 from .capacitance import FOOTER_LENGTH
 from .devices import DECKS, LOWEST_VVG
+from .footer import EDGE_END, EDGE_START, READ_TIME as FIRST_SAMPLE
 from .ngspice import Transient
 
 # EDGE CHARACTERISATION
@@ -19,8 +20,6 @@ from .ngspice import Transient
 # a resistance. Each 0 pin's charge is kept apart as a capacitance, because in
 # a block that charge comes through the pin's driver and not from VVG itself.
 DEPTHS = (0.1, 0.3)
-EDGE_START = 1e-9
-EDGE_END = 1.1e-9
 EDGE_STOP = 3e-9
 EDGE_STEP = 1e-12
 FIT_POINTS = 201
@@ -31,15 +30,15 @@ TAU_GRID = np.geomspace(1e-12, 1e-9, 80)
 ABSTOL = 1e-16
 
 # NETWORK SOLVE
-# The block's reduced network beside its footer, run to 1 ns past the first
-# sample. ngspice's default chgtol, as for the footer-alone decks.
+# The block's reduced network beside its footer, run half a nanosecond past
+# the first sample, at ngspice's default chgtol as the footer-alone decks.
 SOLVE_STOP = 2.5e-9
 SOLVE_STEP = 1e-12
 SOLVE_ABSTOL = 1e-14
-FIRST_SAMPLE = EDGE_START + 1e-9
 LEAK_DEGREE = 10
 LEAK_POINTS = 201
 LEAK_TOP = 0.05
+LEAK_SHARE = 0.01
 START_LIMIT_MV = 10.0
 
 
@@ -187,6 +186,11 @@ def network(case, found_cells, vector, fits, models, depth):
     for instance in case.instances:
         total += models[instance.cell][per_instance[instance.name]].current(grid)
     leak = np.polyfit(grid, total, LEAK_DEGREE)
+    miss = float(np.max(np.abs(np.polyval(leak, grid) - total)))
+    scale = float(np.max(np.abs(total)))
+    if not (scale > 0 and miss <= LEAK_SHARE * scale):
+        raise ValueError(f"block {case.name} at {vector}: the cells' current misses its polynomial by "
+                         f"{miss:.3g} A of {scale:.3g} A, more than {LEAK_SHARE:.0%}")
     fast = sum(fit.fast for fit in chosen.values())
     return Network(fast, branches, [float(c) for c in leak], depth)
 

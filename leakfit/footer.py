@@ -31,11 +31,13 @@ KICK_LIMIT_MV = 3.0
 CHARGE_UNIT = "fC"
 LOAD_UNIT = "fF"
 
-# SLEEP falls from VDD to 0 V over EDGE_START to EDGE_END, and VVG is read at
-# READ_TIME, all in seconds.
+# SLEEP EDGE
+# SLEEP falls from VDD to 0 V between EDGE_START and EDGE_END, and the first
+# sample of every block, the kick and V0 is read 1 ns after it starts to fall.
+# The block reference and the edge network take these times from here.
 EDGE_START = 1e-9
 EDGE_END = 1.1e-9
-READ_TIME = 2e-9
+READ_TIME = EDGE_START + 1e-9
 
 # The kick runs keep ngspice's default chgtol, because a smaller one makes
 # them crawl at the SLEEP edge (chgtol = 1e-17 stopped three of four footer

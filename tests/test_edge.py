@@ -93,6 +93,15 @@ def test_zero_pin_charge_sits_on_its_driver_branch(found_cells):
     assert np.polyval(found.leak, 0.2) == pytest.approx(2e-12, rel=1e-6)
 
 
+def test_current_that_its_polynomial_cannot_hold_fails(found_cells):
+    case = composition.load_case(CASES / "block_pair.toml", found_cells)
+    fits, models = pair_tables(found_cells, [("sky130_fd_sc_hd__nand3_1", "111"), ("sky130_fd_sc_hd__nor2_2", "0L")])
+    models["sky130_fd_sc_hd__nor2_2"]["0L"] = PiecewiseModel([Piece(-0.45, -0.2, 1e-12, 0.0, "linear"),
+                                                              Piece(-0.2, 1.8, 1e-9, 0.0, "linear")])
+    with pytest.raises(ValueError, match="misses its polynomial"):
+        edge.network(case, found_cells, "1110", fits, models, 0.3)
+
+
 # START CHECK
 
 def check(start_mv, size="rule", vector="1110"):
