@@ -131,6 +131,8 @@ The cells also carry the `L` vectors that gates16's sample needs, seven of nand3
 
 So nand3_1 LL1 sets the cell's worst figure at ss, 4.106 % against 1.28 % on the 0/1 vectors, and LLL sets it at ff. Each of these worst points lies within 20 mV of 0 V, where these vectors carry their smallest currents (0.4 pA for LL1 at ss).
 
+The `L` vectors also hold slow nodes. In the two-core CI run of commit e723dc5, nand3_1 LLL at ff kept 19.8 % of its capacitance out of the 100 MHz column at 0 V and 32.0 % at -0.256 V, and L1L 10.5 % and 23.9 %, so `nand3_1_cap_slow_pct` reads 29.7 to 32.0 % where the 0/1 vectors gave at most 17 %. The nor2_2 vector with the highest current at VVG = 0 at ff is now L1, and its fast ramp lags the table by 62.4 %.
+
 - The nand3_1 vectors with a single high input, and 000, change sign near VVG = 0. Their error floor is 1 % of a small I(0), so they set the cell's worst figure. On the plan's 25 mV grid, nand3_1 001 read 407 % at 13 mV (a development run at tt before commit aedb946). The 1 mV grid and lines for pieces steeper than 100 /V hold it to 1 %.
 - At ff the pin currents at VVG = 0 are 3 to 31 times those at tt (nand3_1 111 reads 1406 pA).
 - A cell that misses is no longer written. No cell missed at any corner in run M.
