@@ -165,7 +165,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - LR-14
      - chgtol 1e-17 stalled 4 of 27 block transients in a second run of the review's references, just after the SLEEP edge and with no error line. At 1e-16 they completed.
      - serious
-     - A reference run that the stall rule stops before the first sample runs once more at 1e-16, and the table names the setting. gates16 stalled this way on its rule-size footer at tt and ss in development runs.
+     - A reference run that the stall rule stops before the first sample runs once more at 1e-16, and the table names the setting. gates16 stalled this way in 13 of its 21 rule-size runs (run F in the Results note).
      - ``tests/test_block.py::test_run_that_stalls_at_the_edge_runs_again_at_the_looser_tolerance``, ``::test_stall_after_the_first_sample_is_not_run_again`` and ``::test_second_stall_at_the_looser_tolerance_fails``, and the chgtol column of the block bench's table.
    * - RV-1
      - A bound on accepted steps alone, sized for about 10,040 steps, reaches a stalled c499 run only after about two hours, and the repeat at a step four times finer needs about 40,000 steps.
@@ -278,12 +278,12 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - A grid interval whose mid-point misses is cut into eight and read again, up to four times. One still missing at 2 uV whose mid-point reads as one of its ends holds a step, and the table keeps both sides of it. The report gives each step's jump and its charge error, below 1e-5 fC in run Y. A mid-point that reads as neither end stays a miss.
      - ``tests/test_capacitance.py::test_tabulation_holds_its_mid_points_and_keeps_a_jump_as_a_step``, ``::test_tabulation_that_cannot_hold_a_wiggle_misses`` and ``::test_footer_drain_at_tt``.
    * - R-15
-     - A transient paused by a ``stop after`` breakpoint and resumed failed with "Too many iterations without convergence" at 14 us on gates16 at tt, where the same run straight through completed in 10,061 steps. A stall rule checked between paused stretches would fail good runs.
+     - A transient paused by a ``stop after`` breakpoint and resumed failed with "Too many iterations without convergence" at 14 us on gates16 at tt, where the same run straight through completed in 10,061 steps (probes of the runner before commit 72b5c7f, not kept). A stall rule checked between paused stretches would fail good runs.
      - serious
      - Transients run in ngspice's background thread, the runner counts the accepted points that ngspice hands over and halts a run only to fail it, and never resumes one. ngspice hands over no point to a caller that gives no init callback, so the session gives one.
      - ``tests/test_block.py`` (stall rule and step bound on live runs) and ``tests/test_capacitance.py::test_real_transient_over_its_cap_fails_and_clears_its_breakpoint``.
    * - R-16
-     - The repeat of gates16's first vector at reltol 1e-5 stalled at the SLEEP edge at chgtol 1e-17 and at 1e-16 on the rule-size footer at every corner in development runs, and ran at ngspice's default of 1e-14.
+     - The repeat of gates16's first vector at reltol 1e-5 stalled at the SLEEP edge at chgtol 1e-17 and at 1e-16 on both footer sizes at every corner (run F in the Results note), and ran at ngspice's default of 1e-14.
      - moderate
-     - The repeat steps on to the default where both stall, and the table names the setting, so that repeat judges reltol and step but not the charge tolerance. Footers drawn as eight parallel devices stalled the same way at 1e-17. The weakness stands on signoff/pending.
+     - The repeat steps on to the default where both stall, and the table names the setting, so that repeat judges reltol and step but not the charge tolerance. Footers drawn as eight parallel devices stalled the same way at 1e-17 (run U). The weakness stands on signoff/pending.
      - ``tests/test_block.py::test_repeat_may_fall_back_to_the_default_tolerance``, ``weak:repeat-chgtol``.

@@ -305,9 +305,11 @@ def write_table(references, path, starts=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     entries = [r.to_dict() for r in references]
+    # A start that misses is reported on the miss list, not written as a result.
     for entry, check in zip(entries, starts):
-        entry["start"] = {"v0": check.start.v0, "edge_minimum": check.start.edge_minimum,
-                          "start_mv": check.start_mv, "within_limit": check.passes}
+        if check.passes:
+            entry["start"] = {"v0": check.start.v0, "edge_minimum": check.start.edge_minimum,
+                              "start_mv": check.start_mv}
     path.write_text(json.dumps(entries, indent=1))
     return path
 
@@ -394,19 +396,24 @@ class BlockStudy:
         return [c for c in self.starts if not c.passes]
 
 
-def edge_tables(case, found_cells, corner, header, netlist, folder, cache):
+def edge_tables(case, found_cells, corner, header, netlist, folder, cache, known=None):
     """Each cell's characterised current and edge fits for the vectors that
-    the block's sample puts on it."""
+    the block's sample puts on it. Current models already characterised
+    come in as known, by cell and vector, and are not measured again."""
     models, fits = {}, {}
+    known = known or {}
     for name, vectors in composition.needed_vectors(case, found_cells).items():
-        result = cell_models.characterise(corner, header, netlist, found_cells[name], folder, cache, vectors)
-        models[name] = {v.vector: v.model for v in result.vectors}
+        if all(v in known.get(name, {}) for v in vectors):
+            models[name] = {v: known[name][v] for v in vectors}
+        else:
+            result = cell_models.characterise(corner, header, netlist, found_cells[name], folder, cache, vectors)
+            models[name] = {v.vector: v.model for v in result.vectors}
         fits[name] = edge.characterise(corner, header, netlist, found_cells[name], folder, cache, vectors,
                                        models[name])
     return models, fits
 
 
-def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: None):
+def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: None, known=None):
     start = time.monotonic()
     leakage = survey(case, cells, corner, header, netlist, folder, cache)
     sampled = check_sample(case, leakage, corner.name)
@@ -420,7 +427,7 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
         first = next(r for r in references if r.size == size and r.vector == case.sample[0])
         repeats.append(repeat(case, cells, corner, header, netlist, folder, cache, first, log))
     began = time.monotonic()
-    models, fits = edge_tables(case, cells, corner, header, netlist, folder, cache)
+    models, fits = edge_tables(case, cells, corner, header, netlist, folder, cache, known)
     log(f"{case.name} {corner.name}: edge fits of {sum(len(v) for v in fits.values())} cell vectors at "
         f"{len(edge.DEPTHS)} depths with their current models, {time.monotonic() - began:.1f} s")
     starts = [StartCheck(r, edge.start(case, cells, corner, header, r.width, r.vector, fits, models, folder, cache,

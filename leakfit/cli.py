@@ -250,11 +250,13 @@ def corner_job(arguments):
     say(f"junction and GIDL tables measured, {time.monotonic() - start:.1f} s")
     models = structural_models(results)
     cases = block_cases(characterised)
+    current_models = {}
     for name, cell in characterised.items():
         netlist = Path(netlists) / f"{name}.spice"
         study = study_cell(corner, header, netlist, cell, run, cache, models, tables,
                            cell_vectors(cell, cases, characterised))
         result = study.result
+        current_models[name] = {v.vector: v.model for v in result.vectors}
         say(f"cell {cell.short_name}: worst {result.worst_pct:.3f} %, {time.monotonic() - start:.1f} s")
         lines += cell_lines(study)
         tables_written, left_out = capacitance.written(study.capacitance)
@@ -272,7 +274,7 @@ def corner_job(arguments):
             misses += write_footer(folder / "footer" / f"{case.name}_{size}.json", case, size, found, corner)
             say(f"footer {case.name} {size}: worst {found.current.worst_pct:.3f} %, "
                 f"{time.monotonic() - start:.1f} s")
-        studied = block.study(case, characterised, corner, header, combined, run, cache, say)
+        studied = block.study(case, characterised, corner, header, combined, run, cache, say, current_models)
         lines += block.study_lines(studied)
         block.write_table(studied.references, folder / "blocks" / f"{case.name}.json", studied.starts)
         misses += block.miss_lines(studied)

@@ -164,3 +164,13 @@ def test_edge_network_of_one_vector_against_the_cell_at_another_depth(found_cell
                  + network.branch * edge.lagged(network.tau, np.array([edge.EDGE_END]), 0.2)[0])
     assert direct < 0
     assert predicted == pytest.approx(direct, rel=0.03), f"network {predicted:.4e} C, cell {direct:.4e} C"
+
+
+def test_known_current_models_are_not_measured_again(found_cells, tt, tmp_path, monkeypatch):
+    case = composition.load_case(CASES / "block_pair.toml", found_cells)
+    _, models = pair_tables(found_cells, [("sky130_fd_sc_hd__nand3_1", "111"), ("sky130_fd_sc_hd__nor2_2", "0L")])
+    monkeypatch.setattr(block.cell_models, "characterise", lambda *a: pytest.fail("measured again"))
+    monkeypatch.setattr(edge, "characterise", lambda corner, header, netlist, cell, folder, cache, vectors, given:
+                        {v: given[v] for v in vectors})
+    found, _ = block.edge_tables(case, found_cells, tt[0], tt[1], "cells.spice", tmp_path, None, models)
+    assert found == models

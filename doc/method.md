@@ -259,7 +259,7 @@ The footer is an nfet_g5v0d10v5 with L = 0.5 um, drawn as one device with no dif
 - **Current.** `footer.characterise` sweeps VVG on the cells' 1 mV grid from -0.45 V to VDD - 4 vT (decks/footer.sp), so the reverse branch below 0 V, where source and drain exchange, is measured and not extrapolated (DR-4). The model is a piecewise two-parameter model like a cell's. It is judged at the grid's mid-points and 16 seeded points, on both sides of 0 V, and `footer_BLOCK_SIZE_worst_pct` is gated at 5 %. The footer carries no current at VVG = 0, so its error floor is 1 % of its current one step above 0 V.
 - **Drain.** `capacitance.footer_drain` gives the drain table by the cells' AC runs, fine at 0 V, where it nearly doubles across a millivolt (RV-10).
 - **Kick.** `footer.kick_table` runs the footer alone on 16 linear loads from 20 to 320 fF with the block's SLEEP edge (VDD to 0 from 1 to 1.1 ns) and tabulates the charge that the edge draws out of the load, read 1 ns after SLEEP starts to fall. One circuit a width and corner holds the footer, and each load is set by `alter`.
-  - These decks keep ngspice's default chgtol and a 1 ps step, as the architecture's notes on ngspice runs ask, with abstol 1e-14, because at 1e-16 the 37.05 um footer stopped at start-up on one load at tt.
+  - These decks keep ngspice's default chgtol and a 1 ps step, as the architecture's notes on ngspice runs ask, with abstol 1e-14, because at 1e-16 the 37.05 um footer stopped at start-up on one load at tt (run U in the Results note).
   - The charge approaches a limit on large loads, so between loads the lookup is linear in 1/Q against 1/C. Beyond the axis it holds the end value, so a load read in the wrong unit gives a small kick and not an exception (RV-5).
   - Floating-drain transients at 20, 40 and 80 fF check the table's VVG, -Q(C)/C, and `footer_BLOCK_SIZE_kick_mv` is gated at 3 mV (DR-5).
 
@@ -282,7 +282,7 @@ gates16 (tests/cases/block_gates16.toml) holds seven nand3_1 and nine nor2_2 in 
 - **End point.** The DC balance is an operating point of the same deck with SLEEP held low by an offset source. A completed gmin or source stepping is kept and a fallback refused, as everywhere (LR-12). The settle time is the time from which VVG stays within 1 mV of the balance to the end of the run (LR-3). A run that does not settle runs again four times longer, from 1 ms, at most three times in all.
 - **Table.** Per block, size, vector and corner we keep 18 samples log-spaced from 2 ns (1 ns after SLEEP starts to fall) to the settle time, the lowest VVG after the edge, the balance, the step count, the setting and the wall time. The charge each supply source delivered from the start of the run is kept at every sample and at 1 us, with VPWR and VPB together and each input source apart, for the Es check (RV-8). The main job writes the table as build/models/CORNER/blocks/BLOCK.json, with no waveform.
 - **Ungated side.** Operating points of the same block with VGND tied to ground give each source's current at VVG = 0 for every vector.
-- **Repeat.** Each footer size's first sampled vector runs again at reltol 1e-5 with a step four times finer and its bound scaled to match, and the finer waveform is read at the first run's sample times. `BLOCK_repeat_mv`, the largest shift, is gated at 1.5 mV (LR-2). At reltol 1e-5 the rule-size footer stalled at the edge at chgtol 1e-17 and 1e-16 at every corner in development runs, so the repeat steps on to ngspice's default chgtol where both stall, and the table says so. That repeat judges the reference's reltol and step but not its charge tolerance, which stands on signoff/pending as a weakness.
+- **Repeat.** Each footer size's first sampled vector runs again at reltol 1e-5 with a step four times finer and its bound scaled to match, and the finer waveform is read at the first run's sample times. `BLOCK_repeat_mv`, the largest shift, is gated at 1.5 mV (LR-2). At reltol 1e-5 the first vector stalled at the edge at chgtol 1e-17 and 1e-16 on both footer sizes at every corner (run F in the Results note), so the repeat steps on to ngspice's default chgtol where both stall, and the table says so. That repeat judges the reference's reltol and step but not its charge tolerance, which stands on signoff/pending as a weakness.
 
 ## Start
 
