@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, and rows R-1 to R-16 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, and rows R-1 to R-17 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -55,13 +55,13 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-9
      - With the footer dropped from the solver the net current stays positive, brentq finds no root and raises, which signoff counts as a crash, not a catch.
      - serious
-     - V_stop is VDD - 4 vT where the net current is still positive there. Not built yet.
-     - Not built yet: ``unbuilt:solver``.
+     - V_stop is VDD - 4 vT where the net current is still positive there, and no root is claimed. With the footer dropped on gates16 the cells' pin current still crosses zero at a few hundred millivolts, where its junction current takes over, so the planted fault finds a root far above the balance and fails on a value.
+     - ``tests/test_solver.py::test_footer_dropped_stops_at_the_top_with_a_value`` and the planted fault ``solver_footer_dropped`` on the row ``gates16_worst_mv``.
    * - DR-10
      - Once VVG settles the footer carries most of the cells' current, so the paper's saved energy, which assumes a footer that does not leak, reads high, by a fifth at ff and several times at tt and ss.
      - serious
-     - Es counts the cells' current that the footer still passes, in closed form per region. The paper's form is a study figure. Not built yet.
-     - Not built yet: ``unbuilt:es``.
+     - Es counts the current that the supply still delivers, in closed form per region. The paper's equation 21 is the study row ``BLOCK_es_paper_pct``, on gates16 8.6 to 92 % high at the settle time and 145 to 364 % off at 1 us (run BS in the Results note).
+     - Block rows ``gates16_es_pct`` and ``gates16_es_paper_pct``, ``tests/test_solver.py::test_equation_21_agrees_where_the_footer_carries_nothing`` (the hand case with no footer current, where both forms agree).
    * - DR-11
      - One circuit per corner holding every device and cell makes each DC point so slow that the device fits alone pass signoff's time limit for a bench.
      - serious
@@ -75,13 +75,13 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-13
      - Near steady state a 5 % current error moves the steady VVG by more than the 10 mV bound, so the block row could pass only by cancellation.
      - serious
-     - The solver uses the characterised model, whose pieces hold the fine grid to 1 %. The structural model goes through the solver as a study. Not built yet.
-     - Not built yet: ``unbuilt:solver``.
+     - The solver uses the characterised model, whose pieces hold the fine grid to 1 %. The structural level cannot yet run through the solver on any gates16 vector, so its study row waits (``unbuilt:block-structural``).
+     - ``tests/test_solver.py::test_cell_currents_five_percent_up_move_the_steady_vvg_as_calculated`` (a stored block with its cells 5 % stronger moves V_stop by 5.332 mV against ln(1.05)/K_net = 5.331 mV from the hand calculation in the test).
    * - SR-1
      - Es(t) leaves out the charge that VDD exchanges with the block's capacitance as VVG moves.
      - serious
-     - Record the VDD-side charge in the capacitance ramp, subtract VDD*(Qvdd(V) - Qvdd(0)) from Es, and compare Es with the second simulation at an early time as well as at the settle time. Not built yet.
-     - Not built yet: ``unbuilt:es``.
+     - Es subtracts VDD*(Qvdd(V) - Qvdd(0)), with Qvdd from the AC tables' cvdd and booked `1` pin columns, and is compared with the reference at 1 us as well as at the settle time.
+     - Block row ``gates16_es_pct``, ``tests/test_solver.py::test_energy_without_leakage_is_vdd_cvdd_vvg``.
    * - SR-2
      - The device row's unseen points also decided when the refined fit stopped splitting, so the gated figure was not taken on unseen points.
      - serious
@@ -90,8 +90,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - SR-3
      - The V0 lookup counted the footer's drain capacitance twice, once in the load table and once in the block's capacitance.
      - serious
-     - V0 reads no load table. The edge network holds the footer transistor itself, so its drain is counted once, and the solver's Q(V) will take the footer's drain table.
-     - ``tests/test_edge.py::test_zero_pin_charge_sits_on_its_driver_branch`` (the network's fast capacitance holds the cells' alone). Solver half: ``unbuilt:solver``.
+     - V0 reads no load table. The edge network holds the footer transistor itself, so its drain is counted once, and the solver's Q(V) sums the cells' tables with the footer's drain table once.
+     - ``tests/test_edge.py::test_zero_pin_charge_sits_on_its_driver_branch`` (the network's fast capacitance holds the cells' alone) and ``tests/test_solver.py::test_one_pins_are_booked_to_their_driver`` (the block's capacitance is the cells' and the drain's, once each).
    * - R-1
      - The plan's 64 windows leave nfet_01v8 0.65/0.15 at about 9 % over the plan's domain (tt, a development run before commit aedb946).
      - serious
@@ -175,8 +175,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-2
      - The paper's 18 uniform regions cost 3.8 to 9.1 mV at ff against an exact integration of the same currents, and the last free line puts its root 10.5 mV from the true one.
      - serious
-     - The last line is pinned through V_stop, and the written solver takes as many regions as hold it within 0.5 mV of a fine integration. The solver is not built yet.
-     - Not built yet: ``unbuilt:solver``.
+     - The last line is pinned through V_stop, and the written solver doubles its regions from 18 until its samples stand within 0.5 mV of a fine integration of the same tables. On gates16 it took 18 regions at tt and ss and 36 at ff (18 on one case), at most 0.45 mV from the fine integration, while the paper's 18 with a free last line stood up to 1.79 mV from it at ff (run BS in the Results note).
+     - Every block, vector and corner in the block bench's report (regions, gap, and the paper's gap), the study row ``gates16_paper18_worst_mv``, ``tests/test_solver.py::test_written_solver_doubles_until_within_the_gap`` and ``::test_paper_form_leaves_the_last_line_free``.
    * - RV-3
      - V0 read at the cells' 0 V capacitance is 4.7 to 7.4 mV off for kicks of -0.23 to -0.33 V, because the capacitance rises below 0 V.
      - serious
@@ -185,18 +185,18 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-4
      - Es counted from V0 books the return of the charge that VDD delivered during the edge as saved.
      - serious
-     - Qvdd is counted from VVG = 0 before the edge, and the reference's supply charge is integrated from the start of the run, before the edge, and kept at 1 us and at every sample. Es itself is not built yet.
-     - ``tests/test_block.py::test_delivered_charge_of_a_supply_is_positive``. Es rows: ``unbuilt:es``.
+     - Qvdd is counted from VVG = 0 before the edge, and the reference's supply charge is integrated from the start of the run, before the edge. Es is compared at 1 us against the larger of the reference and an absolute floor, the ungated block's leakage energy from the edge to that time, and at the settle time.
+     - Block row ``gates16_es_pct`` at both times, ``tests/test_solver.py::test_energy_without_leakage_is_vdd_cvdd_vvg`` (the hand case Es = VDD*Cvdd*VVG(t)) and ``tests/test_block.py::test_delivered_charge_of_a_supply_is_positive``.
    * - RV-5
      - With the capacitance read in pF the cells' 48 fF becomes 48,000 fF, past the kick table's axis, so a lookup that raises makes the planted fault fail on an error.
      - serious
-     - The kick table holds its end value beyond its axis in both directions. V0 no longer reads the kick table, so a capacitance read in pF reaches the edge network and the solver. The planted fault waits for the solver.
-     - ``tests/test_footer.py`` (lookup off the grid, in the last interval and beyond both ends). Fault: ``unbuilt:fault-pf``.
+     - The kick table holds its end value beyond its axis in both directions. V0 no longer reads the kick table. The solver reads the cells' tables, so a capacitance read in pF slows VVG a thousandfold and the block row fails on its value, about 250 mV at tt.
+     - ``tests/test_footer.py`` (lookup off the grid, in the last interval and beyond both ends) and the planted fault ``solver_capacitance_pf`` on the row ``gates16_worst_mv``.
    * - RV-6
      - The quasi-static premise fails where a PMOS passes a low level into a stack node. Eight nor2_2 at A = 1, B = 0 on a 20.8 um footer miss their transient by about 10 mV at tt and ss with exact quasi-static tables, because about 13 % of the capacitance follows only below about 10 kHz.
      - serious
-     - Each table keeps C at 100 MHz beside C at 0.01 Hz, and the share that does not follow is printed per vector and corner (nor2_2 10 at tt: 14.7 % at 0 V in run Y). The slow-node state and the blocks that would show the miss are not built yet.
-     - Cells bench stretch rows ``CELL_cap_slow_pct``, ``tests/test_capacitance.py::test_slow_share_at_zero_and_largest_below_the_top``. Not built yet: ``unbuilt:slow-nodes`` and ``unbuilt:block``.
+     - Each table keeps C at 100 MHz beside C at 0.01 Hz, and the share that does not follow is printed per vector and corner (nor2_2 10 at tt: 14.7 % at 0 V in run Y). The block rows now report every case. On gates16 the quasi-static trajectory holds 10 mV wherever its start does, and every Es miss at 1 us but one falls on a vector that puts nor2_2 on its slow node (run BS). The slow-node state is not built yet.
+     - Cells bench stretch rows ``CELL_cap_slow_pct``, ``tests/test_capacitance.py::test_slow_share_at_zero_and_largest_below_the_top``, block rows ``gates16_worst_mv`` and ``gates16_es_pct`` with their misses. Not built yet: ``unbuilt:slow-nodes``.
    * - RV-7
      - A slow ramp of 1e5 V/s still reads the fast capacitance of nor2_2 10 (6.8 to 7.1 fF against 8.145 fF from AC at tt).
      - serious
@@ -205,8 +205,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-8
      - Es booked every `1` pin's charge to VDD. nand3_1 111 at tt and 0 V takes 0.36 fF through VPWR, 0.83 fF through VPB and 3.26 fF through its `1` pins.
      - serious
-     - The AC runs read VPWR and VPB together and each `1` pin on its own, and the table keeps a column for each. Es, which must book each `1` pin's charge to its driver, is not built yet.
-     - ``tests/test_capacitance.py::test_nand3_vector_at_tt`` and the cells bench rows ``CELL_cap_ac_pct``. Es row: ``unbuilt:es``.
+     - The AC runs read VPWR and VPB together and each `1` pin on its own. The block books a `1` pin's charge to the supply only where a gated cell drives its net, and not where one of the block's input sources does.
+     - ``tests/test_capacitance.py::test_nand3_vector_at_tt``, ``tests/test_solver.py::test_one_pins_are_booked_to_their_driver`` and the block row ``gates16_es_pct``.
    * - RV-9
      - A frequency check of 10 Hz against 100 Hz drops cells for points no block reaches (at ss nand3_1 111 moves 8.2 % at 1.29 V).
      - serious
@@ -215,8 +215,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-10
      - Most of a block's capacitance step at 0 V is the footer's drain (20.8 um: 5.56 fF at -1 mV, 10.64 fF at 0 V), which had no table.
      - serious
-     - ``capacitance.footer_drain`` tabulates it per width and corner by the same AC runs, fine at 0 V, with the step at 0 V kept on both sides. The footer bench prints it for each block's two sizes, and the main job writes it beside the footer's model. The block rows that use it wait for the solver.
-     - ``tests/test_capacitance.py::test_footer_drain_at_tt`` and the footer bench's report. Block rows: ``unbuilt:block``.
+     - ``capacitance.footer_drain`` tabulates it per width and corner by the same AC runs, fine at 0 V, with the step at 0 V kept on both sides. The solver's block capacitance adds it to the cells' tables.
+     - ``tests/test_capacitance.py::test_footer_drain_at_tt``, the footer bench's report and the block row ``gates16_worst_mv``.
    * - R-3
      - A cell whose check missed its limit was written to cells/ and only flagged.
      - serious
@@ -287,3 +287,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - moderate
      - The repeat steps on to the default where both stall, and the table names the setting, so that repeat judges reltol and step but not the charge tolerance. Footers drawn as eight parallel devices stalled the same way at 1e-17 (run U). The weakness stands on signoff/pending.
      - ``tests/test_block.py::test_repeat_may_fall_back_to_the_default_tolerance``, ``weak:repeat-chgtol``.
+   * - R-17
+     - Es booked on the cells' VGND pin current read 14 to 120 % off the reference at 1 us and 4 to 31 % at the settle time on gates16 at tt. VNB sits at ground, so below 0 V the diffusions on VGND are forward-biased against the substrate and most of the pin current comes from there (nand3_1 000 at tt and -0.25 V: 1,001 pA out of VGND, 2.9 pA from the supply, run G in the Results note), and above 0 V part of the supply current leaves through the same junctions.
+     - serious
+     - Each vector has a second model, of the current the supply delivers, from the same sweep and judged at the same unseen points, and Es books energy on it. Es then held 3.9 % or better at tt wherever nor2_2 was off its slow node, and 2.8 % or better at the settle time at every corner (run BS).
+     - Cells bench rows ``CELL_supply_worst_pct``, ``tests/test_second_simulation.py::test_supply_model_against_second_deck`` (at 0.4123 V and at -0.25 V, where the pin carries more than ten times the supply current), ``tests/test_solver.py::test_energy_books_the_supply_current_not_the_pin_current`` and the block row ``gates16_es_pct``.

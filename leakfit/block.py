@@ -8,7 +8,7 @@ from string import Template
 
 import numpy as np
 
-from . import cells as cell_models, composition, edge, report
+from . import capacitance, cells as cell_models, composition, edge, footer, pieces, report, solver
 from .cache import simulate_analyses
 from .capacitance import FOOTER_LENGTH
 from .devices import DECKS
@@ -62,8 +62,11 @@ def input_source(net):
     return f"vin_{net}"
 
 
+SUPPLY_SAVE = "i(vsupply)"
+
+
 def supply_saves(case):
-    return ["i(vsupply)"] + [f"i({input_source(net)})" for net in case.inputs]
+    return [SUPPLY_SAVE] + [f"i({input_source(net)})" for net in case.inputs]
 
 
 # DECKS
@@ -129,15 +132,20 @@ def extremes(leakage):
 
 
 def survey(case, cells, corner, header, netlist, folder, cache):
-    """Every input vector's leakage at VVG = 0, so the sample can be checked
-    to hold the block's most and least leaky."""
+    """Every input vector's ungated operating point, so the sample can be
+    checked to hold the block's most and least leaky and the energy check
+    has the ungated supply current."""
     count = 2 ** len(case.inputs)
     if count > SURVEY_LIMIT:
         raise composition.CaseError(f"block {case.name} has {count} input vectors, more than the survey's "
                                     f"{SURVEY_LIMIT}")
     vectors = ["".join(bits) for bits in itertools.product("01", repeat=len(case.inputs))]
-    found = ungated(case, cells, corner, header, netlist, folder, cache, vectors)
-    return {vector: found[vector].ground for vector in vectors}
+    return ungated(case, cells, corner, header, netlist, folder, cache, vectors)
+
+
+def supply_delivered(point):
+    """The current the supply delivers at an ungated operating point, in A."""
+    return -point.currents[SUPPLY_SAVE]
 
 
 def check_sample(case, leakage, corner_name):
@@ -301,15 +309,29 @@ def compare_repeat(first, finer):
 # A small table per block and corner: the samples, the lowest VVG, the
 # balance and the run's cost, with no waveform.
 
-def write_table(references, path, starts=()):
+def write_table(references, path, starts=(), checks=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     entries = [r.to_dict() for r in references]
-    # A start that misses is reported on the miss list, not written as a result.
+
+    # A start, trajectory or energy that misses is reported on the miss list,
+    # not written as a result.
     for entry, check in zip(entries, starts):
         if check.passes:
             entry["start"] = {"v0": check.start.v0, "edge_minimum": check.start.edge_minimum,
-                              "start_mv": check.start_mv}
+                              "start_mv": check.start_mv, "seconds": check.start.seconds}
+    solved = {(c.reference.size, c.reference.vector): c for c in checks}
+    for entry, found in zip(entries, references):
+        check = solved.get((found.size, found.vector))
+        if check is not None and check.passes:
+            trajectory = check.solution.trajectory
+            entry["solver"] = {"v_stop": trajectory.v_stop if trajectory.rooted else None,
+                               "regions": trajectory.planned, "gap_mv": check.solution.gap_mv,
+                               "samples": check.model_samples, "worst_mv": check.worst_mv,
+                               "average_mv": check.average_mv}
+            if check.es_passes:
+                entry["energy_saved"] = [{"time": p.time, "model_j": p.model, "reference_j": p.reference}
+                                         for p in check.energy]
     path.write_text(json.dumps(entries, indent=1))
     return path
 
@@ -334,6 +356,207 @@ def summary(references, repeats, leakage=None, sample_extremes=None):
                      f"{r.finer.seconds:.1f} s): largest shift {r.shift_mv:.3f} mV at {r.at:.3e} s, "
                      f"limit {REPEAT_LIMIT_MV:g} mV")
     return lines
+
+
+# CELL AND FOOTER MODELS
+# The step-solver reads each cell vector's pin and supply current models and
+# its capacitance table, and each footer size's current model and drain
+# table. A cell or table that misses its own check is left out, and a case
+# that needs it is not solved.
+
+@dataclass
+class Library:
+    currents: dict
+    supplies: dict
+    tables: dict
+    left_out: list = field(default_factory=list)
+
+
+def cell_library(corner, header, netlist, found_cells, folder, cache, vector_lists):
+    """The written models of each cell for the vectors given per cell. The
+    cells bench characterises the same lists, so its cache entries serve."""
+    library = Library({}, {}, {})
+    for name, vectors in vector_lists.items():
+        cell = found_cells[name]
+        result = cell_models.characterise(corner, header, netlist, cell, folder, cache, vectors)
+        measured, _ = capacitance.vector_tables(corner, header, netlist, cell, folder, cache, vectors)
+        add_cell(library, result, measured)
+    return library
+
+
+def add_cell(library, result, measured):
+    """Put one cell's results into the library, or say why they are left out."""
+    if not result.passes:
+        library.left_out.append(f"{result.cell}: pin {result.worst_pct:.2f} % or supply "
+                                f"{result.supply_worst_pct:.2f} % at unseen VVG, limit {cell_models.LIMIT_PCT:g} %")
+        return
+    library.currents[result.cell] = {v.vector: v.model for v in result.vectors}
+    library.supplies[result.cell] = {v.vector: v.supply for v in result.vectors}
+    library.tables[result.cell] = {v.vector: v.table for v in measured if v.written}
+    library.left_out += [f"{result.cell} {v.vector}: capacitance table not written" for v in measured
+                         if not v.written]
+
+
+@dataclass
+class FooterParts:
+    width: float
+    current: object
+    drain: object
+
+
+def written_footer(current, drain):
+    """A footer's parts where its current model and drain table are written,
+    else the reason they are not."""
+    if not footer.written(current):
+        return f"the {current.width:g} um footer's current model misses by {current.worst_pct:.2f} %"
+    if not drain.capacitance.written:
+        return f"the {drain.width:g} um footer's drain table is not written"
+    return FooterParts(current.width, current.model, drain.table)
+
+
+def load_library(folder):
+    """The written cell models of one corner, as the main job writes them."""
+    library = Library({}, {}, {})
+    paths = sorted(Path(folder).glob("*.json"))
+    if not paths:
+        raise ValueError(f"no written cell models in {folder}")
+    for path in paths:
+        data = json.loads(path.read_text())
+        missing = {"cell", "vectors", "supply", "capacitance"} - set(data)
+        if missing:
+            raise ValueError(f"{path} lacks {', '.join(sorted(missing))}")
+        name = data["cell"]
+        library.currents[name] = {v: pieces.PiecewiseModel.from_dict(m) for v, m in data["vectors"].items()}
+        library.supplies[name] = {v: pieces.PiecewiseModel.from_dict(m) for v, m in data["supply"].items()}
+        library.tables[name] = capacitance.read_model(data["capacitance"])
+    return library
+
+
+def load_footer(path):
+    """A footer's written current model and drain table."""
+    data = json.loads(Path(path).read_text())
+    missing = {"current", "drain"} - set(data)
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(sorted(missing))}: the footer was not written")
+    current = footer.from_dict(data["current"])
+    return FooterParts(current.width, current.model, capacitance.Table.from_dict(data["drain"]))
+
+
+def footer_parts(corner, header, width, folder, cache):
+    return written_footer(footer.characterise(corner, header, width, folder, cache),
+                          capacitance.footer_drain(corner, header, width, folder, cache))
+
+
+# SOLVER CHECK
+# The step-solver from V0 against the reference's samples, and Es(t) against
+# the supply energy of the gated and ungated block at EARLY_TIME and at the
+# settle time.
+#
+# Es is near zero about 1 us after the edge, so its error is taken against
+# the larger of the reference and a floor: the energy that the ungated block
+# leaks from the edge to that time, the scale of the saving being measured.
+
+TRAJECTORY_LIMIT_MV = 10.0
+ES_LIMIT_PCT = 5.0
+
+
+@dataclass
+class EnergyPoint:
+    time: float
+    reference: float
+    model: float
+    paper: float
+    floor: float
+
+    @property
+    def pct(self):
+        return abs(self.model - self.reference) / max(abs(self.reference), self.floor) * 100
+
+    @property
+    def paper_pct(self):
+        return abs(self.paper - self.reference) / max(abs(self.reference), self.floor) * 100
+
+
+def reference_energy(found, delivered, vdd):
+    """Es of the reference at EARLY_TIME and at the settle time, in J: the
+    ungated block's supply energy less the gated block's, both integrated
+    from the start of the run, before the edge."""
+    points = [(EARLY_TIME, found.early_charge[SUPPLY_SAVE]), (found.settle, found.sample_charge[SUPPLY_SAVE][-1])]
+    return [(at, vdd * (delivered * at - charge)) for at, charge in points]
+
+
+@dataclass
+class SolverCheck:
+    reference: Reference
+    v0: float
+    solution: object
+    paper: object
+    model_samples: list
+    paper_samples: list
+    energy: list
+    seconds: float
+
+    @property
+    def key(self):
+        return f"{self.reference.size} {self.reference.vector}"
+
+    @property
+    def errors_mv(self):
+        return np.abs(np.asarray(self.model_samples) - np.asarray(self.reference.samples)) * 1e3
+
+    @property
+    def worst_mv(self):
+        return float(np.max(self.errors_mv))
+
+    @property
+    def worst_at(self):
+        return float(self.reference.times[int(np.argmax(self.errors_mv))])
+
+    @property
+    def average_mv(self):
+        return float(np.mean(self.errors_mv))
+
+    @property
+    def paper_worst_mv(self):
+        return float(np.max(np.abs(np.asarray(self.paper_samples) - np.asarray(self.reference.samples)))) * 1e3
+
+    @property
+    def paper_gap_mv(self):
+        """The paper's 18 regions against the fine integration of the same tables."""
+        return float(np.max(np.abs(np.asarray(self.paper_samples) - self.solution.fine))) * 1e3
+
+    @property
+    def es_pct(self):
+        return max(point.pct for point in self.energy)
+
+    @property
+    def es_paper_pct(self):
+        return max(point.paper_pct for point in self.energy)
+
+    @property
+    def passes(self):
+        return report.decide(self.worst_mv, TRAJECTORY_LIMIT_MV)
+
+    @property
+    def es_passes(self):
+        return report.decide(self.es_pct, ES_LIMIT_PCT)
+
+
+def check_solver(found, v0, model, delivered, vdd):
+    """The written solver and the paper's 18 regions from V0, read at the
+    reference's sample times, and Es at both times."""
+    times = np.asarray(found.times)
+    began = time.monotonic()
+    solution = solver.written(model, v0, times[0], times)
+    seconds = time.monotonic() - began
+    paper = solver.solve(model, v0, times[0], solver.PAPER_COUNT, pinned=False)
+    energy = []
+    for at, value in reference_energy(found, delivered, vdd):
+        floor = vdd * delivered * (at - EDGE_START)
+        energy.append(EnergyPoint(at, value, solution.trajectory.energy_saved(at),
+                                  solution.trajectory.energy_saved_paper(at), floor))
+    return SolverCheck(found, v0, solution, paper, [float(v) for v in solution.trajectory.vvg(times)],
+                       [float(v) for v in paper.vvg(times)], energy, seconds)
 
 
 # BLOCK STUDY
@@ -366,6 +589,13 @@ class StartCheck:
         return f"{self.reference.size} {self.reference.vector}"
 
 
+def gated_worst(values, passing):
+    """Worst over the cases that meet their limit. Where none does, the
+    worst over all, so that the row fails on a value."""
+    chosen = {key: value for key, value in values.items() if passing[key]} or values
+    return report.worst(chosen)[1]
+
+
 @dataclass
 class BlockStudy:
     case: object
@@ -376,6 +606,8 @@ class BlockStudy:
     repeats: list
     seconds: float
     starts: list = field(default_factory=list)
+    checks: list = field(default_factory=list)
+    unsolved: list = field(default_factory=list)
 
     @property
     def repeat_mv(self):
@@ -395,6 +627,30 @@ class BlockStudy:
     def start_misses(self):
         return [c for c in self.starts if not c.passes]
 
+    @property
+    def worst_mv(self):
+        return gated_worst({c.key: c.worst_mv for c in self.checks}, {c.key: c.passes for c in self.checks})
+
+    @property
+    def all_worst_mv(self):
+        return report.worst({c.key: c.worst_mv for c in self.checks})[1]
+
+    @property
+    def average_mv(self):
+        return float(np.mean(np.concatenate([c.errors_mv for c in self.checks])))
+
+    @property
+    def paper_worst_mv(self):
+        return report.worst({c.key: c.paper_worst_mv for c in self.checks})[1]
+
+    @property
+    def es_pct(self):
+        return gated_worst({c.key: c.es_pct for c in self.checks}, {c.key: c.es_passes for c in self.checks})
+
+    @property
+    def es_paper_pct(self):
+        return report.worst({c.key: c.es_paper_pct for c in self.checks})[1]
+
 
 def edge_tables(case, found_cells, corner, header, netlist, folder, cache, known=None):
     """Each cell's characterised current and edge fits for the vectors that
@@ -413,12 +669,17 @@ def edge_tables(case, found_cells, corner, header, netlist, folder, cache, known
     return models, fits
 
 
-def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: None, known=None):
+def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: None, library=None, footers=None):
+    """The block's references, starts and solver checks at one corner. The
+    main job hands in its written cell models and footers; the bench gives
+    none and the study characterises the vectors that the sample needs."""
     start = time.monotonic()
-    leakage = survey(case, cells, corner, header, netlist, folder, cache)
+    points = survey(case, cells, corner, header, netlist, folder, cache)
+    leakage = {vector: point.ground for vector, point in points.items()}
     sampled = check_sample(case, leakage, corner.name)
+    widths = footer_widths(case, cells)
     references, repeats = [], []
-    for size, width in footer_widths(case, cells).items():
+    for size, width in widths.items():
         for vector in case.sample:
             found = reference(case, cells, corner, header, netlist, folder, cache, size, width, vector, log=log)
             log(f"{case.name} {size} {vector} {corner.name}: 2 ns {found.samples[0]:+.5f} V, balance "
@@ -426,14 +687,39 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
             references.append(found)
         first = next(r for r in references if r.size == size and r.vector == case.sample[0])
         repeats.append(repeat(case, cells, corner, header, netlist, folder, cache, first, log))
+
+    if library is None:
+        library = cell_library(corner, header, netlist, cells, folder, cache,
+                               composition.needed_vectors(case, cells))
     began = time.monotonic()
-    models, fits = edge_tables(case, cells, corner, header, netlist, folder, cache, known)
+    models, fits = edge_tables(case, cells, corner, header, netlist, folder, cache, library.currents)
     log(f"{case.name} {corner.name}: edge fits of {sum(len(v) for v in fits.values())} cell vectors at "
         f"{len(edge.DEPTHS)} depths with their current models, {time.monotonic() - began:.1f} s")
     starts = [StartCheck(r, edge.start(case, cells, corner, header, r.width, r.vector, fits, models, folder, cache,
                                        r.size)) for r in references]
-    return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start, starts)
 
+    if footers is None:
+        footers = {size: footer_parts(corner, header, width, folder, cache) for size, width in widths.items()}
+    top = cell_models.fine_grid(corner)[-1]
+    checks, unsolved = [], list(library.left_out)
+    for found, begun in zip(references, starts):
+        parts = footers[found.size]
+        if isinstance(parts, str):
+            unsolved.append(f"{found.size} {found.vector}: {parts}")
+            continue
+        try:
+            model = solver.block_model(case, cells, found.vector, library.currents, library.supplies, library.tables,
+                                       parts.current, parts.drain, corner.vdd, top)
+        except composition.CaseError as error:
+            unsolved.append(f"{found.size} {found.vector}: {error}")
+            continue
+        checks.append(check_solver(found, begun.start.v0, model, supply_delivered(points[found.vector]),
+                                   corner.vdd))
+    return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start, starts,
+                      checks, unsolved)
+
+
+# REPORT
 
 def start_lines(found):
     lines = [f"  start: V0 from the edge network against the transient at {FIRST_SAMPLE * 1e9:g} ns (limit "
@@ -448,20 +734,72 @@ def start_lines(found):
     return lines
 
 
+def solver_lines(found):
+    lines = [f"  trajectory: the written solver from V0 against the transient's {SAMPLE_COUNT} samples (limit "
+             f"{TRAJECTORY_LIMIT_MV:g} mV), regions doubled from {solver.PAPER_COUNT} until within "
+             f"{solver.GAP_LIMIT_MV:g} mV of a fine integration of the same tables; the paper's "
+             f"{solver.PAPER_COUNT} regions with a free last line beside it",
+             f"  {'size':8} {'vector':10} {'V_stop V':>9} {'balance V':>9} {'regions':>7} {'gap mV':>6} "
+             f"{'worst mV':>8} {'at s':>9} {'mean mV':>7} {'paper mV':>8} {'its gap':>7} {'solve s':>7}"]
+    for c in found.checks:
+        r, trajectory = c.reference, c.solution.trajectory
+        stop = f"{trajectory.v_stop:+9.5f}" if trajectory.rooted else f"{'top':>9}"
+        lines.append(f"  {r.size:8} {r.vector:10} {stop} {r.balance:+9.5f} {trajectory.planned:7d} "
+                     f"{c.solution.gap_mv:6.3f} {c.worst_mv:8.3f} {c.worst_at:9.3e} {c.average_mv:7.3f} "
+                     f"{c.paper_worst_mv:8.3f} {c.paper_gap_mv:7.3f} {c.seconds:7.3f}{'' if c.passes else '  miss'}")
+    lines.append(f"  Es against the reference at {EARLY_TIME:g} s and at the settle time (limit {ES_LIMIT_PCT:g} %, "
+                 f"floor the ungated leakage energy from the edge); the paper's equation 21 as a study")
+    lines.append(f"  {'size':8} {'vector':10} {'t s':>9} {'ref fJ':>9} {'model fJ':>9} {'floor fJ':>8} {'%':>6} "
+                 f"{'eq21 fJ':>9} {'eq21 %':>7}")
+    for c in found.checks:
+        for point in c.energy:
+            lines.append(f"  {c.reference.size:8} {c.reference.vector:10} {point.time:9.3e} "
+                         f"{point.reference * 1e15:9.3f} {point.model * 1e15:9.3f} {point.floor * 1e15:8.3f} "
+                         f"{point.pct:6.2f} {point.paper * 1e15:9.3f} {point.paper_pct:7.1f}"
+                         f"{'' if report.decide(point.pct, ES_LIMIT_PCT) else '  miss'}")
+    if found.checks:
+        lines.append(f"  over all {sum(len(c.errors_mv) for c in found.checks)} samples: worst "
+                     f"{found.all_worst_mv:.3f} mV, mean {found.average_mv:.3f} mV")
+    for text in found.unsolved:
+        lines.append(f"  not solved: {text}")
+    return lines
+
+
 def study_lines(found):
     lines = [f"block {found.case.name} at {found.corner}: {len(found.references)} transients and "
              f"{len(found.repeats)} repeats in {found.seconds:.1f} s"]
-    return lines + summary(found.references, found.repeats, found.leakage, found.extremes) + start_lines(found)
+    return (lines + summary(found.references, found.repeats, found.leakage, found.extremes) + start_lines(found)
+            + solver_lines(found))
 
 
 def miss_lines(found):
-    return [f"miss:{found.case.name}/start/{found.corner}/{c.reference.size}/{c.reference.vector}  V0 "
-            f"{c.start.v0:+.5f} V, {c.start_mv:.2f} mV from the first sample {c.reference.samples[0]:+.5f} V, "
-            f"limit {edge.START_LIMIT_MV:g} mV" for c in found.start_misses]
+    prefix = f"miss:{found.case.name}"
+    lines = [f"{prefix}/start/{found.corner}/{c.reference.size}/{c.reference.vector}  V0 "
+             f"{c.start.v0:+.5f} V, {c.start_mv:.2f} mV from the first sample {c.reference.samples[0]:+.5f} V, "
+             f"limit {edge.START_LIMIT_MV:g} mV" for c in found.start_misses]
+    for c in found.checks:
+        where = f"{found.corner}/{c.reference.size}/{c.reference.vector}"
+        if not c.passes:
+            lines.append(f"{prefix}/trajectory/{where}  worst {c.worst_mv:.2f} mV at {c.worst_at:.3e} s from the "
+                         f"transient, limit {TRAJECTORY_LIMIT_MV:g} mV")
+        for point in c.energy:
+            if not report.decide(point.pct, ES_LIMIT_PCT):
+                lines.append(f"{prefix}/es/{where}/{point.time:.3g}s  Es {point.model * 1e15:.3f} fJ against "
+                             f"{point.reference * 1e15:.3f} fJ, {point.pct:.2f} %, limit {ES_LIMIT_PCT:g} %")
+    for text in found.unsolved:
+        lines.append(f"{prefix}/solver/{found.corner}  not solved: {text}")
+    return lines
 
 
 def figures(found):
     found_figures = [(f"{found.case.name}_repeat_mv", found.repeat_mv), (f"{found.case.name}_edge_mv", found.edge_mv)]
     if found.start_mv is not None:
         found_figures.append((f"{found.case.name}_start_mv", found.start_mv))
+    if found.checks:
+        found_figures += [(f"{found.case.name}_worst_mv", found.worst_mv),
+                          (f"{found.case.name}_all_worst_mv", found.all_worst_mv),
+                          (f"{found.case.name}_average_mv", found.average_mv),
+                          (f"{found.case.name}_paper18_worst_mv", found.paper_worst_mv),
+                          (f"{found.case.name}_es_pct", found.es_pct),
+                          (f"{found.case.name}_es_paper_pct", found.es_paper_pct)]
     return found_figures

@@ -697,9 +697,9 @@ def lag_study(table, ramp_charges, floor):
     return worst
 
 
-def characterise(corner, header, netlist, cell, folder, cache, vector_results):
-    start = time.monotonic()
-    vectors = [v.vector for v in vector_results]
+def vector_tables(corner, header, netlist, cell, folder, cache, vectors):
+    """Each vector's table with its checks, read by AC runs. The same
+    vectors in the same order hit the same cache entries from any bench."""
     if len(set(vectors)) != len(vectors):
         raise ValueError(f"{cell.name}: a vector is given twice")
     grid = cells.fine_grid(corner)
@@ -716,7 +716,16 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_results):
         return {v: ac_readings(run, column_saves(cell.inputs, v)) for v, run in zip(wanted, results)}
 
     tabulations = tabulate(read, vectors, points, kept_points(points))
-    found = [vector_capacitance(v, tabulations[v], corner.vdd / 2) for v in vectors]
+    return [vector_capacitance(v, tabulations[v], corner.vdd / 2) for v in vectors], tabulations
+
+
+def characterise(corner, header, netlist, cell, folder, cache, vector_results):
+    start = time.monotonic()
+    found, tabulations = vector_tables(corner, header, netlist, cell, folder, cache,
+                                       [v.vector for v in vector_results])
+    grid = cells.fine_grid(corner)
+    deck = cell_deck(corner, header, netlist, cell)
+    names = saves(cell.inputs)
 
     worst = ac_vector(vector_results)
     alters = cells.vector_alters(cell, worst, corner.vdd)

@@ -20,6 +20,7 @@ OFF_GRID_COUNT = 16
 OFF_GRID_SEED = 2008
 FLOOR_SHARE = 0.01
 PIN_CURRENT = "i(vpin)"
+SUPPLY_CURRENT = "i(vsupply)"
 LEVELS = "01L"
 
 
@@ -84,6 +85,9 @@ class VectorResult:
     points: object = field(repr=False, default=None)
     reference: object = field(repr=False, default=None)
     floor: float = 0.0
+    supply: object = None
+    supply_worst_pct: float = 0.0
+    supply_worst_vvg: float = 0.0
 
 
 @dataclass
@@ -99,17 +103,24 @@ class CellResult:
 
     @property
     def passes(self):
-        return report.decide(self.worst_pct, LIMIT_PCT)
+        return report.decide(self.worst_pct, LIMIT_PCT) and report.decide(self.supply_worst_pct, LIMIT_PCT)
+
+    @property
+    def supply_worst_pct(self):
+        return report.worst({v.vector: v.supply_worst_pct for v in self.vectors})[1]
 
     def model_dict(self, capacitance=None):
         found = {"cell": self.cell, "corner": self.corner, "unit": "A",
-                 "vectors": {v.vector: v.model.to_dict() for v in self.vectors}}
+                 "vectors": {v.vector: v.model.to_dict() for v in self.vectors},
+                 "supply": {v.vector: v.supply.to_dict() for v in self.vectors}}
         if capacitance is not None:
             found["capacitance"] = capacitance
         return found
 
 
 def measure(corner, header, netlist, cell, folder, cache, vector_list):
+    """Per vector, the pin current and the current the supply delivers, each
+    on the grid, at its mid-points and at the off-grid points."""
     grid = fine_grid(corner)
     sweeps = []
     for vector in vector_list:
@@ -120,18 +131,23 @@ def measure(corner, header, netlist, cell, folder, cache, vector_list):
         for index, point in enumerate(off_grid(corner, vector)):
             sweeps.append(Sweep("vvg", point, point, 1.0, alters=alters if index == 0 else []))
     deck = cell_deck(corner, header, netlist, cell)
-    data = simulate(deck, Path(folder) / f"{cell.short_name}.sp", sweeps, [PIN_CURRENT], cache)
+    data = simulate(deck, Path(folder) / f"{cell.short_name}.sp", sweeps, [PIN_CURRENT, SUPPLY_CURRENT], cache)
     per_vector = 2 + OFF_GRID_COUNT
     measured = {}
     for index, vector in enumerate(vector_list):
         block = data[index * per_vector:(index + 1) * per_vector]
-        on_grid = block[0][PIN_CURRENT]
-        mid = block[1][PIN_CURRENT]
-        off = np.array([b[PIN_CURRENT][0] for b in block[2:]])
-        for name, values in (("grid", on_grid), ("mid", mid), ("off", off)):
-            if not np.all(np.isfinite(values)):
-                raise NgspiceError(f"{cell.name} {vector} at {corner.name}: non-finite {name} current")
-        measured[vector] = (on_grid, mid, off)
+        found = {}
+        # ngspice's source current runs into its positive node, so the
+        # supply's delivered current is the negative of i(vsupply).
+        for save, sign in ((PIN_CURRENT, 1.0), (SUPPLY_CURRENT, -1.0)):
+            on_grid = sign * block[0][save]
+            mid = sign * block[1][save]
+            off = sign * np.array([b[save][0] for b in block[2:]])
+            for name, values in (("grid", on_grid), ("mid", mid), ("off", off)):
+                if not np.all(np.isfinite(values)):
+                    raise NgspiceError(f"{cell.name} {vector} at {corner.name}: non-finite {name} {save}")
+            found[save] = (on_grid, mid, off)
+        measured[vector] = found
     return grid, measured
 
 
@@ -145,8 +161,8 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
     mid_points = grid[:-1] + FINE_STEP / 2
 
     results = []
-    for index, vector in enumerate(vector_list):
-        on_grid, mid, off = measured[vector]
+    for vector in vector_list:
+        on_grid, mid, off = measured[vector][PIN_CURRENT]
         floor = FLOOR_SHARE * abs(on_grid[zero])
         if floor <= 0:
             raise ValueError(f"{cell.name} {vector} at {corner.name} carries no current at VVG = 0")
@@ -155,8 +171,22 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
         reference = np.concatenate([mid, off])
         errors = pieces.relative_error(model.current(points), reference, floor) * 100
         worst = int(np.argmax(errors))
+
+        # The supply current is what the cell draws from VDD. Below 0 V part of
+        # the pin current comes from the substrate through forward-biased
+        # junctions, and above it part of the supply current leaves through
+        # them, so energy is booked on this current and not on the pin's.
+        supply_grid, supply_mid, supply_off = measured[vector][SUPPLY_CURRENT]
+        supply_floor = FLOOR_SHARE * abs(supply_grid[zero])
+        if supply_floor <= 0:
+            raise ValueError(f"{cell.name} {vector} at {corner.name} draws no supply current at VVG = 0")
+        supply = pieces.fit_pieces(grid, supply_grid, supply_floor)
+        supply_errors = pieces.relative_error(supply.current(points), np.concatenate([supply_mid, supply_off]),
+                                              supply_floor) * 100
+        supply_worst = int(np.argmax(supply_errors))
         results.append(VectorResult(vector, model, float(on_grid[zero]), float(errors[worst]),
-                                    float(points[worst]), errors, points, reference, floor))
+                                    float(points[worst]), errors, points, reference, floor, supply,
+                                    float(supply_errors[supply_worst]), float(points[supply_worst])))
     return CellResult(cell.name, corner.name, results, time.monotonic() - start)
 
 
@@ -183,12 +213,15 @@ def write_if_passing(result, folder, capacitance=None):
 
 
 def summary(result):
-    lines = [f"{result.cell} {result.corner}: worst {result.worst_pct:.3f} % "
-             f"({result.seconds:.1f} s)",
-             f"  {'vector':8} {'I(0) pA':>10} {'pieces':>6} {'linear':>6} {'worst %':>8} {'at V':>7}"]
+    lines = [f"{result.cell} {result.corner}: worst {result.worst_pct:.3f} %, supply current worst "
+             f"{result.supply_worst_pct:.3f} % ({result.seconds:.1f} s)",
+             f"  {'vector':8} {'I(0) pA':>10} {'pieces':>6} {'linear':>6} {'worst %':>8} {'at V':>7} "
+             f"{'Isup(0) pA':>10} {'pieces':>6} {'worst %':>8} {'at V':>7}"]
     for v in result.vectors:
         lines.append(f"  {v.vector:8} {v.current_at_zero * 1e12:10.4f} {v.model.piece_count:6d} "
-                     f"{v.model.flagged:6d} {v.worst_pct:8.3f} {v.worst_vvg:7.3f}")
+                     f"{v.model.flagged:6d} {v.worst_pct:8.3f} {v.worst_vvg:7.3f} "
+                     f"{float(v.supply.current(0.0)) * 1e12:10.4f} {v.supply.piece_count:6d} "
+                     f"{v.supply_worst_pct:8.3f} {v.supply_worst_vvg:7.3f}")
     worst, runner_up = report.pick_worst_vector({v.vector: v.current_at_zero for v in result.vectors})
     lines.append(f"  highest current at VVG = 0: {worst}, then {runner_up}")
     errors = np.concatenate([v.errors_pct for v in result.vectors])

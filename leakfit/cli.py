@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import block, capacitance, cells, chains, components, composition, devices, footer, report, structural
+from . import block, capacitance, cells, chains, components, composition, devices, footer, report, solver, structural
 from .cache import default_cache
 from .corners import SetupError, header_file, load_corners
 from .model import save_models
@@ -144,6 +144,7 @@ def cell_lines(study):
 def cell_figures(cell, study):
     measured = study.capacitance
     figures = [(f"{cell.short_name}_worst_pct", study.result.worst_pct),
+               (f"{cell.short_name}_supply_worst_pct", study.result.supply_worst_pct),
                (f"{cell.short_name}_cap_ac_pct", measured.cap_ac_pct),
                (f"{cell.short_name}_cap_freq_pct", measured.frequency_pct),
                (f"{cell.short_name}_cap_slow_pct", measured.slow_pct),
@@ -250,13 +251,13 @@ def corner_job(arguments):
     say(f"junction and GIDL tables measured, {time.monotonic() - start:.1f} s")
     models = structural_models(results)
     cases = block_cases(characterised)
-    current_models = {}
+    library = block.Library({}, {}, {})
     for name, cell in characterised.items():
         netlist = Path(netlists) / f"{name}.spice"
         study = study_cell(corner, header, netlist, cell, run, cache, models, tables,
                            cell_vectors(cell, cases, characterised))
         result = study.result
-        current_models[name] = {v.vector: v.model for v in result.vectors}
+        block.add_cell(library, result, study.capacitance.vectors)
         say(f"cell {cell.short_name}: worst {result.worst_pct:.3f} %, {time.monotonic() - start:.1f} s")
         lines += cell_lines(study)
         tables_written, left_out = capacitance.written(study.capacitance)
@@ -268,15 +269,18 @@ def corner_job(arguments):
     combined = Path(out).parent / "run" / f"cells.{corner.name}.spice"
     combined.write_text("".join(cell.text() for cell in characterised.values()))
     for case in cases:
+        footers = {}
         for size, width in block.footer_widths(case, characterised).items():
             found = study_footer(corner, header, width, run, cache)
             lines += footer_lines(case, size, found)
             misses += write_footer(folder / "footer" / f"{case.name}_{size}.json", case, size, found, corner)
+            footers[size] = block.written_footer(found.current, found.drain)
             say(f"footer {case.name} {size}: worst {found.current.worst_pct:.3f} %, "
                 f"{time.monotonic() - start:.1f} s")
-        studied = block.study(case, characterised, corner, header, combined, run, cache, say, current_models)
+        studied = block.study(case, characterised, corner, header, combined, run, cache, say, library, footers)
         lines += block.study_lines(studied)
-        block.write_table(studied.references, folder / "blocks" / f"{case.name}.json", studied.starts)
+        block.write_table(studied.references, folder / "blocks" / f"{case.name}.json", studied.starts,
+                          studied.checks)
         misses += block.miss_lines(studied)
         say(f"block {case.name}: {len(studied.references)} transients, {time.monotonic() - start:.1f} s")
     lines.append(f"corner {corner.name} done in {time.monotonic() - start:.1f} s")
@@ -400,8 +404,15 @@ def bench_block(log):
     corner, header, netlist, folder, characterised, cache = characterised_bench()
     start = time.monotonic()
     figures = []
-    for case in block_cases(characterised):
-        found = block.study(case, characterised, corner, header, netlist, folder, cache, log)
+    cases = block_cases(characterised)
+
+    # The cells bench's vector lists, so that its cache entries serve here.
+    vector_lists = {name: cell_vectors(cell, cases, characterised) for name, cell in characterised.items()}
+    library = block.cell_library(corner, header, netlist, characterised, folder, cache, vector_lists)
+    log(f"cell models and capacitance tables of {sum(len(v) for v in vector_lists.values())} vectors: "
+        f"{time.monotonic() - start:.1f} s")
+    for case in cases:
+        found = block.study(case, characterised, corner, header, netlist, folder, cache, log, library)
         for line in block.study_lines(found) + block.miss_lines(found):
             log(line)
         figures += block.figures(found)
@@ -423,6 +434,83 @@ def command_bench(options):
     return 0
 
 
+# ONE BLOCK CASE
+# The written models of the main job against the block's transient for one
+# footer size, vector and corner, printed sample by sample and, with --plot,
+# drawn. The transient comes from the cache where the main job left it.
+
+def block_case(options):
+    _, corners = load_corners()
+    if options.corner not in corners:
+        raise SetupError(f"unknown corner '{options.corner}': the specification has {', '.join(corners)}")
+    corner = corners[options.corner]
+    _, characterised = folder_netlists(options.netlists, CHARACTERISED)
+    case = composition.load_case(Path(options.case), characterised)
+    widths = block.footer_widths(case, characterised)
+    if options.size not in widths:
+        raise SetupError(f"unknown footer size '{options.size}': {', '.join(widths)}")
+    vector = options.vector or case.sample[0]
+    folder = Path(options.models).resolve() / corner.name
+    entries = json.loads((folder / "blocks" / f"{case.name}.json").read_text())
+    entry = next((e for e in entries if e["size"] == options.size and e["vector"] == vector), None)
+    if entry is None:
+        raise SetupError(f"block {case.name} has no {options.size} {vector} at {corner.name}")
+    if "start" not in entry:
+        raise SetupError(f"the start of {case.name} {options.size} {vector} at {corner.name} missed and is not written")
+
+    run = Path(options.models).resolve().parent / "run" / corner.name
+    header = header_file(corner, run)
+    combined = run.parent / f"cells.{corner.name}.spice"
+    combined.write_text("".join(cell.text() for cell in characterised.values()))
+    found = block.reference(case, characterised, corner, header, combined, run, default_cache(), options.size,
+                            widths[options.size], vector)
+    library = block.load_library(folder / "cells")
+    parts = block.load_footer(folder / "footer" / f"{case.name}_{options.size}.json")
+    model = solver.block_model(case, characterised, vector, library.currents, library.supplies, library.tables,
+                               parts.current, parts.drain, corner.vdd, cells.fine_grid(corner)[-1])
+    solution = solver.written(model, entry["start"]["v0"], found.times[0], np.asarray(found.times))
+    return case, corner, vector, found, solution
+
+
+def command_block(options):
+    case, corner, vector, found, solution = block_case(options)
+    trajectory = solution.trajectory
+    print(f"{case.name} {options.size} {vector} at {corner.name}: V0 {trajectory.v0:+.5f} V, "
+          f"{trajectory.planned} regions, {solution.gap_mv:.3f} mV from the fine integration")
+    print(f"{'time s':>10} {'transient V':>12} {'model V':>10} {'mV':>7}")
+    model_samples = trajectory.vvg(np.asarray(found.times))
+    for at, measured, modelled in zip(found.times, found.samples, model_samples):
+        print(f"{at:10.3e} {measured:+12.5f} {modelled:+10.5f} {(modelled - measured) * 1e3:+7.2f}")
+    if options.plot:
+        plot(options.plot, case, options.size, vector, corner, found, trajectory)
+        print(f"plot written to {options.plot}")
+    return 0
+
+
+def plot(path, case, size, vector, corner, found, trajectory):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError as error:
+        raise SetupError("--plot needs matplotlib, the optional extra: pip install -e '.[plot]'") from error
+    times, vvg = found.wave
+    shown = times >= found.times[0]
+    dense = np.geomspace(found.times[0], found.times[-1], 400)
+    figure, axes = pyplot.subplots(figsize=(7, 4))
+    axes.plot(times[shown], vvg[shown] * 1e3, color="black", label="transistor-level transient")
+    axes.plot(dense, trajectory.vvg(dense) * 1e3, color="tab:red", linestyle="--", label="step-solver")
+    axes.plot(found.times, np.asarray(found.samples) * 1e3, "o", color="black", markersize=3, label="samples")
+    axes.set_xscale("log")
+    axes.set_xlabel("time (s)")
+    axes.set_ylabel("VVG (mV)")
+    axes.set_title(f"{case.name} {size} {vector} {corner.name}")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="leakfit")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -433,12 +521,22 @@ def main(argv=None):
     run.add_argument("--out", default="build/models")
     bench = commands.add_parser("bench", help="a signoff bench: print its figures")
     bench.add_argument("bench", choices=sorted(BENCHES))
+    one = commands.add_parser("block", help="one block case: the written models against its transient")
+    one.add_argument("--corner", required=True)
+    one.add_argument("--size", default="rule")
+    one.add_argument("--vector", help="default: the case's first sampled vector")
+    one.add_argument("--case", default=str(block.BLOCK_CASES[0]))
+    one.add_argument("--netlists", default="build/netlists")
+    one.add_argument("--models", default="build/models")
+    one.add_argument("--plot", help="write a PNG of model and transient VVG against time")
     options = parser.parse_args(argv)
     try:
         if options.command == "run":
             return command_run(options)
+        if options.command == "block":
+            return command_block(options)
         return command_bench(options)
-    except (SetupError, NetlistError, NgspiceError, composition.CaseError, ValueError) as error:
+    except (SetupError, NetlistError, NgspiceError, composition.CaseError, ValueError, OSError) as error:
         print(f"leakfit: {error}", file=sys.stderr)
         return 1
 

@@ -101,13 +101,25 @@ class PiecewiseModel:
         if np.any(v < self.v_lo - RANGE_SLACK) or np.any(v > self.v_hi + RANGE_SLACK):
             raise ValueError(f"VVG outside the characterised range {self.v_lo} to {self.v_hi} V")
 
-        edges = np.array([piece.v_hi for piece in self.pieces[:-1]])
+        edges, ii, ki, linear = self._arrays()
         index = np.searchsorted(edges, v, side="right")
         result = np.empty_like(v)
-        for number, piece in enumerate(self.pieces):
-            chosen = index == number
-            result[chosen] = piece.current(v[chosen])
+        straight = linear[index]
+        result[straight] = ii[index][straight] - ki[index][straight] * v[straight]
+        bent = ~straight
+        result[bent] = ii[index][bent] * np.exp(-ki[index][bent] * v[bent])
         return float(result) if result.ndim == 0 else result
+
+    def _arrays(self):
+        """The pieces as arrays, kept until the list of pieces changes."""
+        key = tuple(id(piece) for piece in self.pieces)
+        cached = self.__dict__.get("_cached")
+        if cached is None or cached[0] != key:
+            cached = (key, np.array([piece.v_hi for piece in self.pieces[:-1]]),
+                      np.array([piece.ii for piece in self.pieces]), np.array([piece.ki for piece in self.pieces]),
+                      np.array([piece.kind == "linear" for piece in self.pieces]))
+            self.__dict__["_cached"] = cached
+        return cached[1:]
 
     def to_dict(self):
         return {"pieces": [asdict(piece) for piece in self.pieces]}

@@ -11,10 +11,12 @@ CELL = "sky130_fd_sc_hd__nand3_1"
 CORNER = "tt_110C_1v80"
 
 
-def vector(name, worst_pct, current=2e-12):
+def vector(name, worst_pct, current=2e-12, supply_pct=1.0):
     v = -0.3 + 0.025 * np.arange(85)
     model = fit_pieces(v, current * np.exp(-3.5 * v), 0.01 * current)
-    return VectorResult(name, model, current, worst_pct, 0.0125, np.array([worst_pct]))
+    supply = fit_pieces(v, 1.1 * current * np.exp(-2.5 * v), 0.01 * current)
+    return VectorResult(name, model, current, worst_pct, 0.0125, np.array([worst_pct]), supply=supply,
+                        supply_worst_pct=supply_pct)
 
 
 def cell(*vectors):
@@ -41,6 +43,16 @@ def test_cell_just_inside_is_written_and_reads_back(tmp_path, worst_pct):
     data, models = read_back(path)
     assert (data["cell"], data["corner"], data["unit"]) == (CELL, CORNER, "A")
     assert models == {v.vector: v.model for v in result.vectors}
+    assert {name: PiecewiseModel.from_dict(entry) for name, entry in data["supply"].items()} == {
+        v.vector: v.supply for v in result.vectors}
+
+
+@pytest.mark.parametrize("supply_pct", [5.0, 5.01])
+def test_supply_current_decides_with_the_pin(tmp_path, supply_pct):
+    result = cell(vector("000", 1.0), vector("111", 1.0, supply_pct=supply_pct))
+    path = write_if_passing(result, tmp_path / "cells")
+    assert (path is not None) == (supply_pct <= LIMIT_PCT)
+    assert result.supply_worst_pct == supply_pct
 
 
 def test_cell_just_past_is_not_written(tmp_path):

@@ -41,23 +41,31 @@ def test_agreement_bound(value, expected):
 
 # CELL
 
-def nand3_deck(header, netlist_path, vdd, vector):
-    levels = [vdd if bit == "1" else VVG for bit in vector]
+def nand3_deck(header, netlist_path, vdd, vector, vvg=VVG):
+    levels = [vdd if bit == "1" else vvg for bit in vector]
     return (f"* second nand3_1 bench {vector}\n.include {header}\n.include {netlist_path}\n"
             ".option gmin=1e-18 abstol=1e-18\n"
-            f"vpwr vpwr 0 {vdd:g}\nvgnd vgnd 0 {VVG:g}\n"
+            f"vpwr vpwr 0 {vdd:g}\nvgnd vgnd 0 {vvg:g}\n"
             f"va a 0 {levels[0]:g}\nvb b 0 {levels[1]:g}\nvc c 0 {levels[2]:g}\n"
             "vdummy dummy 0 0\n"
             f"xnand a b c vgnd 0 vpwr vpwr y {NAND3}\n.end\n")
 
 
-def nand3_reading(tt, netlist_path, vector, folder, cache):
+def nand3_reading(tt, netlist_path, vector, folder, cache, vvg=VVG):
     corner, header = tt
-    deck = nand3_deck(header, netlist_path, corner.vdd, vector)
+    deck = nand3_deck(header, netlist_path, corner.vdd, vector, vvg)
     # i(vgnd) runs from node vgnd through the source to ground, and the cell's
     # pin is the only other branch on vgnd, so it is the current out of VGND.
     data = simulate(deck, folder / "second_nand3.sp", [OPERATING_POINT], ["i(vgnd)", "v(y)"], cache)[0]
     return float(data["i(vgnd)"][0]), float(data["v(y)"][0])
+
+
+def nand3_supply(tt, netlist_path, vector, folder, cache, vvg):
+    """The current that vpwr delivers into VPWR and VPB, and the pin current."""
+    corner, header = tt
+    deck = nand3_deck(header, netlist_path, corner.vdd, vector, vvg)
+    data = simulate(deck, folder / "second_nand3_supply.sp", [OPERATING_POINT], ["i(vpwr)", "i(vgnd)"], cache)[0]
+    return -float(data["i(vpwr)"][0]), float(data["i(vgnd)"][0])
 
 
 @pytest.mark.ngspice
@@ -79,6 +87,26 @@ def test_cell_model_against_second_deck(tt, netlists, tmp_path, cache):
             f"{written.vector}: second deck {second * 1e12:.4f} pA, review {REVIEW_PA[written.vector]} pA"
         assert agrees(modelled, second, CELL_SHARE), \
             f"{written.vector}: written model {modelled * 1e12:.4f} pA, second deck {second * 1e12:.4f} pA"
+
+
+# Below 0 V the diffusions on VGND are forward-biased against the substrate
+# at ground, so the pin carries far more than the supply delivers.
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("vvg", [VVG, -0.25])
+def test_supply_model_against_second_deck(tt, netlists, tmp_path, cache, vvg):
+    corner, header = tt
+    netlist_path = netlists[0] / f"{NAND3}.spice"
+    cell = netlist.read(netlist_path)[NAND3]
+    result = cells.characterise(corner, header, netlist_path, cell, tmp_path, cache, vector_list=list(REVIEW_PA))
+    for written in result.vectors:
+        supply, pin = nand3_supply(tt, netlist_path, written.vector, tmp_path, cache, vvg)
+        modelled = float(written.supply.current(np.array([vvg]))[0])
+        assert supply > 0
+        assert agrees(modelled, supply, CELL_SHARE), \
+            f"{written.vector} at {vvg} V: supply model {modelled * 1e12:.4f} pA, second deck {supply * 1e12:.4f} pA"
+        if vvg < 0:
+            assert pin > 10 * supply
 
 
 @pytest.mark.ngspice

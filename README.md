@@ -20,7 +20,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 
 | module | holds |
 |---|---|
-| `cli` | `python3 -m leakfit run` (the main job, one worker a corner) and `bench devices`, `bench cells`, `bench footer`, `bench block` for signoff |
+| `cli` | `python3 -m leakfit run` (the main job, one worker a corner), `bench devices`, `bench cells`, `bench footer`, `bench block` for signoff, and `block`, one block case against its transient, drawn with `--plot` |
 | `corners` | the corner table from signoff/leakfit.limits.toml and the deck header of model files |
 | `netlist` | reading cell netlists and their transistors |
 | `ngspice` | the libngspice session through ctypes, DC sweeps, transients in ngspice's background thread bounded by a count of accepted steps and a stall rule, AC runs at many DC points, refusal of fallback points and of failed stepping, continuation, the sentinel |
@@ -31,18 +31,21 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `stacks` | the series fold: closed form and bracketed solve |
 | `chains` | the stack circuit of channel-only chains and the fold checked against them |
 | `pieces` | piecewise two-parameter models of a current against VVG |
-| `cells` | the cell circuit and the characterised model per input vector |
+| `cells` | the cell circuit and the characterised pin and supply current models per input vector |
 | `structural` | the paper's derivation of a vector's pin current from the device fits, at both levels |
 | `components` | junction and GIDL currents of each cell transistor's diffusions, tabulated from a device-level circuit |
 | `capacitance` | capacitance tables per vector from AC runs at 0.01 Hz with their frequency and mid-point checks, the slow-ramp second simulation, the fast-ramp study and the footer's drain table |
 | `footer` | the footer's current model against VVG, its kick table from transients on linear loads and the table's check against floating-drain runs |
 | `composition` | block case files, their checks, the switch-level logic of a cell and each instance's vector |
-| `block` | a block's deck, the leakage survey of every vector, the transistor-level reference transient with its balance, settle time, samples and supply charges, and its finer repeat |
+| `block` | a block's deck, the leakage survey of every vector, the transistor-level reference transient with its balance, settle time, samples and supply charges, its finer repeat, and the solver and Es checked against it |
+| `solver` | the merged block model, V_stop, the step-solver's regions and closed form, the fine integration that sets the region count, and Es(t) |
 | `edge` | each cell vector's charge under a 100 ps VGND edge fitted by a fast capacitance and a branch, the block's edge network beside its footer, and V0 |
 | `report` | worst and least pickers, histograms, figure lines for signoff |
 | `pending` | reading signoff/pending and refusing accuracy rows on it |
 
-The SPICE deck templates are in decks/, and the method is described in doc/method.md. `python3 benchmarks/corner_steps.py` characterises one corner on one core, cold and then warm, and prints the wall time of each step.
+The SPICE deck templates are in decks/, and the method is described in doc/method.md. `python3 benchmarks/corner_steps.py` characterises one corner on one core, cold and then warm, and prints the wall time of each step. `python3 benchmarks/solver_speed.py` times the step-solver against the block's transient after a main job.
+
+`python3 -m leakfit block --corner tt_110C_1v80 --plot vvg.png` draws one block case's model and transient after a main job. The plot needs matplotlib, the optional extra: `pip install -e '.[plot]'`.
 
 ## Results
 
@@ -55,7 +58,7 @@ The SPICE deck templates are in decks/, and the method is described in doc/metho
 | build/models/CORNER/components.npz | junction and GIDL currents of every device on the fit grid, as the device circuit reads them |
 | build/models/CORNER/components.json | junction and GIDL tables of the characterised cells' transistors, at their own junction geometry |
 | build/models/CORNER/footer/ | each block's footer at its two sizes: the current model and drain table where they pass, and the kick table |
-| build/models/CORNER/blocks/ | the reference table of each block, footer size and sampled vector |
+| build/models/CORNER/blocks/ | the reference table of each block, footer size and sampled vector, with V0, the solver's samples and Es where they meet their limits |
 | build/models/CORNER/report.txt | the corner's report |
 | build/run/CORNER/ | the decks and header of the last run |
 | build/cache/ | cached ngspice results (`LEAKFIT_CACHE` moves it) |

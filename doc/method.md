@@ -173,6 +173,12 @@ The step is this fine because a 25 mV grid missed nand3_1 001 at tt by 407 % at 
 
 The summary prints, per vector, the current at VVG = 0, the piece count, the flagged count and the worst check error with its VVG. A cell is written in amperes to cells/, one file a cell (nand3_1.json), when its worst check error over all its vectors is within LIMIT_PCT. A cell that misses is left out, and its file from an earlier run is removed, so cells/ never holds a missed cell. It stands on the miss list with its worst error.
 
+## Supply current
+
+The same sweep reads the current that the supply source delivers into VPWR and VPB, and each vector gets a second piecewise model of it, fitted and judged like the pin current with its floor at 1 % of its own value at VVG = 0. A cell is written only when both models hold the limit, and `CELL_supply_worst_pct` is gated at 5 %. The file holds the supply models under `supply`, beside the pin models under `vectors`.
+
+The two currents differ because VNB sits at ground. Below 0 V the diffusions on VGND are forward-biased against the substrate, and most of the pin current comes from there: nand3_1 000 at tt draws 1,001 pA out of its VGND pin at -0.25 V, and 2.9 pA from the supply (run G in the Results note). Above 0 V part of the supply current leaves through the same junctions instead. The VVG trajectory is set by the pin current and the saved energy by the supply current.
+
 ## Cell check
 
 Each vector is checked at the mid-points of the fine grid and at 16 off-grid VVG points drawn uniformly over the grid's range. The off-grid generator is seeded with 2008 plus the vector read as a base-3 number with digits 0, 1 and L, so 000 takes 2008 and 00L takes 2010. The reference is a direct run in the same cell circuit, and the error uses the same floor. `CELL_worst_pct` is the worst over all vectors, and the errors are printed as a histogram in the same bins as the devices'.
@@ -293,6 +299,35 @@ V0 is the VVG after the charge sharing that follows the SLEEP edge, read at the 
 - **Depth.** The network is solved first with each fit at 0.3 V. Each fit is then taken at the depth that solve reached, linear between 0.1 and 0.3 V and held beyond them, and the network is solved again.
 - **Checks.** `BLOCK_start_mv` is V0 against the reference at 2 ns, gated at 10 mV. A case that misses is printed as a miss and stands on signoff/pending by name with its figure, and the row judges the cases that meet the limit, so a row with no case left has no figure and fails. The network's lowest VVG against the reference's lowest VVG is the stretch row `BLOCK_edge_mv`. A V0 below the lowest characterised VVG, -0.45 V, is an error.
 
+## Step-solver
+
+`solver.block_model` merges the instances that share a cell and a vector into one group of a count (the paper's equation 14). The block's capacitance is the sum of its instances' `c` columns and the footer's drain table, and its supply column the sum of their `cvdd` columns and the `1` pin columns that Qvdd books (see Saved energy). Both are summed on the union of the tables' grids, where the sum stays exactly piecewise linear. The currents are the groups' pin models times their counts, less the footer's model.
+
+- **V_stop.** The net current is scanned from V0 in 1 mV steps, and its first zero is refined by brentq to 1 nV. Where the net current stays positive up to VDD - 4 vT, V_stop is that top and no root is claimed (DR-9). A net current that does not charge at V0 is an error.
+- **Regions.** [V0, V_stop] is split into r uniform regions. In each we fit a least-squares line to the cells' current and to the footer's on 9 equally spaced points and sum them into S_r*V + T_r. The last region's line is instead the least-squares line through zero at V_stop, because a free line puts its root about 10 mV away (RV-2).
+- **Capacitance.** C_r is the block's charge across the region over its width, (Q(V_r+1) - Q(V_r)) / (V_r+1 - V_r), with Q the integral of the summed table, so the lookup needs no region boundary on the table's grid.
+- **Closed form.** Inside a region VVG follows V = V_r + g/S_r * expm1(S_r*(t - t_r)/C_r) with g = S_r*V_r + T_r, and leaves it at t_r + C_r/S_r * log1p(S_r*(V_r+1 - V_r)/g). Where the line holds VVG inside a region, that region is the last. A short series stands in for expm1(x)/x below |x| = 1e-6.
+- **Region count.** The fine integration of the same tables takes t(V) as the integral of C(V)/I(V) on 200,001 points, spaced evenly in ln(V_stop - V) down to 1 nV below the root, and reads VVG at the samples from it. The written solver starts at the paper's 18 regions and doubles them until its samples stand within 0.5 mV of the fine integration, at most 2,304 regions. The report prints the count and the gap.
+- **Paper's form.** The paper's 18 uniform regions with a free last line run beside it as a study, `BLOCK_paper18_worst_mv`, with their own gap to the fine integration.
+
+The solver starts from V0 at the first sample and is read at the reference's 18 sample times. `BLOCK_worst_mv` is the worst over those samples, gated at 10 mV over every footer size, vector and corner. A case that misses is printed as a miss, stands on signoff/pending by name and is left out of the written block table. The row judges the cases that meet the limit, and where none does it takes the worst of all, so that a planted fault fails on a value. `BLOCK_all_worst_mv` is the worst over every case and `BLOCK_average_mv` the mean over every sample, as the paper reports its errors, both as stretch rows.
+
+## Saved energy
+
+Es(t) = VDD*(Icircuit(0)*t - integral of Isupply(VVG) dt - (Qvdd(VVG(t)) - Qvdd(0))), with t from the SLEEP edge.
+
+- **Current.** Icircuit(0) and Isupply are the groups' supply models, not their pin models (see Supply current). Inside a region the supply current is its own least-squares line, and its integral over the closed-form VVG is closed form too. Between the edge and the first sample the supply current is taken as the mean of its values at 0 V and at V0.
+- **Charge.** Qvdd is counted from VVG = 0 before the edge, not from V0, so the charge that VDD delivers during the edge is not booked as saved when it comes back (RV-4). It holds each instance's charge into VPWR and VPB and into every `1` pin whose net a gated cell drives. A `1` pin on one of the block's own input sources is left out, because the reference supply never delivers it (RV-8).
+- **Reference.** The reference's Es is VDD times the ungated block's supply current, from its operating point, times the time, less the gated block's supply charge, both from the start of the run, before the edge. It is read at 1 us and at the settle time.
+- **Error.** About 1 us after the edge Es is near zero, so its error is taken against the larger of the reference's Es and a floor, the energy that the ungated block leaks from the edge to that time. That is the scale in which a saving is measured. `BLOCK_es_pct`, the worst of the two times, is gated at 5 %, with misses handled as for the trajectory.
+- **Paper's form.** The paper's equation 21, VDD*Icircuit*t less VDD times the charge on the virtual ground, assumes a footer that does not leak. It runs on the written solver's VVG as the study row `BLOCK_es_paper_pct` (DR-10).
+
+## One case and its plot
+
+`leakfit block --corner CORNER [--size rule] [--vector V] [--plot FILE.png]` reads the main job's written models, V0 from its block table and the block's transient from the cache, solves the case and prints model and transient at the 18 samples. With `--plot` it draws both against time on a log axis, which needs matplotlib, the optional extra `plot`.
+
+`python3 benchmarks/solver_speed.py` runs the same case's transient in ngspice from no cache and the step-solver on the main job's models, and prints their ratio with and without the model's load.
+
 ## Main job output
 
 The main job writes one folder a corner, build/models/CORNER.
@@ -303,9 +338,9 @@ The main job writes one folder a corner, build/models/CORNER.
 | devices_paper.json | paper-level models of every device |
 | components.npz | junction and GIDL currents of the device circuit's instances on the fit grid |
 | components.json | junction and GIDL tables of the characterised cells' transistors |
-| cells/CELL.json | characterised models of the written cells, in amperes, with the capacitance tables in fF of the vectors that pass the frequency and mid-point checks |
+| cells/CELL.json | characterised pin and supply current models of the written cells, in amperes, with the capacitance tables in fF of the vectors that pass the frequency and mid-point checks |
 | footer/BLOCK_SIZE.json | the footer's current model and drain table where they pass, and its kick table |
-| blocks/BLOCK.json | the reference table of every footer size and sampled vector |
+| blocks/BLOCK.json | the reference table of every footer size and sampled vector, with V0, the solver's samples and Es where they meet their limits |
 | report.txt | the corner's printout |
 
 While it runs, each corner's worker prints a progress line as each device is fitted, when the stack check is done, when the junction and GIDL tables are measured and as each cell is characterised, each with the seconds since the corner began. The report follows when every corner has finished.
