@@ -60,7 +60,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - DR-10
      - Once VVG settles the footer carries most of the cells' current, so the paper's saved energy, which assumes a footer that does not leak, reads high, by a fifth at ff and several times at tt and ss.
      - serious
-     - Es counts the current that the supply still delivers, in closed form per region. The paper's equation 21 is the study row ``BLOCK_es_paper_pct``, on gates16 8.6 to 92 % high at the settle time and 145 to 364 % off at 1 us (run BS in the Results note).
+     - Es counts the current that the supply still delivers, in closed form per region. The paper's equation 21 is the study row ``BLOCK_es_paper_pct``, on gates16 8.6 to 125 % high at the settle time and 145 to 382 % off at 1 us (run BS in the Results note).
      - Block rows ``gates16_es_pct`` and ``gates16_es_paper_pct``, ``tests/test_solver.py::test_equation_21_agrees_where_the_footer_carries_nothing`` (the hand case with no footer current, where both forms agree).
    * - DR-11
      - One circuit per corner holding every device and cell makes each DC point so slow that the device fits alone pass signoff's time limit for a bench.

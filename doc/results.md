@@ -1,6 +1,6 @@
 # Results
 
-These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables, capacitance, footer, block reference and start at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
+These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables, capacitance, footer, block reference, start, step-solver and saved energy at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
 
 | run | command | gives |
 |---|---|---|
@@ -28,6 +28,11 @@ These are the figures of the device fits, stack folds, characterised cell models
 | Z | `python3 -m leakfit run` on commit 72b5c7f, three workers, beside run F | the cells with the `L` vectors that gates16 needs |
 | I | `.ci/run` on a clean clone of commit 985f385 with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine | the CI wall time, each bench's wall time per corner and each block transient's wall time |
 | O | `signoff sim signoff/leakfit.toml block` on commits 9fadbdf and ac8a2d9, on the cache of runs F and I and of development runs of the edge fits | V0 and the edge minimum against the references, and the network solves' wall time |
+| G | a probe script, not kept: the pin and supply current models of gates16's cell vectors at tt, read at -0.25 and +0.3 V, and Es booked on the pin current against run F's references, on the working tree of commit e55436e before Es took the supply current | why Es books the supply current |
+| MS | `python3 -m leakfit run` on commit e55436e, three workers on four cores of an 8-core machine, on the cache of earlier runs | the supply current models |
+| BS | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on commit e55436e, on the cache of runs F, O and MS | the step-solver, Es and their misses |
+| CS | `.ci/run` on a clean clone of commit e55436e with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine, beside run BS on other cores | the CI wall time with the step-solver, and each bench's wall time per corner |
+| SP | `python3 benchmarks/solver_speed.py` (gates16, 37.05 um, 01001000, tt) on commit e55436e, on two cores of an 8-core machine after run CS | the solver's speed against the transient |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
@@ -330,6 +335,90 @@ Run O solves gates16's edge network beside its footer for every size, vector and
 
 **Cost.** A corner's edge fits took 23 s from an empty cache in a development run at tt (the current models and two 3 ns runs of each of the 19 cell vectors that gates16's sample needs) and about 4 s from the cache in run O. Each start then takes two network solves, 0.26 to 0.41 s together inside ngspice (run O, which keeps each solve's own wall time with its cached run) and 0.8 to 1.7 s with the network's set-up and the decks' loads in the development run, against 5.2 to 9.5 s for the reference transient it replaces (run I).
 
+## Supply current
+
+Run MS fits each vector's supply current beside its pin current. Every written vector of both cells holds the supply model within 1.03 % at the unseen points at every corner: nand3_1 reads 1.018, 1.000 and 1.026 % and nor2_2 0.999, 1.003 and 1.000 % at tt, ss and ff.
+
+Run G read the two models of gates16's vectors at tt. Below 0 V the pin draws far more than the supply gives: at -0.25 V nand3_1 000 carries 1,001 pA out of VGND and 2.9 pA from the supply, nand3_1 111 3,602 and 67.5 pA, and nor2_2 00 3,048 and 316 pA. The rest comes from the substrate through the forward-biased diffusions on VGND. Above 0 V it turns the other way, and at +0.3 V nand3_1 000 carries -3.86 pA out of VGND while the supply gives 6.15 pA. Es booked on the pin current read 14 to 120 % off the reference at 1 us and 4 to 31 % at the settle time (R-17 in the design review table).
+
+## Step-solver
+
+Run BS solves gates16 for every footer size, vector and corner from V0 and reads it at the reference's 18 samples (runs F and O).
+
+| size | corner | regions | gap to the fine integration, mV | worst, mV | mean, mV | paper's 18, worst mV | their gap, mV | misses (10 mV) |
+|---|---|---|---|---|---|---|---|---|
+| 37.05 um | tt | 18 | 0.352 | 3.84 to 5.07 | 1.99 to 3.28 | 3.84 to 5.07 | 0.194 | none |
+| 37.05 um | ss | 18 | 0.211 | 3.14 to 4.97 | 1.79 to 3.19 | 3.14 to 4.97 | 0.138 | none |
+| 37.05 um | ff | 36 | 0.236 | 4.63 to 11.96 | 1.87 to 4.61 | 4.63 to 12.10 | 1.785 | 10111111 (10.64), 10011101 (11.96), 00100100 (11.36) |
+| 9.2625 um | tt | 18 | 0.122 | 1.32 to 3.16 | 0.59 to 1.43 | 1.32 to 3.16 | 0.063 | none |
+| 9.2625 um | ss | 18 | 0.078 | 0.27 to 2.44 | 0.21 to 0.91 | 0.27 to 2.44 | 0.031 | none |
+| 9.2625 um | ff | 18 to 36 | 0.447 | 2.00 to 3.06 | 0.86 to 1.64 | 1.92 to 3.04 | 1.374 | none |
+
+Per case, the worst sample, the mean over the 18 samples and the paper's 18 regions' worst (run BS):
+
+| size | vector | tt worst / mean / paper's 18, mV | ss worst / mean / paper's 18, mV | ff worst / mean / paper's 18, mV |
+|---|---|---|---|---|
+| 37.05 um | 01001000 | 4.70 / 1.99 / 4.70 | 3.61 / 1.84 / 3.61 | 4.63 / 1.87 / 4.63 |
+| 37.05 um | 11101010 | 5.00 / 2.81 / 5.00 | 3.72 / 2.33 / 3.72 | 6.40 / 2.87 / 6.63 |
+| 37.05 um | 10111111 | 4.06 / 2.56 / 4.06 | 4.38 / 2.92 / 4.38 | 10.64 / 3.95 / 10.74 miss |
+| 37.05 um | 10011101 | 5.07 / 3.28 / 5.07 | 4.97 / 3.19 / 4.97 | 11.96 / 4.61 / 12.10 miss |
+| 37.05 um | 00100100 | 3.84 / 2.52 / 3.84 | 3.57 / 2.40 / 3.57 | 11.36 / 3.22 / 11.36 miss |
+| 37.05 um | 11111111 | 4.72 / 2.14 / 4.72 | 4.09 / 2.09 / 4.09 | 4.99 / 2.14 / 4.99 |
+| 37.05 um | 00000000 | 4.40 / 2.14 / 4.40 | 3.14 / 1.79 / 3.14 | 4.82 / 2.26 / 4.82 |
+| 9.2625 um | 01001000 | 1.40 / 0.88 / 1.40 | 0.69 / 0.50 / 0.69 | 2.47 / 1.37 / 2.29 |
+| 9.2625 um | 11101010 | 3.16 / 1.24 / 3.16 | 1.14 / 0.54 / 1.14 | 2.39 / 1.55 / 2.44 |
+| 9.2625 um | 10111111 | 2.59 / 1.12 / 2.59 | 2.10 / 0.74 / 2.10 | 2.77 / 1.25 / 2.93 |
+| 9.2625 um | 10011101 | 3.02 / 1.43 / 3.02 | 2.44 / 0.91 / 2.44 | 3.06 / 1.64 / 3.04 |
+| 9.2625 um | 00100100 | 2.09 / 1.14 / 2.09 | 1.61 / 0.80 / 1.61 | 2.00 / 0.86 / 1.92 |
+| 9.2625 um | 11111111 | 1.93 / 0.59 / 1.90 | 0.27 / 0.21 / 0.27 | 2.46 / 1.14 / 2.54 |
+| 9.2625 um | 00000000 | 1.32 / 0.91 / 1.32 | 0.65 / 0.50 / 0.65 | 2.46 / 1.49 / 2.29 |
+
+- The gap columns of the first table give the largest gap over a row's vectors. The mean is taken over a case's 18 samples, as the paper reports it.
+- `gates16_worst_mv`, over the cases that meet the limit, reads 5.07, 4.97 and 6.40 mV at tt, ss and ff, and the mean over every sample 1.77, 1.48 and 2.16 mV.
+- The three ff misses are the three start misses. Their worst sample is the first or one within 2 ns of it, and each stands on signoff/pending by name.
+- At tt and ss the worst sample of most rule-size cases is the first, so the start sets the figure there too. Against the fine integration the written solver stands within 0.45 mV everywhere, and V_stop lies 0.02 to 2.2 mV from the reference's balance.
+- The paper's 18 regions with a free last line stand up to 1.79 mV from the fine integration at ff, where the written solver doubled to 36.
+
+## Saved energy
+
+Run BS compares Es with the reference's gated and ungated supply energy at 1 us and at the settle time. The error is taken against the larger of the reference's Es and the ungated leakage energy from the edge to that time.
+
+| size | corner | at 1 us, % | at the settle time, % | equation 21 at 1 us, % | equation 21 at the settle time, % | misses (5 %) |
+|---|---|---|---|---|---|---|
+| 37.05 um | tt | 0.76 to 5.11 | 0.12 to 2.16 | 179 to 358 | 74.6 to 102.3 | 00100100 at 1 us (5.11) |
+| 37.05 um | ss | 1.70 to 7.89 | 0.19 to 2.80 | 223 to 376 | 78.3 to 125.1 | 10111111 (7.89), 10011101 (6.04), 00100100 (5.44), at 1 us |
+| 37.05 um | ff | 0.07 to 8.44 | 0.18 to 0.51 | 156 to 316 | 21.2 to 35.7 | 10111111 (5.67), 00100100 (8.44), 00000000 (5.28), at 1 us |
+| 9.2625 um | tt | 0.02 to 6.63 | 0.03 to 0.31 | 249 to 363 | 50.7 to 77.4 | 10111111 at 1 us (6.63) |
+| 9.2625 um | ss | 0.38 to 10.21 | 0.02 to 0.31 | 280 to 382 | 72.9 to 79.3 | 10111111 (10.21), 10011101 (9.03), at 1 us |
+| 9.2625 um | ff | 0.06 to 3.51 | 0.18 to 0.67 | 145 to 282 | 8.6 to 17.2 | none |
+
+Per case, at 1 us and at the settle time (run BS):
+
+| size | vector | tt at 1 us / settle, % | ss at 1 us / settle, % | ff at 1 us / settle, % |
+|---|---|---|---|---|
+| 37.05 um | 01001000 | 3.31 / 1.17 | 2.31 / 2.04 | 3.54 / 0.18 |
+| 37.05 um | 11101010 | 1.09 / 0.12 | 2.84 / 0.19 | 0.89 / 0.51 |
+| 37.05 um | 10111111 | 3.24 / 0.59 | 7.89 / 0.69 | 5.67 / 0.49 |
+| 37.05 um | 10011101 | 2.29 / 0.17 | 6.04 / 0.23 | 2.31 / 0.47 |
+| 37.05 um | 00100100 | 5.11 / 2.16 | 5.44 / 2.80 | 8.44 / 0.38 |
+| 37.05 um | 11111111 | 0.76 / 0.12 | 1.70 / 0.29 | 0.07 / 0.35 |
+| 37.05 um | 00000000 | 3.76 / 1.38 | 2.47 / 2.27 | 5.28 / 0.22 |
+| 9.2625 um | 01001000 | 0.60 / 0.29 | 1.38 / 0.10 | 3.30 / 0.25 |
+| 9.2625 um | 11101010 | 1.57 / 0.29 | 4.21 / 0.04 | 1.08 / 0.65 |
+| 9.2625 um | 10111111 | 6.63 / 0.03 | 10.21 / 0.05 | 2.61 / 0.61 |
+| 9.2625 um | 10011101 | 3.85 / 0.31 | 9.03 / 0.09 | 1.23 / 0.67 |
+| 9.2625 um | 00100100 | 2.85 / 0.06 | 4.60 / 0.31 | 3.45 / 0.18 |
+| 9.2625 um | 11111111 | 0.02 / 0.07 | 0.60 / 0.02 | 0.06 / 0.49 |
+| 9.2625 um | 00000000 | 0.44 / 0.26 | 0.38 / 0.18 | 3.51 / 0.26 |
+
+- `gates16_es_pct`, over the cases that meet the limit, reads 3.85, 4.60 and 3.54 % at tt, ss and ff. At the settle time every case stands within 2.8 %.
+- Every miss is at 1 us. All but ff 00000000 put two or four nor2_2 gates on A = 1 with B low, the slow node of RV-6, whose charge does not follow VVG within a microsecond. At 1 us Es is -2.9 to -28 fJ, set mostly by the charge that VDD gave during the edge and has not yet taken back.
+- The paper's equation 21 on the same VVG reads 8.6 to 125 % high at the settle time and is of the wrong sign at 1 us, where it leaves out the charge that VDD exchanges with the block, as DR-10 and SR-1 expect.
+
+## Speed
+
+Run SP ran gates16's transient (37.05 um, 01001000, tt) from no cache and the step-solver on run MS's models. The transient took 7.90 s in ngspice and 12.58 s with the deck's load, for 10,070 steps. A solve of 18 regions, read at the 18 samples, took 21.5 ms (the mean of 50), and reading the written models and building the merged block 19.3 ms. The solver is 586 times faster than the transient without the model's load and 309 times with it. The start's two network solves took 0.31 s inside ngspice in the main job, and with them the ratio is 36.
+
 ## Second simulation
 
 Run T builds its own decks and reads them against the written models (tt, VVG = 0.4123 V for the cell). The cell's current is positive out of the VGND pin.
@@ -343,6 +432,15 @@ Run T builds its own decks and reads them against the written models (tt, VVG = 
 | pfet_01v8 1/0.15 channel | 3.932275e-10 A | 3.932275e-10 A | 0 |
 | pfet_01v8_hvt 1/0.15 channel | 1.809189e-13 A | 1.809189e-13 A | below 1e-14 |
 | nfet_g5v0d10v5 8/0.5 channel | 2.240058e-11 A | 2.240058e-11 A | 0 |
+
+The same deck also reads the current that its supply delivers into VPWR and VPB, which `tests/test_second_simulation.py::test_supply_model_against_second_deck` holds against the supply model within 2 %. The figures below come from a probe script, not kept, that ran the test's decks and the cell's characterisation at tt on commit e55436e.
+
+| item | second deck | supply model | difference | pin current, second deck |
+|---|---|---|---|---|
+| nand3_1 111 at 0.4123 V | +31.117 pA | +31.129 pA | +0.04 % | +21.052 pA |
+| nand3_1 111 at -0.25 V | +67.226 pA | +67.531 pA | +0.45 % | +3,576.7 pA |
+| nand3_1 000 at 0.4123 V | +6.1115 pA | +6.0884 pA | -0.38 % | -3.9533 pA |
+| nand3_1 000 at -0.25 V | +2.9308 pA | +2.9410 pA | +0.35 % | +1,004.5 pA |
 
 The device points sit at VS = 0.2 V, VGS = -0.1 V and VDS = 1.0 V in the frame. The second cell deck agrees with an earlier separate deck's readings (+21.05 and -3.95 pA) within 0.1 %. These figures come from a development run of run T on the same cell and device decks, before commit bd56189.
 
@@ -361,6 +459,19 @@ The lowest VVG moved from -0.3 to -0.45 V. Runs M and R give the cost at tt.
 Both runs shared the machine with other work and found ngspice's results partly in the cache, so the wall times compare roughly.
 
 ## Wall time
+
+Run CS, the whole of `.ci/run` on two cores from a clean clone with the step-solver, took 21 min 22 s: 102 s of tests, 938 s for the benches and rows and 232 s for the three planted faults, which share the clone's cache and run only what their patches change. Its benches' wall times per corner:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| devices | 79.7 s | 61.6 s | 89.0 s |
+| cells | 115.2 s | 123.7 s | 183.4 s |
+| footer | 11.3 s | 10.4 s | 9.4 s |
+| block | 272.6 s | 280.3 s | 340.9 s |
+
+signoff runs the twelve bench runs at once on the two cores, so each figure holds its share of the wait. The block bench now also characterises the cells' current and capacitance tables of the vectors it needs, which it shares with the cells bench through the cache when the cells bench has run first.
+
+The run before it:
 
 Run I, the whole of `.ci/run` on two cores from a clean clone, took 15 min 43 s: 130 s of tests, 696 s for the benches and rows and 104 s for the planted fault. Its benches' wall times per corner:
 
