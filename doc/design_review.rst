@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, and rows R-1 to R-17 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, rows LR-13 and RV-11 to RV-14 are the findings on slow nodes, and rows R-1 to R-17 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +195,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-6
      - The quasi-static premise fails where a PMOS passes a low level into a stack node. Eight nor2_2 at A = 1, B = 0 on a 20.8 um footer miss their transient by about 10 mV at tt and ss with exact quasi-static tables, because about 13 % of the capacitance follows only below about 10 kHz.
      - serious
-     - Each table keeps C at 100 MHz beside C at 0.01 Hz, and the share that does not follow is printed per vector and corner (nor2_2 10 at tt: 14.7 % at 0 V in run Y). The block rows now report every case. On gates16 the quasi-static trajectory holds 10 mV wherever its start does, and every Es miss at 1 us but one falls on a vector that puts nor2_2 on its slow node (run BS). The slow-node state is not built yet.
-     - Cells bench stretch rows ``CELL_cap_slow_pct``, ``tests/test_capacitance.py::test_slow_share_at_zero_and_largest_below_the_top``, block rows ``gates16_worst_mv`` and ``gates16_es_pct`` with their misses. Not built yet: ``unbuilt:slow-nodes``.
+     - Each table keeps C at 100 MHz beside C at 0.01 Hz, and each inner node's share of what does not follow is printed per vector and corner (nor2_2 10 at tt: 14.75 % at 0 V, runs Y and DT). The block rows report every case: on gates16 the quasi-static trajectory holds 10 mV wherever its start does, and every Es miss at 1 us but one falls on a vector that puts nor2_2 on its slow node (run BS). The block bench names the instances with slow nodes per vector and requires a vector with a quarter of the gates on them. The slow-node state is not built yet.
+     - Cells bench stretch rows ``CELL_cap_slow_pct``, the slow-node reports, ``tests/test_capacitance.py::test_slow_share_at_zero_and_largest_below_the_top``, ``tests/test_slow.py``, block rows ``gates16_worst_mv`` and ``gates16_es_pct`` with their misses. Not built yet: ``unbuilt:slow-tables``, ``unbuilt:slow-solver``, ``unbuilt:slow-start``, ``unbuilt:slow-check``.
    * - RV-7
      - A slow ramp of 1e5 V/s still reads the fast capacitance of nor2_2 10 (6.8 to 7.1 fF against 8.145 fF from AC at tt).
      - serious
@@ -217,6 +217,31 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - serious
      - ``capacitance.footer_drain`` tabulates it per width and corner by the same AC runs, fine at 0 V, with the step at 0 V kept on both sides. The solver's block capacitance adds it to the cells' tables.
      - ``tests/test_capacitance.py::test_footer_drain_at_tt``, the footer bench's report and the block row ``gates16_worst_mv``.
+   * - LR-13
+     - A block of two nand3_1 driving eight nor2_2 at A = 1, B = 0 missed its transient by 8.1, 7.2 and 11.6 mV with exact quasi-static tables, and still by 4.8, 3.9 and 9.5 mV with the slow node as a second state started at its equilibrium at the first sample, because the edge leaves the node about 150 mV above its equilibrium there.
+     - serious
+     - Every slow state starts from its equilibrium at VVG = 0 before the edge and is carried through the edge by the same equations as V0. Not built yet: detection is, and the states are not.
+     - Not built yet: ``unbuilt:slow-start``, ``unbuilt:slow-check``.
+   * - RV-11
+     - Detection at 1 MHz misses ff: nor2_2 10's node answers at 1 MHz with 0.66 to 0.89 of its 0.01 Hz response, and its slow share is 3.2 % at 1 MHz against 12.4 % at 100 MHz.
+     - serious
+     - Detection compares 0.01 Hz with 100 MHz, at every corner, at points from -0.45 V to the top of the range, and a block takes the points that bracket the range its references visit. nor2_2 10 at tt reads 14.75 % at 0 V, as the capacitance table's own slow share does (run DT in the Results note). That a vector slow at any corner carries its states at all corners waits for the states (``weak:slow-any-corner``).
+     - ``tests/test_slow.py::test_one_node_share_against_the_capacitance_table`` (the node's share against the table's slow share, two circuits), ``::test_share_just_past_and_inside_the_limit``, ``::test_range_between_points_is_judged_on_both_brackets``, and the slow-node report of the cells bench and the block bench at every corner.
+   * - RV-12
+     - A voltage ratio names no single node per vector: it names two in mux2_1 011 and xor2_1 11, flips with VVG, names none in o211ai_1 0011 and misses a negative share.
+     - serious
+     - Each node is named by its own share, the node held against the node free, and the test takes the share's size. Several slow nodes per vector are kept, largest first, with the groups that channels join. In nand3_1 both inner nodes pass the limit in many vectors, joined by the middle device's channel.
+     - ``tests/test_slow.py::test_negative_share_counts_by_its_size``, ``::test_two_slow_nodes_come_largest_first_in_either_order``, ``::test_nodes_joined_by_a_channel_share_a_group``.
+   * - RV-13
+     - Quasi-static tables kept beside the two-state ones count the slow charge twice, and V0 comes out about 24 mV too shallow.
+     - serious
+     - For a slow vector the two-state tables are to replace its quasi-static current and capacitance in V0's network, C_r and Qvdd. Not built yet, as the states are not.
+     - Not built yet: ``unbuilt:slow-start``, ``unbuilt:slow-solver``.
+   * - RV-14
+     - The (V, x) tables cost 284 s a vector over three corners in the probe, about 33 minutes more of CI on two cores.
+     - serious
+     - One circuit a cell and corner holds every inner node as a port, so detection costs one load a cell and corner (8 to 14 s a cell at tt in run DT). The tables are not built yet.
+     - The slow-node report's wall time per cell and corner. Not built yet: ``unbuilt:slow-tables``.
    * - R-3
      - A cell whose check missed its limit was written to cells/ and only flagged.
      - serious

@@ -8,7 +8,7 @@ from string import Template
 
 import numpy as np
 
-from . import capacitance, cells as cell_models, composition, edge, footer, pieces, report, solver
+from . import capacitance, cells as cell_models, composition, edge, footer, pieces, report, slow, solver
 from .cache import simulate_analyses
 from .capacitance import FOOTER_LENGTH
 from .devices import DECKS
@@ -559,6 +559,63 @@ def check_solver(found, v0, model, delivered, vdd):
                        [float(v) for v in paper.vvg(times)], energy, seconds)
 
 
+# SLOW NODES IN A BLOCK
+# A cell vector holds slow nodes where its detection passes the limit over
+# the VVG range that the block's references visit at this corner, from their
+# lowest VVG to their highest balance. The sample must hold a vector that puts
+# at least SLOW_SHARE of the block's gates on slow nodes.
+
+SLOW_SHARE = 0.25
+
+
+@dataclass
+class SlowCase:
+    vector: str
+    instances: dict
+
+    def share(self, case):
+        return len(self.instances) / len(case.instances)
+
+
+def slow_instances(case, cells, detections, low, high):
+    """Per sampled vector, each instance that holds slow nodes, with its cell
+    vector and the nodes in their joined groups."""
+    found = []
+    for vector in case.sample:
+        per_instance = composition.instance_vectors(case, cells, vector)
+        held = {}
+        for instance in case.instances:
+            cell_vector = per_instance[instance.name]
+            nodes = detections[instance.cell][cell_vector].slow_in(low, high)
+            if nodes:
+                held[instance.name] = (instance.cell, cell_vector, slow.joined_groups(cells[instance.cell], nodes))
+        found.append(SlowCase(vector, held))
+    return found
+
+
+def check_slow_sample(case, slow_cases, corner_name):
+    best = max(slow_cases, key=lambda found: (found.share(case), found.vector))
+    if best.share(case) < SLOW_SHARE:
+        raise composition.CaseError(f"block {case.name} at {corner_name}: no sampled vector puts {SLOW_SHARE:.0%} of "
+                                    f"its gates on slow nodes; the most is {best.vector} with "
+                                    f"{len(best.instances)} of {len(case.instances)}")
+    return best
+
+
+def slow_lines(found):
+    low, high = found.visited
+    lines = [f"  slow nodes over the visited range {low:+.3f} to {high:+.3f} V: instances that hold them, their "
+             f"cell vectors and the nodes that channels join into one grid"]
+    for item in found.slow_cases:
+        groups = {}
+        for name, (cell, cell_vector, joined) in item.instances.items():
+            key = (cell.split("__", 1)[-1], cell_vector, " ".join("+".join(g) for g in joined))
+            groups[key] = groups.get(key, 0) + 1
+        described = ", ".join(f"{count} {cell} {vector} ({nodes})" for (cell, vector, nodes), count in sorted(groups.items()))
+        lines.append(f"  {item.vector:10} {len(item.instances):2d} of {len(found.case.instances)}  {described or 'none'}")
+    return lines
+
+
 # BLOCK STUDY
 # Every footer size and sampled vector of a block at one corner, the first
 # vector repeated finer on each size.
@@ -608,6 +665,8 @@ class BlockStudy:
     starts: list = field(default_factory=list)
     checks: list = field(default_factory=list)
     unsolved: list = field(default_factory=list)
+    slow_cases: list = field(default_factory=list)
+    visited: tuple = (0.0, 0.0)
 
     @property
     def repeat_mv(self):
@@ -688,9 +747,15 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
         first = next(r for r in references if r.size == size and r.vector == case.sample[0])
         repeats.append(repeat(case, cells, corner, header, netlist, folder, cache, first, log))
 
+    needed = composition.needed_vectors(case, cells)
+    visited = (min(r.lowest for r in references), max(r.balance for r in references))
+    detections = {name: {d.vector: d for d in slow.detect(corner, header, netlist, cells[name], folder, cache, vectors)}
+                  for name, vectors in needed.items()}
+    slow_cases = slow_instances(case, cells, detections, *visited)
+    check_slow_sample(case, slow_cases, corner.name)
+
     if library is None:
-        library = cell_library(corner, header, netlist, cells, folder, cache,
-                               composition.needed_vectors(case, cells))
+        library = cell_library(corner, header, netlist, cells, folder, cache, needed)
     began = time.monotonic()
     models, fits = edge_tables(case, cells, corner, header, netlist, folder, cache, library.currents)
     log(f"{case.name} {corner.name}: edge fits of {sum(len(v) for v in fits.values())} cell vectors at "
@@ -716,7 +781,7 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
         checks.append(check_solver(found, begun.start.v0, model, supply_delivered(points[found.vector]),
                                    corner.vdd))
     return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start, starts,
-                      checks, unsolved)
+                      checks, unsolved, slow_cases, visited)
 
 
 # REPORT
@@ -768,8 +833,8 @@ def solver_lines(found):
 def study_lines(found):
     lines = [f"block {found.case.name} at {found.corner}: {len(found.references)} transients and "
              f"{len(found.repeats)} repeats in {found.seconds:.1f} s"]
-    return (lines + summary(found.references, found.repeats, found.leakage, found.extremes) + start_lines(found)
-            + solver_lines(found))
+    return (lines + summary(found.references, found.repeats, found.leakage, found.extremes) + slow_lines(found)
+            + start_lines(found) + solver_lines(found))
 
 
 def miss_lines(found):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import block, capacitance, cells, chains, components, composition, devices, footer, report, solver, structural
+from . import block, capacitance, cells, chains, components, composition, devices, footer, report, slow, solver, structural
 from .cache import default_cache
 from .corners import SetupError, header_file, load_corners
 from .model import save_models
@@ -119,6 +119,8 @@ class CellStudy:
     result: object
     judged: dict
     capacitance: object
+    detections: list
+    detection_seconds: float
 
 
 def structural_models(results):
@@ -132,13 +134,16 @@ def study_cell(corner, header, netlist, cell, folder, cache, models, tables, vec
     judged = {v.vector: structural.judge(cell, v, models, tables, corner.vdd, top) for v in result.vectors
               if set(v.vector) <= set("01")}
     measured = capacitance.characterise(corner, header, netlist, cell, folder, cache, result.vectors)
-    return CellStudy(result, judged, measured)
+    began = time.monotonic()
+    detections = slow.detect(corner, header, netlist, cell, folder, cache, vector_list)
+    return CellStudy(result, judged, measured, detections, time.monotonic() - began)
 
 
-def cell_lines(study):
+def cell_lines(study, corner, cell):
     result = study.result
     return (cells.summary(result) + structural.summary(result.cell, result.corner, study.judged)
-            + capacitance.summary(study.capacitance))
+            + capacitance.summary(study.capacitance)
+            + slow.summary(cell, corner, study.detections, study.detection_seconds))
 
 
 def cell_figures(cell, study):
@@ -259,7 +264,7 @@ def corner_job(arguments):
         result = study.result
         block.add_cell(library, result, study.capacitance.vectors)
         say(f"cell {cell.short_name}: worst {result.worst_pct:.3f} %, {time.monotonic() - start:.1f} s")
-        lines += cell_lines(study)
+        lines += cell_lines(study, corner, cell)
         tables_written, left_out = capacitance.written(study.capacitance)
         for vector, reason in left_out.items():
             misses.append(f"miss:capacitance/{cell.short_name}/{vector}/{corner.name}  left out of cells/: {reason}")
@@ -373,7 +378,7 @@ def bench_cells(log):
     for name, cell in characterised.items():
         study = study_cell(corner, header, netlist, cell, folder, cache, models, tables,
                            cell_vectors(cell, cases, characterised))
-        for line in cell_lines(study):
+        for line in cell_lines(study, corner, cell):
             log(line)
         figures += cell_figures(cell, study)
     log(f"cells bench {corner.name}: {time.monotonic() - start:.1f} s wall")

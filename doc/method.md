@@ -258,6 +258,18 @@ Q(V), Qvdd(V) and each pin's charge are integrals of the 0.01 Hz table, counted 
 
 **Footer drain.** `capacitance.footer_drain` tabulates an nfet_g5v0d10v5 footer's drain capacitance for a given width and corner by the same runs (decks/footer_drain.sp), with gate, source and bulk at ground and no diffusion areas given. Its table has `c` and `c_fast` only. The capacitance nearly doubles at 0 V, where source and drain exchange, and the mid-point cuts find that step and keep both sides of it. A test holds the 20.8 um footer at tt to 5.47 fF at -0.1 mV and 10.64 fF at 0 V within 1 % (RV-10).
 
+## Slow nodes
+
+A node is slow where it cannot follow VVG at the time scale of the first sample, because it hangs on leakage (RV-6). We find such nodes per cell vector and corner (`slow.detect`).
+
+- **Circuit.** A generated copy of the cell netlist brings every inner node out as a port (`slow.ported_netlist`, whose first lines say which code wrote it; a copy whose port list is not the cell's followed by the nodes is refused). One circuit a cell and corner holds it (decks/slow.sp). Each node is joined to a holder through a resistor that alter sets to 1e21 ohm (free) or 1 ohm (held), and the holder sits at the node's own DC voltage, so holding it leaves the operating point as it was.
+- **Share.** At each point the share of a node is the part of the cell's capacitance lost between 0.01 Hz and 100 MHz that goes away when the node is held, over the capacitance at 0.01 Hz. The capacitance is that of the table, the charge into VGND and the `0` pins. A node is named by its own share, not by its voltage, and the test takes the share's size, so a negative share counts (RV-12). A node is slow where its share passes 1 % (RV-11).
+- **Points.** The points run from -0.45 V to the top of the range in 0.15 V steps. The cells bench and the main job print every node's share at 0 V, its largest up to VDD/2 and its largest over the range.
+- **Blocks.** A block's cell vector holds slow nodes where a node passes the limit at the points that bracket the range the block's references visit at that corner, from their lowest VVG to their highest balance. The block bench prints, per sampled vector, the instances that hold slow nodes, with the nodes that channels join into one group. It fails where no sampled vector puts a quarter of the block's gates on slow nodes.
+- **Groups.** Nodes that a transistor channel joins without passing a port fall in one group, and each group would need one grid of its own.
+
+The states, their (V, x) tables, the start that carries them through the edge and the two-state solver are not built yet (signoff/pending).
+
 ## Footer
 
 The footer is an nfet_g5v0d10v5 with L = 0.5 um, drawn as one device with no diffusion areas. Asleep, its gate, source and bulk sit at ground and its drain on the virtual ground. We size it per block, at the paper's rule (W equal to the block's total NMOS width) and at a quarter of that, and every footer figure is per block, size and corner.
