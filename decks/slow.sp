@@ -18,8 +18,8 @@ ${drivers}
 * Each inner node that the ported netlist brings out is joined to a holder
 * through a resistor, which alter sets to 1e21 ohm (node free) or to 1 ohm
 * (node held). The holder is a source on top of a copy of VVG, whose
-* gain alter sets to 0 (held at an absolute voltage) or 1 (held at VVG plus
-* an offset, the sheared grid).
+* gain alter sets to 0 (held at an absolute voltage) or to the state's
+* shear s (held at s times VVG plus an offset, the sheared grid).
 ${holders}
 
 * CELL

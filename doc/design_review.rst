@@ -220,8 +220,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - LR-13
      - A block of two nand3_1 driving eight nor2_2 at A = 1, B = 0 missed its transient by 8.1, 7.2 and 11.6 mV with exact quasi-static tables, and still by 4.8, 3.9 and 9.5 mV with the slow node as a second state started at its equilibrium at the first sample, because the edge leaves the node about 150 mV above its equilibrium there.
      - serious
-     - Every slow state starts from its equilibrium at VVG = 0 before the edge and is carried through the edge by the same equations as V0. Not built yet: detection is, and the states are not.
-     - Not built yet: ``unbuilt:slow-start``, ``unbuilt:slow-check``.
+     - Every slow state starts from its equilibrium at VVG = 0 before the edge and is carried through the edge by the same equations as after it. The cell check does this under each reference's own waveform: the two-state model holds the pin charge of nor2_2 10 within 0.26 % of the stored charge at tt where the quasi-static model misses by 11.9 % (run ST in the Results note). The start in V0's network and the two-state solver are not built yet.
+     - Block rows ``gates16_slow_check_pct`` and ``gates16_slow_quasistatic_pct``, ``tests/test_slow_states.py::test_two_state_step_response_against_the_closed_form``. Not built yet: ``unbuilt:slow-start``, ``unbuilt:slow-solver``.
    * - RV-11
      - Detection at 1 MHz misses ff: nor2_2 10's node answers at 1 MHz with 0.66 to 0.89 of its 0.01 Hz response, and its slow share is 3.2 % at 1 MHz against 12.4 % at 100 MHz.
      - serious
@@ -240,8 +240,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-14
      - The (V, x) tables cost 284 s a vector over three corners in the probe, about 33 minutes more of CI on two cores.
      - serious
-     - One circuit a cell and corner holds every inner node as a port, so detection costs one load a cell and corner (8 to 14 s a cell at tt in run DT). The tables are not built yet.
-     - The slow-node report's wall time per cell and corner. Not built yet: ``unbuilt:slow-tables``.
+     - One circuit a cell and corner holds every inner node as a port, for the detection and for every state's tables. Detection takes 6 to 12 s a cell and corner (run DT). The tables and checks of gates16's states take most of the block bench's added time (run ST), and only the states of the CI's block are built there.
+     - The block bench's wall time for its tables and checks per corner, the two-core CI time (run ST). Not built yet: ``unbuilt:slow-tables``.
    * - R-3
      - A cell whose check missed its limit was written to cells/ and only flagged.
      - serious

@@ -616,6 +616,104 @@ def slow_lines(found):
     return lines
 
 
+# SLOW STATES OF A BLOCK
+# Each cell vector with slow nodes over the visited range gets the tables of
+# its state and the cell check under a reference's waveform. A vector whose
+# slow nodes form more than one state, or whose joined nodes do not sit at
+# one voltage, has no tables yet.
+
+SLOW_CHECK_LIMIT_PCT = slow.CHECK_LIMIT_PCT
+
+
+@dataclass
+class SlowState:
+    cell: str
+    vector: str
+    nodes: list
+    tables: object = None
+    check: object = None
+    reason: str = ""
+
+    @property
+    def key(self):
+        return f"{self.cell.split('__', 1)[-1]} {self.vector}"
+
+
+def source_reference(case, cells, references, cell_name, cell_vector):
+    """The first reference, rule size first, that puts the cell vector on an
+    instance."""
+    ordered = sorted(references, key=lambda r: (r.size != "rule", case.sample.index(r.vector)))
+    for found in ordered:
+        per_instance = composition.instance_vectors(case, cells, found.vector)
+        if any(i.cell == cell_name and per_instance[i.name] == cell_vector for i in case.instances):
+            return found
+    return None
+
+
+def slow_states(case, cells, corner, header, netlist, folder, cache, detections, visited, references, library):
+    found = []
+    for name, vectors in composition.needed_vectors(case, cells).items():
+        for vector in vectors:
+            nodes = detections[name][vector].slow_in(*visited)
+            if not nodes:
+                continue
+            groups = slow.joined_groups(cells[name], nodes)
+            state = SlowState(name, vector, nodes)
+            found.append(state)
+            if len(groups) != 1:
+                state.reason = f"{len(groups)} separate groups of slow nodes, one state each, which the check does not hold"
+                continue
+            shares = {share.node: share for share in detections[name][vector].nodes}
+            ports = {node: shares[node].partly_tied(*visited) for node in groups[0]}
+            tied = [f"{node} to {port}" for node, port in ports.items() if port]
+            if tied:
+                # An on channel that ties the node over part of the range makes
+                # its current swing by nanoamperes across a millivolt there,
+                # which the band of the tables does not resolve.
+                state.reason = f"tied over part of the visited range ({', '.join(tied)})"
+                continue
+            model, table = library.currents[name][vector], library.tables[name][vector]
+            floor = cell_models.FLOOR_SHARE * abs(float(model.current(0.0)))
+            try:
+                state.tables = slow.node_tables(corner, header, netlist, cells[name], folder, cache, vector, groups[0],
+                                                *visited, table, floor)
+            except NgspiceError as error:
+                state.reason = f"ngspice refused a point of its tables: {str(error).splitlines()[0]}"
+                continue
+            except ValueError as error:
+                state.reason = str(error)
+                continue
+            reference_run = source_reference(case, cells, references, name, vector)
+            state.check = slow.cell_check(corner, header, netlist, cells[name], folder, cache, state.tables, model,
+                                          table, reference_run,
+                                          f"{case.name} {reference_run.size} {reference_run.vector}")
+    return found
+
+
+def state_lines(found):
+    lines = [f"  slow states: tables on a grid sheared along x = s V + d ({slow.TABLE_V_STEP * 1e3:g} mV in V, "
+             f"{slow.TABLE_D_STEP * 1e3:g} mV in d, {slow.BAND_D_STEP * 1e3:g} mV within {slow.BAND_HALF * 1e3:g} mV "
+             f"of equilibrium), worst at the centres of their cells; the pin current and the capacitance that the "
+             f"tables give at equilibrium against the quasi-static model; the cell under the named reference's "
+             f"waveform, charge into VGND and the 0 pins against the transistors over the stored charge (limit "
+             f"{SLOW_CHECK_LIMIT_PCT:g} %)",
+             f"  {'cell vector':14} {'state':20} {'s':>5} {'grid':>7} {'pin %':>7} {'node %':>7} {'cap %':>6} {'eq I %':>6} "
+             f"{'eq C %':>6} {'two-state %':>11} {'quasi-static %':>14} {'s':>5}  waveform"]
+    for state in found.states:
+        if state.tables is None:
+            lines.append(f"  {state.key:14} {'+'.join(state.nodes):20} not built: {state.reason}")
+            continue
+        t, c = state.tables, state.check
+        grid = f"{len(t.currents['pin'].vvg)}x{len(t.currents['pin'].offsets)}"
+        caps = max(value[0] for name, value in t.midpoint.items() if name.startswith("c_"))
+        lines.append(f"  {state.key:14} {t.node:20} {t.shear:5.2f} {grid:>7} {t.midpoint['pin'][0]:7.2f} "
+                     f"{t.midpoint['node'][0]:7.2f} "
+                     f"{caps:6.2f} {t.equilibrium_current_pct:6.3f} {t.equilibrium_capacitance_pct:6.3f} "
+                     f"{c.two_state_pct:11.3f} {c.quasi_static_pct:14.3f} {t.seconds + c.seconds:5.1f}  {c.source}"
+                     f"{'' if c.passes else '  miss'}")
+    return lines
+
+
 # BLOCK STUDY
 # Every footer size and sampled vector of a block at one corner, the first
 # vector repeated finer on each size.
@@ -667,6 +765,20 @@ class BlockStudy:
     unsolved: list = field(default_factory=list)
     slow_cases: list = field(default_factory=list)
     visited: tuple = (0.0, 0.0)
+    states: list = field(default_factory=list)
+
+    @property
+    def checked_states(self):
+        return [s for s in self.states if s.check is not None]
+
+    @property
+    def slow_check_pct(self):
+        checked = self.checked_states
+        return gated_worst({s.key: s.check.two_state_pct for s in checked}, {s.key: s.check.passes for s in checked})
+
+    @property
+    def slow_quasistatic_pct(self):
+        return report.worst({s.key: s.check.quasi_static_pct for s in self.checked_states})[1]
 
     @property
     def repeat_mv(self):
@@ -763,6 +875,11 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
     starts = [StartCheck(r, edge.start(case, cells, corner, header, r.width, r.vector, fits, models, folder, cache,
                                        r.size)) for r in references]
 
+    began = time.monotonic()
+    states = slow_states(case, cells, corner, header, netlist, folder, cache, detections, visited, references, library)
+    log(f"{case.name} {corner.name}: tables and cell checks of {sum(s.check is not None for s in states)} slow "
+        f"states, {time.monotonic() - began:.1f} s")
+
     if footers is None:
         footers = {size: footer_parts(corner, header, width, folder, cache) for size, width in widths.items()}
     top = cell_models.fine_grid(corner)[-1]
@@ -781,7 +898,7 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
         checks.append(check_solver(found, begun.start.v0, model, supply_delivered(points[found.vector]),
                                    corner.vdd))
     return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start, starts,
-                      checks, unsolved, slow_cases, visited)
+                      checks, unsolved, slow_cases, visited, states)
 
 
 # REPORT
@@ -834,7 +951,7 @@ def study_lines(found):
     lines = [f"block {found.case.name} at {found.corner}: {len(found.references)} transients and "
              f"{len(found.repeats)} repeats in {found.seconds:.1f} s"]
     return (lines + summary(found.references, found.repeats, found.leakage, found.extremes) + slow_lines(found)
-            + start_lines(found) + solver_lines(found))
+            + state_lines(found) + start_lines(found) + solver_lines(found))
 
 
 def miss_lines(found):
@@ -853,6 +970,11 @@ def miss_lines(found):
                              f"{point.reference * 1e15:.3f} fJ, {point.pct:.2f} %, limit {ES_LIMIT_PCT:g} %")
     for text in found.unsolved:
         lines.append(f"{prefix}/solver/{found.corner}  not solved: {text}")
+    for state in found.checked_states:
+        if not state.check.passes:
+            lines.append(f"{prefix}/slow-check/{found.corner}/{state.key.replace(' ', '/')}  two-state charge "
+                         f"{state.check.two_state_pct:.3f} % of the stored charge from the transistors, limit "
+                         f"{SLOW_CHECK_LIMIT_PCT:g} %")
     return lines
 
 
@@ -867,4 +989,7 @@ def figures(found):
                           (f"{found.case.name}_paper18_worst_mv", found.paper_worst_mv),
                           (f"{found.case.name}_es_pct", found.es_pct),
                           (f"{found.case.name}_es_paper_pct", found.es_paper_pct)]
+    if found.checked_states:
+        found_figures += [(f"{found.case.name}_slow_check_pct", found.slow_check_pct),
+                          (f"{found.case.name}_slow_quasistatic_pct", found.slow_quasistatic_pct)]
     return found_figures

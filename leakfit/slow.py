@@ -6,25 +6,29 @@ from string import Template
 
 import numpy as np
 
-from . import capacitance, cells
+from . import capacitance, cells, report
 from .cache import simulate_analyses
 from .devices import DECKS, LOWEST_VVG
+from .footer import EDGE_END, EDGE_START
 from .netlist import NetlistError, parse, reached
-from .ngspice import NgspiceError, SmallSignalPoints, Sweep
+from .ngspice import NgspiceError, SmallSignalPoints, Sweep, Transient
 
 # DETECTION
 # A node is slow where holding it moves the share of the cell's capacitance
 # that does not follow at FAST_FREQUENCY by more than SHARE_LIMIT_PCT of the
-# quasi-static value, at any of the DETECTION_VVG points that blocks visit.
+# quasi-static value, at any of the detection points that blocks visit.
 SHARE_LIMIT_PCT = 1.0
 DETECTION_STEP = 0.15
+
+# Nodes within TIE_VOLTS of a port, or of each other, sit at one voltage.
+TIE_VOLTS = 1e-3
+
 FREE_OHMS = 1e21
 HELD_OHMS = 1.0
 ABSTOL = 1e-18
 RELTOL = 1e-4
 
 PORTED_SUFFIX = "__ported"
-RAILS = {"VGND", "VNB", "VPB", "VPWR"}
 
 
 # PORTED NETLIST
@@ -135,6 +139,7 @@ class NodeShare:
     node: str
     shares_pct: list
     points: list
+    ties: list = field(default_factory=list)
 
     @property
     def worst_pct(self):
@@ -148,15 +153,29 @@ class NodeShare:
     def slow(self):
         return self.worst_pct > SHARE_LIMIT_PCT
 
-    def worst_in(self, low, high, bracket=True):
-        """Largest share magnitude at the detection points in [low, high],
-        and with bracket at the points that bracket it too, so that a range
-        between two points is judged on both."""
+    def _near(self, low, high, bracket):
         points = np.asarray(self.points)
         step = DETECTION_STEP + capacitance.SAME_POINT if bracket else capacitance.SAME_POINT
         inside = (points > low - step) & (points < high + step)
         if not np.any(inside):
             raise ValueError(f"no detection point near {low:+.3f} to {high:+.3f} V")
+        return inside
+
+    def partly_tied(self, low, high, bracket=True):
+        """The port that ties the node at some point near [low, high], or ''."""
+        ties = [self.ties[i] for i in np.flatnonzero(self._near(low, high, bracket))] if self.ties else []
+        return next((tie for tie in ties if tie), "")
+
+    def tied_in(self, low, high, bracket=True):
+        """The port that ties the node at every point near [low, high], or ''."""
+        ties = {self.ties[i] for i in np.flatnonzero(self._near(low, high, bracket))} if self.ties else {""}
+        return ties.pop() if len(ties) == 1 else ""
+
+    def worst_in(self, low, high, bracket=True):
+        """Largest share magnitude at the detection points in [low, high],
+        and with bracket at the points that bracket it too, so that a range
+        between two points is judged on both."""
+        inside = self._near(low, high, bracket)
         return float(np.max(np.abs(np.asarray(self.shares_pct)[inside])))
 
 
@@ -190,7 +209,7 @@ class VectorDetection:
 
     def slow_in(self, low, high, bracket=True):
         """The nodes whose share passes the limit over [low, high], largest first."""
-        found = [(n.worst_in(low, high, bracket), n.node) for n in self.nodes]
+        found = [(n.worst_in(low, high, bracket), n.node) for n in self.nodes if not n.tied_in(low, high, bracket)]
         return [node for share, node in sorted(found, key=lambda pair: (-pair[0], pair[1]))
                 if share > SHARE_LIMIT_PCT]
 
@@ -211,12 +230,7 @@ def joined_groups(cell, nodes):
 def detect(corner, header, netlist_path, cell, folder, cache, vector_list):
     """Each vector's node shares at one corner. One circuit holds the cell
     with every inner node brought out."""
-    nodes = inner_nodes(cell)
-    ported = Path(folder) / f"{cell.short_name}_ported.spice"
-    ported.parent.mkdir(parents=True, exist_ok=True)
-    ported.write_text(Path(netlist_path).read_text() + ported_netlist(cell, nodes, Path(netlist_path).name))
-    check_ported(ported.read_text(), cell, nodes)
-    deck = slow_deck(corner, header, ported, cell, nodes)
+    deck, nodes = ported_circuit(corner, header, netlist_path, cell, folder)
     points = detection_points(corner)
     saves = capacitance.saves(cell.inputs) + [node_voltage(i) for i in range(len(nodes))]
     found = []
@@ -247,8 +261,20 @@ def detect(corner, header, netlist_path, cell, folder, cache, vector_list):
                 reading = capacitance.ac_readings(run, {"c": columns["c"]})
                 merged = reading if merged is None else merged.merged(reading)
             held_by_node[node] = merged
-        found.append(VectorDetection(vector, shares(free, held_by_node, nodes)))
+        detected = shares(free, held_by_node, nodes)
+        for index, share in enumerate(detected):
+            share.ties = tied_to(np.asarray(dc[node_voltage(index)]), points, corner.vdd)
+        found.append(VectorDetection(vector, detected))
     return found
+
+
+def tied_to(voltages, points, vdd):
+    """At each point, the port that an on channel ties a node to, where its
+    free voltage lies within TIE_VOLTS of VVG or of VDD, else ''. Such a node
+    follows its port at once, and holding it diverts the channel's current,
+    so its share there is no state's."""
+    return ["VVG" if abs(v - p) <= TIE_VOLTS else "VDD" if abs(v - vdd) <= TIE_VOLTS else ""
+            for v, p in zip(voltages, points)]
 
 
 # REPORT
@@ -268,6 +294,429 @@ def summary(cell, corner, detections, seconds):
             tail = ""
             if index == 0:
                 tail = (" ".join("+".join(group) for group in groups) if groups else "none")
+            port = node.tied_in(LOWEST_VVG, half, False)
+            tied = f" (tied to {port})" if port else ""
             lines.append(f"  {found.vector:8} {node.node:12} {zero:+9.2f} {node.worst_in(LOWEST_VVG, half, False):10.2f} "
-                         f"{node.worst_pct:9.2f} {node.worst_vvg:+6.2f}  {tail}")
+                         f"{node.worst_pct:9.2f} {node.worst_vvg:+6.2f}  {tail}{tied}")
     return lines
+
+
+# SURFACES
+# A quantity of one slow state on a grid sheared along x = s V + d, where s
+# is the slope of the state's equilibrium against VVG, so that the grid
+# follows the equilibrium: a node that follows VVG has s near 1, one that
+# hangs below VDD near 0. Currents are
+# interpolated bilinearly in asinh(I / scale), which is linear through a zero
+# crossing and follows an exponential between grid points; capacitances are
+# interpolated bilinearly as they are. The scale is the cell's own current at
+# VVG = 0: with a scale of 1 % of it, the node current's slope near its zero
+# crossing came out of the asinh's bend rather than the readings, and the
+# node relaxed too slowly.
+
+@dataclass
+class Surface:
+    name: str
+    vvg: np.ndarray
+    offsets: np.ndarray
+    values: np.ndarray
+    scale: float = None
+    shear: float = 1.0
+
+    def __post_init__(self):
+        self.vvg = np.asarray(self.vvg, dtype=float)
+        self.offsets = np.asarray(self.offsets, dtype=float)
+        self.values = np.asarray(self.values, dtype=float)
+        for axis, grid in (("VVG", self.vvg), ("offset", self.offsets)):
+            if grid.ndim != 1 or len(grid) < 2 or not np.all(np.diff(grid) > 0):
+                raise ValueError(f"surface {self.name}: the {axis} grid must increase strictly over two points")
+        if self.values.shape != (len(self.offsets), len(self.vvg)):
+            raise ValueError(f"surface {self.name}: values of shape {self.values.shape}, grid of "
+                             f"{len(self.offsets)} offsets by {len(self.vvg)} VVG points")
+        if not np.all(np.isfinite(self.values)):
+            raise ValueError(f"surface {self.name}: non-finite value")
+        if self.scale is not None and not (math.isfinite(self.scale) and self.scale > 0):
+            raise ValueError(f"surface {self.name}: scale {self.scale} is not positive")
+        self._table = np.arcsinh(self.values / self.scale) if self.scale else self.values
+
+    def _inside(self, grid, points, axis):
+        if np.any(points < grid[0] - capacitance.RANGE_SLACK) or np.any(points > grid[-1] + capacitance.RANGE_SLACK):
+            raise ValueError(f"surface {self.name}: {axis} outside {grid[0]:+.4f} to {grid[-1]:+.4f} V")
+        index = np.clip(np.searchsorted(grid, points, side="right") - 1, 0, len(grid) - 2)
+        share = np.clip((points - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0)
+        return index, share
+
+    def value(self, v, x):
+        v, x = np.broadcast_arrays(np.asarray(v, dtype=float), np.asarray(x, dtype=float))
+        if not (np.all(np.isfinite(v)) and np.all(np.isfinite(x))):
+            raise ValueError(f"surface {self.name} asked at a non-finite point")
+        column, across = self._inside(self.vvg, v, "VVG")
+        row, up = self._inside(self.offsets, x - self.shear * v, "offset")
+        table = self._table
+        found = ((1 - across) * (1 - up) * table[row, column] + across * (1 - up) * table[row, column + 1]
+                 + (1 - across) * up * table[row + 1, column] + across * up * table[row + 1, column + 1])
+        if self.scale:
+            found = self.scale * np.sinh(found)
+        return float(found) if found.ndim == 0 else found
+
+
+def surface_midpoints(surface, vvg, offsets, measured, floor=None):
+    """Worst error of a surface at the centres of its cells, in %, and where.
+    Currents are taken against the larger of the reading and the floor, and
+    capacitances against the larger of the reading and 1 % of the largest."""
+    v, d = np.meshgrid(vvg, offsets)
+    found = surface.value(v, surface.shear * v + d)
+    floor = floor if floor else capacitance.FLOOR_SHARE * float(np.max(np.abs(measured)))
+    errors = np.abs(found - measured) / np.maximum(np.abs(measured), floor) * 100
+    worst = np.unravel_index(int(np.argmax(errors)), errors.shape)
+    return float(errors[worst]), float(v[worst]), float(d[worst])
+
+
+# TABLES OF ONE SLOW NODE
+# DC currents on a grid of TABLE_V_STEP by TABLE_D_STEP, capacitances from AC
+# at the low frequency on a grid of CAPACITANCE_STEP both ways, each checked
+# at the centres of its cells. The offsets reach D_BELOW below and D_ABOVE
+# above the node's equilibrium offsets, because the SLEEP edge drops VVG
+# while the node stays behind.
+TABLE_V_STEP = 0.01
+TABLE_D_STEP = 0.02
+BAND_D_STEP = 0.002
+BAND_HALF = 0.04
+CAPACITANCE_STEP = 0.02
+D_BELOW = 0.2
+D_ABOVE = 0.4
+TABLE_MARGIN = 0.15
+
+
+def ported_circuit(corner, header, netlist_path, cell, folder):
+    nodes = inner_nodes(cell)
+    ported = Path(folder) / f"{cell.short_name}_ported.spice"
+    ported.parent.mkdir(parents=True, exist_ok=True)
+    ported.write_text(Path(netlist_path).read_text() + ported_netlist(cell, nodes, Path(netlist_path).name))
+    check_ported(ported.read_text(), cell, nodes)
+    return slow_deck(corner, header, ported, cell, nodes), nodes
+
+
+def sheared_alters(count, indices, offset, shear):
+    """The nodes of a state held together at shear times VVG plus offset,
+    the others free."""
+    found = free_alters(count)
+    for index in indices:
+        resistor, source, follower = holder_names(index)
+        found += [f"alter {resistor} = {HELD_OHMS:g}", f"alter {source} dc = {offset:.12g}",
+                  f"alter {follower} gain = {shear:.12g}"]
+    return found
+
+
+def stimulus(indices, on_node):
+    found = [f"alter vvg acmag = {0 if on_node else 1}"]
+    for index in indices:
+        _, source, _ = holder_names(index)
+        found.append(f"alter {source} acmag = {1 if on_node else 0}")
+    return found
+
+
+def steps(low, high, step):
+    first = math.floor(low / step + 1e-9) * step
+    count = int(math.ceil((high - first) / step - 1e-9))
+    return np.round(first + step * np.arange(count + 1), 9)
+
+
+@dataclass
+class NodeTables:
+    vector: str
+    node: str
+    corner: str
+    currents: dict
+    capacitances: dict
+    equilibrium: tuple
+    midpoint: dict
+    equilibrium_current_pct: float
+    equilibrium_capacitance_pct: float
+    seconds: float
+
+    @property
+    def shear(self):
+        return self.currents["pin"].shear
+
+    def x_eq(self, v):
+        grid, levels = self.equilibrium
+        return float(np.interp(v, grid, levels))
+
+
+# The slopes along x are read over 5 mV either side, a few steps of the band,
+# because over a single step they carry the readings' own scatter.
+SLOPE_STEP = 5e-3
+
+
+def quasi_static_capacitance(currents, capacitances, v, x, slope):
+    """The capacitance in fF that the tables give a node that follows its
+    equilibrium x(V) with the given slope. Besides C_VV + C_Vx * slope, the
+    charge that the node takes as it follows flows through its channels, and
+    the share of it that the pin current carries counts at the pin."""
+    h = SLOPE_STEP
+    pin_x = (currents["pin"].value(v, x + h) - currents["pin"].value(v, x - h)) / (2 * h)
+    node_x = (currents["node"].value(v, x + h) - currents["node"].value(v, x - h)) / (2 * h)
+    c = {name: capacitances[name].value(v, x) for name in ("c_vv", "c_vx", "c_xv", "c_xx")}
+    return c["c_vv"] + c["c_vx"] * slope - pin_x / node_x * (c["c_xv"] + c["c_xx"] * slope)
+
+
+def node_tables(corner, header, netlist_path, cell, folder, cache, vector, state, low, high, quasi_static, floor):
+    """The (V, x) tables of one slow state of a vector over [low, high] (with
+    a margin), checked at the centres of their cells and at equilibrium
+    against the vector's quasi-static capacitance table. A state is one
+    node, or nodes that an on channel ties to one voltage, held together."""
+    began = time.monotonic()
+    deck, nodes = ported_circuit(corner, header, netlist_path, cell, folder)
+    indices = [nodes.index(node) for node in state]
+    index = indices[0]
+    node = "+".join(state)
+    top = cells.fine_grid(corner)[-1]
+    vvg = steps(max(low - TABLE_MARGIN, LOWEST_VVG), min(high + TABLE_MARGIN, top - TABLE_V_STEP), TABLE_V_STEP)
+    alters = cells.vector_alters(cell, vector, corner.vdd)
+    columns = capacitance.column_saves(cell.inputs, vector)
+    moving = columns["c"]
+    saves = sorted(set(capacitance.saves(cell.inputs) + [node_voltage(i) for i in indices]
+                       + [node_current(i) for i in indices]))
+
+    def sweep(points, extra):
+        step = float(points[1] - points[0])
+        return Sweep("vvg", float(points[0]), float(points[-1]), step, alters=alters + extra)
+
+    (free,) = simulate_analyses(deck, Path(folder) / f"{cell.short_name}_slow_{vector}_free.sp",
+                                [sweep(vvg, free_alters(len(nodes)))], saves, cache)
+    voltages = np.array([free[node_voltage(i)] for i in indices])
+    if np.max(np.ptp(voltages, axis=0)) > TIE_VOLTS:
+        raise ValueError(f"{cell.name} {vector}: the nodes {node} are {np.max(np.ptp(voltages, axis=0)) * 1e3:.1f} mV "
+                         f"apart, not tied into one state")
+    x_free = np.mean(voltages, axis=0)
+    shear = float(np.polyfit(vvg, x_free, 1)[0])
+    equilibrium = x_free - shear * vvg
+    pin_free = -sum(np.asarray(free[name]) for name in moving)
+    # Fine offsets in a band about the equilibrium, where i_x crosses zero.
+    band_low, band_high = float(np.min(equilibrium)) - BAND_HALF, float(np.max(equilibrium)) + BAND_HALF
+    coarse = steps(float(np.min(equilibrium)) - D_BELOW, float(np.max(equilibrium)) + D_ABOVE, TABLE_D_STEP)
+    fine = steps(band_low, band_high, BAND_D_STEP)
+    offsets = np.unique(np.round(np.concatenate([coarse[(coarse < fine[0]) | (coarse > fine[-1])], fine]), 9))
+    middle_v, middle_d = (vvg[:-1] + vvg[1:]) / 2, (offsets[:-1] + offsets[1:]) / 2
+    runs = [sweep(vvg, sheared_alters(len(nodes), indices, d, shear)) for d in offsets]
+    runs += [sweep(middle_v, sheared_alters(len(nodes), indices, d, shear)) for d in middle_d]
+    found = simulate_analyses(deck, Path(folder) / f"{cell.short_name}_slow_{vector}_{node}_dc.sp", runs, saves,
+                              cache)
+    readings = {"pin": lambda run: -sum(np.asarray(run[name]) for name in moving),
+                "node": lambda run: sum(np.asarray(run[node_current(i)]) for i in indices),
+                "supply": lambda run: np.asarray(run[capacitance.SUPPLY_CURRENT])}
+    currents, midpoint = {}, {}
+    for name, read in readings.items():
+        grid_values = np.array([read(run) for run in found[:len(offsets)]])
+        centre_values = np.array([read(run) for run in found[len(offsets):]])
+        currents[name] = Surface(name, vvg, offsets, grid_values, floor / cells.FLOOR_SHARE, shear)
+        midpoint[name] = surface_midpoints(currents[name], middle_v, middle_d, centre_values, floor)
+
+    # CAPACITANCES WITH THE NODE HELD
+    cap_v = steps(vvg[0], vvg[-1], CAPACITANCE_STEP)
+    cap_d = steps(offsets[0], offsets[-1], CAPACITANCE_STEP)
+    cap_mid_v, cap_mid_d = (cap_v[:-1] + cap_v[1:]) / 2, (cap_d[:-1] + cap_d[1:]) / 2
+    frequency = capacitance.LOW_FREQUENCY
+    analyses = []
+    for grid_v, grid_d in ((cap_v, cap_d), (cap_mid_v, cap_mid_d)):
+        for d in grid_d:
+            for on_node in (False, True):
+                analyses.append(SmallSignalPoints("vvg", list(grid_v), frequency, frequency, 1,
+                                                  alters=alters + sheared_alters(len(nodes), indices, d, shear)
+                                                  + stimulus(indices, on_node)))
+    ac = simulate_analyses(deck, Path(folder) / f"{cell.short_name}_slow_{vector}_{node}_ac.sp", analyses, saves,
+                           cache)
+    charge = {"v": lambda run: sum(np.asarray(run[name]) for name in moving),
+              "x": lambda run: -sum(np.asarray(run[node_current(i)]) for i in indices),
+              "supply": lambda run: np.asarray(run[capacitance.SUPPLY_CURRENT])}
+
+    def farads(run, name):
+        return np.asarray(charge[name](run))[:, 0].imag / (2 * np.pi * frequency) / capacitance.FEMTO
+
+    def table(first, count):
+        together = {name: [] for name in charge}
+        alone = {name: [] for name in charge}
+        for row in range(count):
+            both, node_only = ac[first + 2 * row], ac[first + 2 * row + 1]
+            for name in charge:
+                together[name].append(farads(both, name))
+                alone[name].append(farads(node_only, name))
+        # Moving VVG moves the held state by the shear too.
+        return ({name: np.array(together[name]) - shear * np.array(alone[name]) for name in charge},
+                {name: np.array(alone[name]) for name in charge})
+
+    by_v, by_x = table(0, len(cap_d))
+    mid_by_v, mid_by_x = table(2 * len(cap_d), len(cap_mid_d))
+    capacitances = {}
+    for name in charge:
+        for kind, grid_values, centre_values in (("v", by_v, mid_by_v), ("x", by_x, mid_by_x)):
+            label = f"c_{name}{kind}"
+            capacitances[label] = Surface(label, cap_v, cap_d, grid_values[name], shear=shear)
+            midpoint[label] = surface_midpoints(capacitances[label], cap_mid_v, cap_mid_d, centre_values[name])
+
+    # EQUILIBRIUM
+    # On the node's own equilibrium the tables must give back the vector's
+    # quasi-static pin current and capacitance.
+    x_eq = x_free
+    pin_eq = currents["pin"].value(vvg, x_eq)
+    current_pct = float(np.max(np.abs(pin_eq - pin_free) / np.maximum(np.abs(pin_free), floor) * 100))
+    slope = np.gradient(x_eq, vvg)
+    inside = (vvg >= cap_v[0]) & (vvg <= cap_v[-1])
+    c_eq = quasi_static_capacitance(currents, capacitances, vvg[inside], x_eq[inside], slope[inside])
+    c_qs = np.asarray(capacitance.capacitance_at(quasi_static, vvg[inside]))
+    cap_floor = capacitance.FLOOR_SHARE * float(np.max(np.abs(c_qs)))
+    capacitance_pct = float(np.max(np.abs(c_eq - c_qs) / np.maximum(np.abs(c_qs), cap_floor) * 100))
+    return NodeTables(vector, node, corner.name, currents, capacitances, (vvg, x_free), midpoint, current_pct,
+                      capacitance_pct, time.monotonic() - began)
+
+
+# CELL CHECK
+# The cell alone at transistor level with VVG forced along a block
+# reference's waveform, against the two-state model and the quasi-static
+# model under the same waveform. The model starts with the node at its
+# equilibrium at VVG = 0 before the edge. Both compare the charge that
+# entered the cell through VGND and its 0 pins at the reference's samples,
+# against the stored charge: C at the low frequency and 0 V times the
+# waveform's swing.
+CHECK_LIMIT_PCT = 1.0
+WAVE_EDGE_POINTS = 200
+WAVE_LOG_POINTS = 600
+SUBSTEPS = 4
+CHECK_ABSTOL = 1e-16
+CHECK_POINT_SHARE = 1e-4
+
+# The point cap adds steps for each pwl corner and for the edge to the count
+# of largest steps. At ff nand3_1 001 passed a cap of 4 a corner just at its
+# stop time.
+CHECK_BREAK_STEPS = 8
+CHECK_EDGE_STEPS = 2000
+
+
+def forced_wave(times, vvg, stop):
+    """The waveform as the few hundred points of a pwl: dense over the edge,
+    log-spaced after it."""
+    edge = np.linspace(EDGE_START - 1e-11, EDGE_END + 2e-10, WAVE_EDGE_POINTS)
+    later = np.geomspace(EDGE_END + 2e-10, stop, WAVE_LOG_POINTS)[1:]
+    at = np.concatenate([[0.0], edge, later])
+    return at, np.interp(at, times, vvg)
+
+
+def forced_source(deck, at, levels):
+    """The deck with VVG's source replaced by the waveform. The pwl goes into
+    the deck, a pair a continuation line, because an alter of a pwl longer
+    than a few dozen pairs reached ngspice cut short."""
+    line = next((l for l in deck.splitlines() if l.startswith("vvg vvg 0 ")), None)
+    if line is None:
+        raise ValueError("the capacitance deck holds no VVG source line to replace")
+    pairs = "\n".join(f"+ {t:.12g} {v:.12g}" for t, v in zip(at, levels))
+    return deck.replace(line, f"vvg vvg 0 dc 0 ac 1 pwl(\n{pairs} )")
+
+
+@dataclass
+class CellCheck:
+    vector: str
+    node: str
+    source: str
+    times: list
+    transistor: list
+    two_state: list
+    quasi_static: list
+    stored: float
+    seconds: float
+
+    def _pct(self, model):
+        return float(np.max(np.abs(np.asarray(model) - np.asarray(self.transistor)))) / self.stored * 100
+
+    @property
+    def two_state_pct(self):
+        return self._pct(self.two_state)
+
+    @property
+    def quasi_static_pct(self):
+        return self._pct(self.quasi_static)
+
+    @property
+    def passes(self):
+        return report.decide(self.two_state_pct, CHECK_LIMIT_PCT)
+
+
+def two_state_charge(tables, at, levels, samples):
+    """Charge into VGND and the 0 pins at the samples, from the node's state
+    carried along the waveform by the trapezoidal rule."""
+    pin, node = tables.currents["pin"], tables.currents["node"]
+    caps = tables.capacitances
+    x = tables.x_eq(0.0)
+    v = 0.0
+    charge, dc = 0.0, 0.0
+    i_pin = float(pin.value(v, x))
+    times, charges = [0.0], [0.0]
+    for start, stop, v_start, v_stop in zip(at[:-1], at[1:], levels[:-1], levels[1:]):
+        for part in range(SUBSTEPS):
+            t0 = start + (stop - start) * part / SUBSTEPS
+            t1 = start + (stop - start) * (part + 1) / SUBSTEPS
+            v1 = v_start + (v_stop - v_start) * (part + 1) / SUBSTEPS
+            dt, dv = t1 - t0, v1 - v
+            c_xx = float(caps["c_xx"].value(v, x)) * capacitance.FEMTO
+            c_xv = float(caps["c_xv"].value(v, x)) * capacitance.FEMTO
+            i_x0 = float(node.value(v, x))
+
+            # Trapezoidal step of C_xx dx + C_xV dV = i_x dt, solved for x1 by
+            # Newton steps with a numerical slope.
+            def residual(x1):
+                return c_xx * (x1 - x) + c_xv * dv - dt * (i_x0 + float(node.value(v1, x1))) / 2
+
+            x1 = x - c_xv * dv / c_xx
+            for _ in range(30):
+                f0 = residual(x1)
+                h = 1e-5
+                slope = (residual(x1 + h) - f0) / h
+                step = f0 / slope if slope != 0 else 0.0
+                x1 -= step
+                if abs(step) < 1e-9:
+                    break
+            c_vv, c_vx = float(caps["c_vv"].value(v, x)), float(caps["c_vx"].value(v, x))
+            c_vv1, c_vx1 = float(caps["c_vv"].value(v1, x1)), float(caps["c_vx"].value(v1, x1))
+            charge += ((c_vv + c_vv1) / 2 * dv + (c_vx + c_vx1) / 2 * (x1 - x)) * capacitance.FEMTO
+            i_pin1 = float(pin.value(v1, x1))
+            dc += dt * (i_pin + i_pin1) / 2
+            v, x, i_pin = v1, x1, i_pin1
+        times.append(stop)
+        charges.append(charge - dc)
+    return list(np.interp(samples, times, charges))
+
+
+def quasi_static_charge(model, table, at, levels, samples):
+    fine = np.concatenate([np.linspace(a, b, SUBSTEPS, endpoint=False) for a, b in zip(at[:-1], at[1:])] + [[at[-1]]])
+    v = np.interp(fine, at, levels)
+    current = model.current(v)
+    dc = np.concatenate([[0.0], np.cumsum(np.diff(fine) * (current[1:] + current[:-1]) / 2)])
+    stored = np.asarray(capacitance.charge(table, v))
+    return list(np.interp(samples, fine, stored - dc))
+
+
+def cell_check(corner, header, netlist_path, cell, folder, cache, tables, model, table, reference, source):
+    """One slow vector under a reference's waveform."""
+    began = time.monotonic()
+    times, levels = reference.wave
+    samples = np.asarray(reference.times)
+    stop = float(samples[-1])
+    at, forced = forced_wave(np.asarray(times), np.asarray(levels), stop)
+    deck = capacitance.cell_deck(corner, header, netlist_path, cell).replace(
+        f"abstol={capacitance.ABSTOL:g}", f"abstol={CHECK_ABSTOL:g}")
+    if f"abstol={CHECK_ABSTOL:g}" not in deck:
+        raise ValueError("the capacitance deck no longer sets abstol where the cell check expects it")
+    deck = forced_source(deck, at, forced)
+    largest = stop * CHECK_POINT_SHARE
+    analysis = Transient(stop, largest, int(math.ceil(stop / largest)) + CHECK_BREAK_STEPS * len(at) + CHECK_EDGE_STEPS,
+                         alters=cells.vector_alters(cell, tables.vector, corner.vdd))
+    moving = capacitance.column_saves(cell.inputs, tables.vector)["c"]
+    (run,) = simulate_analyses(deck, Path(folder) / f"{cell.short_name}_check_{tables.vector}.sp", [analysis],
+                          capacitance.saves(cell.inputs), cache)
+    current = sum(np.asarray(run[name]) for name in moving)
+    running = np.concatenate([[0.0], np.cumsum(np.diff(run["time"]) * (current[1:] + current[:-1]) / 2)])
+    transistor = list(np.interp(samples, run["time"], running))
+    swing = float(np.max(forced) - np.min(forced))
+    stored = capacitance.capacitance_at(table, 0.0) * capacitance.FEMTO * swing
+    return CellCheck(tables.vector, tables.node, source, list(samples), transistor,
+                     two_state_charge(tables, at, forced, samples), quasi_static_charge(model, table, at, forced, samples),
+                     stored, time.monotonic() - began)

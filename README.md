@@ -38,7 +38,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `footer` | the footer's current model against VVG, its kick table from transients on linear loads and the table's check against floating-drain runs |
 | `composition` | block case files, their checks, the switch-level logic of a cell and each instance's vector |
 | `block` | a block's deck, the leakage survey of every vector, the transistor-level reference transient with its balance, settle time, samples and supply charges, its finer repeat, and the solver and Es checked against it |
-| `slow` | the ported cell netlist and the detection of slow inner nodes by their share of the capacitance that does not follow at 100 MHz |
+| `slow` | the ported cell netlist, the detection of slow inner nodes by their share of the capacitance that does not follow at 100 MHz, the (V, x) tables of a slow state and the cell check of the two-state model under a block's waveform |
 | `solver` | the merged block model, V_stop, the step-solver's regions and closed form, the fine integration that sets the region count, and Es(t) |
 | `edge` | each cell vector's charge under a 100 ps VGND edge fitted by a fast capacitance and a branch, the block's edge network beside its footer, and V0 |
 | `report` | worst and least pickers, histograms, figure lines for signoff |

@@ -266,9 +266,27 @@ A node is slow where it cannot follow VVG at the time scale of the first sample,
 - **Share.** At each point the share of a node is the part of the cell's capacitance lost between 0.01 Hz and 100 MHz that goes away when the node is held, over the capacitance at 0.01 Hz. The capacitance is that of the table, the charge into VGND and the `0` pins. A node is named by its own share, not by its voltage, and the test takes the share's size, so a negative share counts (RV-12). A node is slow where its share passes 1 % (RV-11).
 - **Points.** The points run from -0.45 V to the top of the range in 0.15 V steps. The cells bench and the main job print every node's share at 0 V, its largest up to VDD/2 and its largest over the range.
 - **Blocks.** A block's cell vector holds slow nodes where a node passes the limit at the points that bracket the range the block's references visit at that corner, from their lowest VVG to their highest balance. The block bench prints, per sampled vector, the instances that hold slow nodes, with the nodes that channels join into one group. It fails where no sampled vector puts a quarter of the block's gates on slow nodes.
-- **Groups.** Nodes that a transistor channel joins without passing a port fall in one group, and each group would need one grid of its own.
+- **Groups.** Nodes that a transistor channel joins without passing a port fall in one group, and each group needs one grid of its own.
+- **Ties.** A node whose free voltage lies within 1 mV of VVG or of VDD at a point is tied to that port by an on channel. It follows the port at once, and holding it diverts the channel's current, so its share there counts for no state. In nand3_1 101 the node under the on C device is tied to VVG this way.
 
-The states, their (V, x) tables, the start that carries them through the edge and the two-state solver are not built yet (signoff/pending).
+**Tables.** A block's cell vector whose slow nodes form one group gets the tables of one state (`slow.node_tables`), in the same circuit. Joined nodes make one state only where their free voltages stay within 1 mV of each other, as the middle device ties them in nand3_1 L1L. Other groups of two nodes would need (V, x1, x2) grids, which are not built.
+
+| table | reading |
+|---|---|
+| i_pin(V, x) | current out of the cell through VGND and the `0` pins, with the state held at x |
+| i_x(V, x) | current that the node's devices push into it, read on its holder |
+| i_supply(V, x) | current the supply delivers into VPWR and VPB |
+| c_vv, c_vx, c_xv, c_xx, c_supplyv, c_supplyx | charge into the pins, the node and the supply per volt of VVG (x held) and of x (VVG held), in fF, from AC at 0.01 Hz |
+
+- **Grid.** The grid is sheared along x = s V + d, with s the least-squares slope of the state's free equilibrium against VVG, so that it follows the equilibrium. A node that follows VVG, as in nor2_2 10, has s near 0.9, and one that hangs on a channel from the output, as in nor2_2 1L, near 0.05. V runs in 10 mV steps over the range the block visits with 0.15 V beside it. d runs in 20 mV steps from 0.2 V below the equilibrium's offsets to 0.4 V above them, since the edge drops VVG while the node stays behind, and in 2 mV steps within 40 mV of the equilibrium, where i_x crosses zero. The capacitances use 20 mV steps both ways.
+- **AC runs.** The holder follows s times VVG through a controlled source, so one AC run moves VVG with the node following by s, and a second moves the node alone. The first less s times the second gives the columns per volt of VVG with x held.
+- **Refusals.** A point that ngspice cannot solve, with gmin and source stepping failing, leaves the vector without a state, and the report says which.
+- **Interpolation.** Currents are interpolated bilinearly in asinh(I / I0), with I0 the cell's pin current at VVG = 0. That is linear through a zero crossing and exponential far from it. Capacitances are interpolated as they are.
+- **Checks.** Every table is read at the centres of its cells and printed against its floor, 1 % of I0 for currents and 1 % of the largest value for capacitances. Most misses sit where a current or a capacitance crosses zero. On the state's own equilibrium, the tables must give back the vector's quasi-static pin current and its capacitance table. The capacitance counts C_VV + C_Vx s, with s the equilibrium's slope, and also the share of the node's charge that its channels carry to the pin, -(di_pin/dx)/(di_x/dx) (C_xV + C_xx s). The slopes along x are read 5 mV either side.
+
+**Cell check.** Each state's cell runs alone at transistor level with VVG forced along the waveform of the first block reference, rule size first, that puts the cell in that vector. The waveform enters the deck as a pwl of 800 points, dense over the edge. The two-state model starts with the node at its equilibrium at VVG = 0 before the edge and carries it through the edge and after, by the trapezoidal rule on C_xx dx + C_xV dV = i_x dt. The charge into VGND and the `0` pins at the reference's samples is compared with the transistors' against the stored charge, C at 0.01 Hz and 0 V times the waveform's swing. The limit is 1 %, and the quasi-static model's error is printed beside it. `BLOCK_slow_check_pct` is gated at 1 % over the states that meet the limit (misses stand on signoff/pending), and `BLOCK_slow_quasistatic_pct` is its stretch row.
+
+The start that carries the states in V0's network, the replacement of the quasi-static tables in C_r and Qvdd, and the two-state solver are not built yet (signoff/pending).
 
 ## Footer
 

@@ -1,6 +1,6 @@
 # Results
 
-These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables, capacitance, footer, block reference, start, step-solver and saved energy at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
+These are the figures of the device fits, stack folds, characterised cell models, structural study, junction tables, capacitance, footer, block reference, start, step-solver, saved energy and slow-node detection at the three corners. Every figure comes from one of the runs below, on commit 114cfa2 unless named otherwise.
 
 | run | command | gives |
 |---|---|---|
@@ -31,6 +31,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | G | a probe script, not kept: the pin and supply current models of gates16's cell vectors at tt, read at -0.25 and +0.3 V, and Es booked on the pin current against run F's references, on the working tree of commit e55436e before Es took the supply current | why Es books the supply current |
 | MS | `python3 -m leakfit run` on commit e55436e, three workers on four cores of an 8-core machine, on the cache of earlier runs | the supply current models |
 | BS | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on commit e55436e, on the cache of runs F, O and MS | the step-solver, Es and their misses |
+| DT | `python3 -m leakfit run` on commit b369c93, three workers on four cores of an 8-core machine, on the cache of run MS | the slow-node detection per cell, vector and corner, and per block vector |
 | CS | `.ci/run` on a clean clone of commit e55436e with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine, beside run BS on other cores | the CI wall time with the step-solver, and each bench's wall time per corner |
 | SP | `python3 benchmarks/solver_speed.py` (gates16, 37.05 um, 01001000, tt) on commit e55436e, on two cores of an 8-core machine after run CS | the solver's speed against the transient |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
@@ -418,6 +419,37 @@ Per case, at 1 us and at the settle time (run BS):
 ## Speed
 
 Run SP ran gates16's transient (37.05 um, 01001000, tt) from no cache and the step-solver on run MS's models. The transient took 7.90 s in ngspice and 12.58 s with the deck's load, for 10,070 steps. A solve of 18 regions, read at the 18 samples, took 21.5 ms (the mean of 50), and reading the written models and building the merged block 19.3 ms. The solver is 586 times faster than the transient without the model's load and 309 times with it. The start's two network solves took 0.31 s inside ngspice in the main job, and with them the ratio is 36.
+
+## Slow nodes
+
+Run DT reads each inner node's share, the part of the capacitance lost between 0.01 Hz and 100 MHz that holding the node removes, at 0.15 V steps from -0.45 V. The table gives the vectors with a node past 1 % up to VDD/2 and the largest share there.
+
+| cell | corner | slow up to VDD/2 | largest share up to VDD/2 | detection wall time |
+|---|---|---|---|---|
+| nand3_1 | tt | 10 of 15: 000, 001, 100, 101, 110, 11L, 1LL, L1L, LL1, LLL | 31.7 % (LLL, a_109_47) | 11.8 s |
+| nand3_1 | ss | 12 of 15: those of tt with 010 and 111 | 29.4 % (LLL, a_109_47) | 10.0 s |
+| nand3_1 | ff | 11 of 15: those of tt with 010 | 30.1 % (LLL, a_109_47) | 12.4 s |
+| nor2_2 | tt | 2 of 7: 10, 1L | 20.3 % (1L) | 7.9 s |
+| nor2_2 | ss | 2 of 7: 10, 1L | 21.1 % (1L) | 6.0 s |
+| nor2_2 | ff | 2 of 7: 10, 1L | 18.7 % (1L) | 6.9 s |
+
+- nor2_2 10 at tt reads 14.75 % at 0 V, the capacitance table's own slow share at that point (run Y), which `tests/test_slow.py` holds within 0.1 point.
+- Above VDD/2 most vectors pass the limit, as nodes behind weakening channels hang on leakage (nand3_1 111: 78 and 82 % at 1.35 V at tt).
+- In 6 of the 10 slow nand3_1 vectors at tt both inner nodes pass the limit, and the middle device's channel joins them, so their states would share a (V, x1, x2) grid.
+
+Per sampled vector of gates16, the instances with a slow node over the range the references visit at each corner (-0.30 to +0.21 V at tt, -0.29 to +0.04 V at ss, -0.31 to +1.38 V at ff):
+
+| vector | tt | ss | ff |
+|---|---|---|---|
+| 01001000 | 4 of 16 | 4 | 10 |
+| 11101010 | 8 | 5 | 14 |
+| 10111111 | 8 | 8 | 12 |
+| 10011101 | 10 | 10 | 12 |
+| 00100100 | 7 | 7 | 11 |
+| 11111111 | 3 | 3 | 10 |
+| 00000000 | 4 | 4 | 10 |
+
+Every corner's sample holds a vector with a quarter of the gates on slow nodes or more, as the block bench requires. The states themselves are not built yet (signoff/pending).
 
 ## Second simulation
 
