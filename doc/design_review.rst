@@ -195,7 +195,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-6
      - The quasi-static premise fails where a PMOS passes a low level into a stack node. Eight nor2_2 at A = 1, B = 0 on a 20.8 um footer miss their transient by about 10 mV at tt and ss with exact quasi-static tables, because about 13 % of the capacitance follows only below about 10 kHz.
      - serious
-     - Each table keeps C at 100 MHz beside C at 0.01 Hz, and each inner node's share of what does not follow is printed per vector and corner (nor2_2 10 at tt: 14.75 % at 0 V, runs Y and DT). The block rows report every case: on gates16 the quasi-static trajectory holds 10 mV wherever its start does, and every Es miss at 1 us but one falls on a vector that puts nor2_2 on its slow node (run BS). The block bench names the instances with slow nodes per vector and requires a vector with a quarter of the gates on them. The slow-node state is not built yet.
+     - Each table keeps C at 100 MHz beside C at 0.01 Hz, and each inner node's share of what does not follow is printed per vector and corner (nor2_2 10 at tt: 14.75 % at 0 V, runs Y and DT). The block rows report every case: on gates16 the quasi-static trajectory holds 10 mV wherever its start does, and every Es miss at 1 us but one falls on a vector that puts nor2_2 on its slow node (run BS). The block bench names the instances with slow nodes per vector and requires a vector with a quarter of the gates on them. A state per slow cell vector is built where its nodes make one state, and the block with states, a study, brings Es at 1 us within 2.0 % on every case it covers at tt and ss, five one-state misses among them (run ST). The region solver with states is not built yet.
      - Cells bench stretch rows ``CELL_cap_slow_pct``, the slow-node reports, ``tests/test_capacitance.py::test_slow_share_at_zero_and_largest_below_the_top``, ``tests/test_slow.py``, block rows ``gates16_worst_mv`` and ``gates16_es_pct`` with their misses. Not built yet: ``unbuilt:slow-tables``, ``unbuilt:slow-solver``, ``unbuilt:slow-start``, ``unbuilt:slow-check``.
    * - RV-7
      - A slow ramp of 1e5 V/s still reads the fast capacitance of nor2_2 10 (6.8 to 7.1 fF against 8.145 fF from AC at tt).
@@ -235,8 +235,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-13
      - Quasi-static tables kept beside the two-state ones count the slow charge twice, and V0 comes out about 24 mV too shallow.
      - serious
-     - For a slow vector the two-state tables are to replace its quasi-static current and capacitance in V0's network, C_r and Qvdd. Not built yet, as the states are not.
-     - Not built yet: ``unbuilt:slow-start``, ``unbuilt:slow-solver``.
+     - In the block with states, a state group's quasi-static current, capacitance and supply column are taken out of the block and its tables put back, so its charge counts once. V0's network keeps its edge fits, which come from transistor runs of each cell and so already hold the slow node's own behaviour during the edge. The region solver with states, which would carry the same rule into the gated rows, is not built yet.
+     - ``tests/test_states.py::test_state_that_changes_nothing_follows_the_one_state_integration`` (the block's capacitance with the state group taken out, and the same VVG as the one-state integration), the stretch rows ``gates16_twostate_worst_mv`` and ``gates16_twostate_es_pct``. Not built yet: ``unbuilt:slow-solver``.
    * - RV-14
      - The (V, x) tables cost 284 s a vector over three corners in the probe, about 33 minutes more of CI on two cores.
      - serious

@@ -8,7 +8,7 @@ from string import Template
 
 import numpy as np
 
-from . import capacitance, cells as cell_models, composition, edge, footer, pieces, report, slow, solver
+from . import capacitance, cells as cell_models, composition, edge, footer, pieces, report, slow, solver, states as state_models
 from .cache import simulate_analyses
 from .capacitance import FOOTER_LENGTH
 from .devices import DECKS
@@ -542,6 +542,40 @@ class SolverCheck:
         return report.decide(self.es_pct, ES_LIMIT_PCT)
 
 
+@dataclass
+class StateCheck:
+    reference: Reference
+    samples: list
+    energy: list
+
+    @property
+    def key(self):
+        return f"{self.reference.size} {self.reference.vector}"
+
+    @property
+    def worst_mv(self):
+        return float(np.max(np.abs(np.asarray(self.samples) - np.asarray(self.reference.samples)))) * 1e3
+
+    @property
+    def es_pct(self):
+        return max(point.pct for point in self.energy)
+
+
+def check_states(found, begun, model, library, built, delivered, vdd):
+    """The block with a state per slow cell vector, integrated finely from V0
+    and the states carried through the edge, against the reference."""
+    block_states = state_models.state_block(model, library, built)
+    first = found.times[0]
+    start_state = state_models.start(block_states, begun.wave, begun.v0, first)
+    times = np.unique(np.concatenate([found.times, [EARLY_TIME]]))
+    solution = state_models.integrate(block_states, start_state, first, times, vdd)
+    samples = [float(np.interp(t, solution.times, solution.vvg)) for t in found.times]
+    energy = []
+    for at, value in reference_energy(found, delivered, vdd):
+        energy.append(EnergyPoint(at, value, solution.energy_saved(at), 0.0, vdd * delivered * (at - EDGE_START)))
+    return StateCheck(found, samples, energy)
+
+
 def check_solver(found, v0, model, delivered, vdd):
     """The written solver and the paper's 18 regions from V0, read at the
     reference's sample times, and Es at both times."""
@@ -766,6 +800,16 @@ class BlockStudy:
     slow_cases: list = field(default_factory=list)
     visited: tuple = (0.0, 0.0)
     states: list = field(default_factory=list)
+    state_checks: list = field(default_factory=list)
+    uncovered: list = field(default_factory=list)
+
+    @property
+    def twostate_worst_mv(self):
+        return report.worst({c.key: c.worst_mv for c in self.state_checks})[1]
+
+    @property
+    def twostate_es_pct(self):
+        return report.worst({c.key: c.es_pct for c in self.state_checks})[1]
 
     @property
     def checked_states(self):
@@ -883,7 +927,7 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
     if footers is None:
         footers = {size: footer_parts(corner, header, width, folder, cache) for size, width in widths.items()}
     top = cell_models.fine_grid(corner)[-1]
-    checks, unsolved = [], list(library.left_out)
+    checks, unsolved, state_checks, uncovered = [], list(library.left_out), [], []
     for found, begun in zip(references, starts):
         parts = footers[found.size]
         if isinstance(parts, str):
@@ -897,8 +941,26 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
             continue
         checks.append(check_solver(found, begun.start.v0, model, supply_delivered(points[found.vector]),
                                    corner.vdd))
+
+        # A case whose every slow cell vector has its state runs with states
+        # as a study; the others are named with the vectors they lack.
+        built = {(s.cell, s.vector): s.tables for s in states if s.tables is not None}
+        lacking = sorted({s.key for s in states if s.tables is None and any(
+            (s.cell, s.vector) == key for key in slow_keys(case, cells, found.vector, slow_cases))})
+        if lacking:
+            uncovered.append(f"{found.size} {found.vector}: {', '.join(lacking)} without a state")
+            continue
+        state_checks.append(check_states(found, begun.start, model, library, built,
+                                         supply_delivered(points[found.vector]), corner.vdd))
+    log(f"{case.name} {corner.name}: {len(state_checks)} cases with states, {len(uncovered)} without")
     return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start, starts,
-                      checks, unsolved, slow_cases, visited, states)
+                      checks, unsolved, slow_cases, visited, states, state_checks, uncovered)
+
+
+def slow_keys(case, cells, vector, slow_cases):
+    """The (cell, vector) pairs that hold slow nodes in one sampled vector."""
+    found = next(item for item in slow_cases if item.vector == vector)
+    return {(cell, cell_vector) for cell, cell_vector, _ in found.instances.values()}
 
 
 # REPORT
@@ -944,6 +1006,18 @@ def solver_lines(found):
                      f"{found.all_worst_mv:.3f} mV, mean {found.average_mv:.3f} mV")
     for text in found.unsolved:
         lines.append(f"  not solved: {text}")
+    lines.append(f"  with states (a study): the block with a state per slow cell vector, integrated finely from V0, "
+                 f"each state carried through the edge along the edge network's VVG")
+    lines.append(f"  {'size':8} {'vector':10} {'one-state mV':>12} {'with states mV':>14} {'Es 1 us %':>9} "
+                 f"{'with states %':>13}")
+    one_state = {c.key: c for c in found.checks}
+    for c in found.state_checks:
+        plain = one_state.get(c.key)
+        lines.append(f"  {c.reference.size:8} {c.reference.vector:10} {plain.worst_mv if plain else float('nan'):12.3f} "
+                     f"{c.worst_mv:14.3f} {plain.energy[0].pct if plain else float('nan'):9.2f} "
+                     f"{c.energy[0].pct:13.2f}")
+    for text in found.uncovered:
+        lines.append(f"  without states: {text}")
     return lines
 
 
@@ -989,6 +1063,9 @@ def figures(found):
                           (f"{found.case.name}_paper18_worst_mv", found.paper_worst_mv),
                           (f"{found.case.name}_es_pct", found.es_pct),
                           (f"{found.case.name}_es_paper_pct", found.es_paper_pct)]
+    if found.state_checks:
+        found_figures += [(f"{found.case.name}_twostate_worst_mv", found.twostate_worst_mv),
+                          (f"{found.case.name}_twostate_es_pct", found.twostate_es_pct)]
     if found.checked_states:
         found_figures += [(f"{found.case.name}_slow_check_pct", found.slow_check_pct),
                           (f"{found.case.name}_slow_quasistatic_pct", found.slow_quasistatic_pct)]

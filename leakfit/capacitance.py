@@ -550,13 +550,19 @@ def pin_current(pin):
     return f"i(vsense_{pin.lower()})"
 
 
-def cell_deck(corner, header, netlist, cell):
+def sensed_drivers(cell):
+    """Each input's level source and copy of VVG, read through a 0 V source."""
     drivers = []
     for pin in cell.inputs:
         level, follower = cells._driver(pin)
         node = pin.lower()
         drivers += [f"{level} {node}_level 0 0", f"{follower} {node}_drive {node}_level vvg 0 0",
                     f"vsense_{node} {node}_drive {node} 0"]
+    return drivers
+
+
+def cell_deck(corner, header, netlist, cell):
+    drivers = sensed_drivers(cell)
     nodes = {"VGND": "vgnd", "VNB": "0", "VPB": "pvdd", "VPWR": "pvdd"}
     ports = " ".join(nodes.get(p, p.lower()) for p in cell.ports)
     template = Template((DECKS / "capacitance.sp").read_text())

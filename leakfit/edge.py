@@ -225,6 +225,7 @@ class Start:
     edge_time: float
     depth: float
     seconds: float
+    wave: tuple = field(default=None, repr=False, compare=False)
 
 
 def solve(found, corner, header, width, path, cache):
@@ -233,7 +234,8 @@ def solve(found, corner, header, width, path, cache):
                                ["v(vgnd)"], cache)
     times, vvg = run["time"], run["v(vgnd)"]
     lowest = int(np.argmin(vvg))
-    return float(np.interp(FIRST_SAMPLE, times, vvg)), float(vvg[lowest]), float(times[lowest]), float(run["seconds"])
+    return (float(np.interp(FIRST_SAMPLE, times, vvg)), float(vvg[lowest]), float(times[lowest]),
+            float(run["seconds"]), (times, vvg))
 
 
 def start(case, found_cells, corner, header, width, vector, fits, models, folder, cache, name):
@@ -244,10 +246,10 @@ def start(case, found_cells, corner, header, width, vector, fits, models, folder
     for attempt in range(2):
         found = network(case, found_cells, vector, fits, models, depth)
         path = Path(folder) / f"{case.name}_{name}_{vector}_edge_{attempt}.sp"
-        v0, minimum, when, spent = solve(found, corner, header, width, path, cache)
+        v0, minimum, when, spent, wave = solve(found, corner, header, width, path, cache)
         seconds += spent
         depth = -v0
     if not (math.isfinite(v0) and v0 >= LOWEST_VVG):
         raise ValueError(f"block {case.name} {name} {vector} at {corner.name}: V0 {v0:+.4f} V lies below the "
                          f"lowest VVG {LOWEST_VVG:g} V")
-    return Start(v0, minimum, when, found.depth, seconds)
+    return Start(v0, minimum, when, found.depth, seconds, wave)

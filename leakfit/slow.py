@@ -1,3 +1,4 @@
+import bisect
 import math
 import time
 from dataclasses import dataclass, field
@@ -86,12 +87,7 @@ def node_current(index):
 
 
 def slow_deck(corner, header, netlist_path, cell, nodes):
-    drivers = []
-    for pin in cell.inputs:
-        level, follower = cells._driver(pin)
-        node = pin.lower()
-        drivers += [f"{level} {node}_level 0 0", f"{follower} {node}_drive {node}_level vvg 0 0",
-                    f"vsense_{node} {node}_drive {node} 0"]
+    drivers = capacitance.sensed_drivers(cell)
     holders = []
     for index, _ in enumerate(nodes):
         resistor, source, follower = holder_names(index)
@@ -337,6 +333,24 @@ class Surface:
         if self.scale is not None and not (math.isfinite(self.scale) and self.scale > 0):
             raise ValueError(f"surface {self.name}: scale {self.scale} is not positive")
         self._table = np.arcsinh(self.values / self.scale) if self.scale else self.values
+        self._lists = (self.vvg.tolist(), self.offsets.tolist(), self._table.tolist())
+
+    def at(self, v, x):
+        """value() at one point, for the integrators' inner loops."""
+        vvg, offsets, table = self._lists
+        d = x - self.shear * v
+        slack = capacitance.RANGE_SLACK
+        if not (vvg[0] - slack <= v <= vvg[-1] + slack and offsets[0] - slack <= d <= offsets[-1] + slack):
+            raise ValueError(f"surface {self.name}: ({v:+.4f} V, offset {d:+.4f} V) outside "
+                             f"{vvg[0]:+.4f} to {vvg[-1]:+.4f} V by {offsets[0]:+.4f} to {offsets[-1]:+.4f} V")
+        column = min(max(bisect.bisect_right(vvg, v) - 1, 0), len(vvg) - 2)
+        row = min(max(bisect.bisect_right(offsets, d) - 1, 0), len(offsets) - 2)
+        across = min(max((v - vvg[column]) / (vvg[column + 1] - vvg[column]), 0.0), 1.0)
+        up = min(max((d - offsets[row]) / (offsets[row + 1] - offsets[row]), 0.0), 1.0)
+        low, high = table[row], table[row + 1]
+        found = ((1 - across) * (1 - up) * low[column] + across * (1 - up) * low[column + 1]
+                 + (1 - across) * up * high[column] + across * up * high[column + 1])
+        return self.scale * math.sinh(found) if self.scale else found
 
     def _inside(self, grid, points, axis):
         if np.any(points < grid[0] - capacitance.RANGE_SLACK) or np.any(points > grid[-1] + capacitance.RANGE_SLACK):
@@ -640,49 +654,62 @@ class CellCheck:
         return report.decide(self.two_state_pct, CHECK_LIMIT_PCT)
 
 
-def two_state_charge(tables, at, levels, samples):
-    """Charge into VGND and the 0 pins at the samples, from the node's state
-    carried along the waveform by the trapezoidal rule."""
-    pin, node = tables.currents["pin"], tables.currents["node"]
+def carry(tables, at, levels, x=None):
+    """The state carried along a pwl of VVG by the trapezoidal rule on
+    C_xx dx + C_xV dV = i_x dt, from its equilibrium at the pwl's first level
+    unless x is given. At each corner of the pwl: the state, the charge into
+    VGND and the 0 pins, and the charge into the supply, each split into its
+    stored part and the part that the DC currents carried."""
+    pin, node, supply = tables.currents["pin"], tables.currents["node"], tables.currents["supply"]
     caps = tables.capacitances
-    x = tables.x_eq(0.0)
-    v = 0.0
-    charge, dc = 0.0, 0.0
-    i_pin = float(pin.value(v, x))
-    times, charges = [0.0], [0.0]
+    v = float(levels[0])
+    x = tables.x_eq(v) if x is None else float(x)
+    stored, drained, supplied, delivered = 0.0, 0.0, 0.0, 0.0
+    i_pin, i_supply = pin.at(v, x), supply.at(v, x)
+    path = {"time": [float(at[0])], "x": [x], "pin_stored": [0.0], "pin_dc": [0.0], "supply_stored": [0.0],
+            "supply_dc": [0.0]}
     for start, stop, v_start, v_stop in zip(at[:-1], at[1:], levels[:-1], levels[1:]):
         for part in range(SUBSTEPS):
             t0 = start + (stop - start) * part / SUBSTEPS
             t1 = start + (stop - start) * (part + 1) / SUBSTEPS
             v1 = v_start + (v_stop - v_start) * (part + 1) / SUBSTEPS
             dt, dv = t1 - t0, v1 - v
-            c_xx = float(caps["c_xx"].value(v, x)) * capacitance.FEMTO
-            c_xv = float(caps["c_xv"].value(v, x)) * capacitance.FEMTO
-            i_x0 = float(node.value(v, x))
+            c_xx = caps["c_xx"].at(v, x) * capacitance.FEMTO
+            c_xv = caps["c_xv"].at(v, x) * capacitance.FEMTO
+            i_x0 = node.at(v, x)
 
-            # Trapezoidal step of C_xx dx + C_xV dV = i_x dt, solved for x1 by
-            # Newton steps with a numerical slope.
+            # Trapezoidal step solved for x1 by Newton steps with a
+            # numerical slope.
             def residual(x1):
-                return c_xx * (x1 - x) + c_xv * dv - dt * (i_x0 + float(node.value(v1, x1))) / 2
+                return c_xx * (x1 - x) + c_xv * dv - dt * (i_x0 + node.at(v1, x1)) / 2
 
             x1 = x - c_xv * dv / c_xx
             for _ in range(30):
                 f0 = residual(x1)
-                h = 1e-5
-                slope = (residual(x1 + h) - f0) / h
+                slope = (residual(x1 + 1e-5) - f0) / 1e-5
                 step = f0 / slope if slope != 0 else 0.0
                 x1 -= step
                 if abs(step) < 1e-9:
                     break
-            c_vv, c_vx = float(caps["c_vv"].value(v, x)), float(caps["c_vx"].value(v, x))
-            c_vv1, c_vx1 = float(caps["c_vv"].value(v1, x1)), float(caps["c_vx"].value(v1, x1))
-            charge += ((c_vv + c_vv1) / 2 * dv + (c_vx + c_vx1) / 2 * (x1 - x)) * capacitance.FEMTO
-            i_pin1 = float(pin.value(v1, x1))
-            dc += dt * (i_pin + i_pin1) / 2
-            v, x, i_pin = v1, x1, i_pin1
-        times.append(stop)
-        charges.append(charge - dc)
-    return list(np.interp(samples, times, charges))
+            dx = x1 - x
+            mean = lambda name: (caps[name].at(v, x) + caps[name].at(v1, x1)) / 2 * capacitance.FEMTO
+            stored += mean("c_vv") * dv + mean("c_vx") * dx
+            supplied += mean("c_supplyv") * dv + mean("c_supplyx") * dx
+            i_pin1, i_supply1 = pin.at(v1, x1), supply.at(v1, x1)
+            drained += dt * (i_pin + i_pin1) / 2
+            delivered += dt * (i_supply + i_supply1) / 2
+            v, x, i_pin, i_supply = v1, x1, i_pin1, i_supply1
+        for name, value in (("time", stop), ("x", x), ("pin_stored", stored), ("pin_dc", drained),
+                            ("supply_stored", supplied), ("supply_dc", delivered)):
+            path[name].append(value)
+    return {name: np.asarray(values) for name, values in path.items()}
+
+
+def two_state_charge(tables, at, levels, samples):
+    """Charge into VGND and the 0 pins at the samples, from the state carried
+    along the waveform."""
+    path = carry(tables, at, levels)
+    return list(np.interp(samples, path["time"], path["pin_stored"] - path["pin_dc"]))
 
 
 def quasi_static_charge(model, table, at, levels, samples):

@@ -134,7 +134,7 @@ def test_start_row_with_no_case_left_has_no_figure():
 def test_start_below_the_lowest_vvg_fails(found_cells, tt, tmp_path, monkeypatch):
     case = composition.load_case(CASES / "block_pair.toml", found_cells)
     fits, models = pair_tables(found_cells, [("sky130_fd_sc_hd__nand3_1", "111"), ("sky130_fd_sc_hd__nor2_2", "0L")])
-    monkeypatch.setattr(edge, "solve", lambda *a: (-0.5, -0.6, 1.1e-9, 0.1))
+    monkeypatch.setattr(edge, "solve", lambda *a: (-0.5, -0.6, 1.1e-9, 0.1, (None, None)))
     with pytest.raises(ValueError, match="below the lowest VVG"):
         edge.start(case, found_cells, tt[0], tt[1], 4.55, "1110", fits, models, tmp_path, None, "rule")
 

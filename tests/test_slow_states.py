@@ -35,6 +35,17 @@ def test_surface_in_the_last_interval_of_both_axes():
     assert corners_surface().value(0.15, 0.15 + 0.25) == pytest.approx(5.1875)
 
 
+@pytest.mark.parametrize("v, x", [(-0.05, 0.1), (0.15, 0.4), (0.2, 0.5), (-0.1, 0.0)])
+def test_surface_at_one_point_matches_its_arrays(v, x):
+    surface = corners_surface(0.5)
+    assert surface.at(v, x) == pytest.approx(surface.value(v, x), rel=1e-12)
+
+
+def test_surface_at_one_point_outside_fails():
+    with pytest.raises(ValueError, match="outside"):
+        corners_surface().at(0.3, 0.5)
+
+
 def test_surface_follows_an_exponential_between_points():
     vvg, offsets = np.linspace(-0.2, 0.2, 5), np.linspace(0.0, 0.4, 5)
     v, d = np.meshgrid(vvg, offsets)
@@ -87,7 +98,8 @@ def linear_tables(pin, node, c_vv, c_vx, c_xv, c_xx, equilibrium):
                 "node": slow.Surface("node", vvg, offsets, node(v, x)),
                 "supply": slow.Surface("supply", vvg, offsets, np.zeros_like(v))}
     flat = lambda value: slow.Surface("c", vvg, offsets, np.full_like(v, value))
-    capacitances = {"c_vv": flat(c_vv), "c_vx": flat(c_vx), "c_xv": flat(c_xv), "c_xx": flat(c_xx)}
+    capacitances = {"c_vv": flat(c_vv), "c_vx": flat(c_vx), "c_xv": flat(c_xv), "c_xx": flat(c_xx),
+                    "c_supplyv": flat(0.0), "c_supplyx": flat(0.0)}
     return slow.NodeTables("made", "x", "tt_110C_1v80", currents, capacitances, (vvg, equilibrium(vvg)), {},
                            0.0, 0.0, 0.0)
 

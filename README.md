@@ -39,6 +39,7 @@ The Python packages are numpy, scipy and lmfit, with pytest for the tests, all f
 | `composition` | block case files, their checks, the switch-level logic of a cell and each instance's vector |
 | `block` | a block's deck, the leakage survey of every vector, the transistor-level reference transient with its balance, settle time, samples and supply charges, its finer repeat, and the solver and Es checked against it |
 | `slow` | the ported cell netlist, the detection of slow inner nodes by their share of the capacitance that does not follow at 100 MHz, the (V, x) tables of a slow state and the cell check of the two-state model under a block's waveform |
+| `states` | the block with a state per slow cell vector, its start through the edge and its fine integration, a study beside the step-solver |
 | `solver` | the merged block model, V_stop, the step-solver's regions and closed form, the fine integration that sets the region count, and Es(t) |
 | `edge` | each cell vector's charge under a 100 ps VGND edge fitted by a fast capacitance and a branch, the block's edge network beside its footer, and V0 |
 | `report` | worst and least pickers, histograms, figure lines for signoff |

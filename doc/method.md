@@ -286,7 +286,17 @@ A node is slow where it cannot follow VVG at the time scale of the first sample,
 
 **Cell check.** Each state's cell runs alone at transistor level with VVG forced along the waveform of the first block reference, rule size first, that puts the cell in that vector. The waveform enters the deck as a pwl of 800 points, dense over the edge. The two-state model starts with the node at its equilibrium at VVG = 0 before the edge and carries it through the edge and after, by the trapezoidal rule on C_xx dx + C_xV dV = i_x dt. The charge into VGND and the `0` pins at the reference's samples is compared with the transistors' against the stored charge, C at 0.01 Hz and 0 V times the waveform's swing. The limit is 1 %, and the quasi-static model's error is printed beside it. `BLOCK_slow_check_pct` is gated at 1 % over the states that meet the limit (misses stand on signoff/pending), and `BLOCK_slow_quasistatic_pct` is its stretch row.
 
-The start that carries the states in V0's network, the replacement of the quasi-static tables in C_r and Qvdd, and the two-state solver are not built yet (signoff/pending).
+**Block with states (a study).** A case whose every slow cell vector has a state also runs with states (`states.py`). VVG and one x per merged cell vector with a state obey
+
+- (C_rest + sum of n C_VV) dV/dt + sum of n C_Vx dx/dt = I_rest + sum of n i_pin - I_footer,
+- C_xV dV/dt + C_xx dx/dt = i_x for each state,
+
+where the rest are the quasi-static groups and the footer's drain. The state groups' quasi-static current, capacitance and supply column are taken out of the block, so their charge counts once (RV-13). A `1` pin's charge stays booked from the quasi-static tables, because the held AC runs do not read the `1` pins apart.
+
+- **Start.** V0 comes from the edge network as before. Its edge fits come from transistor runs of each cell, so they already hold what a slow node does during the edge. Each state starts at its equilibrium at VVG = 0 before the edge and is carried along the network's VVG to the first sample, by the cell check's trapezoidal rule.
+- **Integration.** From there the system is integrated by Radau (rtol 1e-8) on the tables themselves and read at the samples and at 1 us.
+- **Energy.** Es adds the states' supply current and their stored supply charge, C_supplyV dV + C_supplyx dx, to the quasi-static groups'.
+- **Rows.** The stretch rows `BLOCK_twostate_worst_mv` and `BLOCK_twostate_es_pct` judge it. The region solver with states, which the gated rows would judge, is not built yet (signoff/pending).
 
 ## Footer
 

@@ -32,6 +32,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | MS | `python3 -m leakfit run` on commit e55436e, three workers on four cores of an 8-core machine, on the cache of earlier runs | the supply current models |
 | BS | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on commit e55436e, on the cache of runs F, O and MS | the step-solver, Es and their misses |
 | DT | `python3 -m leakfit run` on commit b369c93, three workers on four cores of an 8-core machine, on the cache of run MS | the slow-node detection per cell, vector and corner, and per block vector |
+| ST | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on the tree of the slow-state commit that follows b369c93, on the cache of runs DT and BS | the slow states' tables, their cell checks and the block with states |
 | CS | `.ci/run` on a clean clone of commit e55436e with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine, beside run BS on other cores | the CI wall time with the step-solver, and each bench's wall time per corner |
 | SP | `python3 benchmarks/solver_speed.py` (gates16, 37.05 um, 01001000, tt) on commit e55436e, on two cores of an 8-core machine after run CS | the solver's speed against the transient |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
@@ -449,7 +450,61 @@ Per sampled vector of gates16, the instances with a slow node over the range the
 | 11111111 | 3 | 3 | 10 |
 | 00000000 | 4 | 4 | 10 |
 
-Every corner's sample holds a vector with a quarter of the gates on slow nodes or more, as the block bench requires. The states themselves are not built yet (signoff/pending).
+Every corner's sample holds a vector with a quarter of the gates on slow nodes or more, as the block bench requires.
+
+Run ST excludes a node where an on channel ties it to VVG (nand3_1 101's node under its C device) and builds the states of gates16's slow cell vectors. The cell check puts each under its reference's waveform and reads the charge into VGND and the `0` pins against the transistors, over the stored charge.
+
+| cell vector | corner | s | grid (V by d) | equilibrium current, % | equilibrium capacitance, % | two-state, % | quasi-static, % |
+|---|---|---|---|---|---|---|---|
+| nand3_1 000 | tt | 0.42 | 82 x 138 | 0.007 | 0.140 | 0.077 | 0.326 |
+| nand3_1 001 | tt | 0.63 | 82 x 108 | 0.071 | 0.110 | 0.077 | 0.602 |
+| nand3_1 1LL | tt | 0.59 | 82 x 164 | 0.048 | 1.256 | 0.200 | 9.137 |
+| nand3_1 L1L | tt | 0.54 | 82 x 162 | 0.067 | 0.672 | 0.142 | 17.294 |
+| nand3_1 LL1 | tt | 0.57 | 82 x 163 | 0.066 | 0.386 | 0.131 | 3.309 |
+| nor2_2 10 | tt | 0.87 | 82 x 70 | 0.061 | 0.248 | 0.239 | 10.591 |
+| nor2_2 1L | tt | 0.06 | 82 x 83 | 0.084 | 0.671 | 0.153 | 0.680 |
+| nand3_1 000 | ss | 0.21 | 64 x 115 | 0.019 | 0.238 | 0.183 | 0.693 |
+| nand3_1 001 | ss | 0.42 | 64 x 101 | 0.019 | 0.192 | 0.094 | 0.225 |
+| nand3_1 1LL | ss | 0.73 | 64 x 140 | 0.038 | 1.408 | 0.186 | 9.145 |
+| nand3_1 L1L | ss | 0.67 | 64 x 142 | 0.062 | 1.258 | 0.398 | 14.890 |
+| nand3_1 LL1 | ss | 0.71 | 64 x 141 | 0.021 | 0.395 | 0.255 | 3.133 |
+| nor2_2 10 | ss | 0.88 | 64 x 70 | 1.226 | 0.246 | 0.247 | 12.063 |
+| nand3_1 001 | ff | 0.84 | 200 x 121 | 0.085 | 0.131 | 0.027 | 0.357 |
+| nand3_1 101 | ff | 0.10 | 200 x 119 | 0.010 | 0.247 | 0.029 | 0.064 |
+| nand3_1 110 | ff | 0.10 | 200 x 122 | 0.010 | 0.168 | 0.118 | 0.106 |
+| nand3_1 1LL | ff | 0.17 | 200 x 268 | 0.009 | 1.835 | 0.022 | 3.311 |
+| nand3_1 L1L | ff | 0.15 | 200 x 258 | 0.042 | 1.085 | 0.040 | 6.648 |
+| nand3_1 LL1 | ff | 0.16 | 200 x 263 | 0.007 | 0.588 | 0.020 | 1.645 |
+| nor2_2 10 | ff | 0.84 | 200 x 77 | 0.061 | 0.245 | 0.036 | 2.329 |
+
+- Every state built holds its cell check within 0.40 % of the stored charge, where the quasi-static model misses by up to 17.3 % (nand3_1 L1L at tt). The gated row `gates16_slow_check_pct` reads 0.239, 0.398 and 0.118 % at tt, ss and ff.
+- The mid-point figures of the tables, printed in the bench's report, run to hundreds of % of their floor beside the zero crossings of i_x and of the capacitances, and they are not what the checks above judge.
+- No state is built for nand3_1 11L and LLL at every corner, whose two slow nodes sit 54 to 98 mV apart, nor for 000 at ff (199 mV apart). The same holds where an on channel ties the node to VVG over part of the range at ff (nand3_1 111, 1L1, L11 and nor2_2 1L), and for nand3_1 010 at ff, where ngspice found no operating point at one table point (1.13 V). These stand on signoff/pending.
+- The tables and checks took 5.1, 3.4 and 26.8 s of the block bench at tt, ss and ff on run ST's cache.
+
+Where every slow cell vector of a case has a state, the case also runs with states, a study (run ST). At tt and ss that covers 8 of the 14 cases. The rest hold nand3_1 11L or LLL, and at ff no case is covered.
+
+| size | vector | corner | worst, one-state, mV | worst, with states, mV | Es at 1 us, one-state, % | with states, % |
+|---|---|---|---|---|---|---|
+| 37.05 um | 11101010 | tt | 5.00 | 5.00 | 1.09 | 0.82 |
+| 37.05 um | 10111111 | tt | 4.06 | 3.32 | 3.24 | 0.98 |
+| 37.05 um | 10011101 | tt | 5.07 | 4.43 | 2.29 | 0.88 |
+| 37.05 um | 11111111 | tt | 4.72 | 4.72 | 0.76 | 1.13 |
+| 9.2625 um | 11101010 | tt | 3.16 | 2.07 | 1.57 | 0.66 |
+| 9.2625 um | 10111111 | tt | 2.59 | 0.68 | 6.63 | 1.20 |
+| 9.2625 um | 10011101 | tt | 3.02 | 1.26 | 3.85 | 1.27 |
+| 9.2625 um | 11111111 | tt | 1.93 | 1.79 | 0.02 | 0.68 |
+| 37.05 um | 11101010 | ss | 3.72 | 3.72 | 2.84 | 0.68 |
+| 37.05 um | 10111111 | ss | 4.38 | 3.66 | 7.89 | 2.00 |
+| 37.05 um | 10011101 | ss | 4.97 | 3.86 | 6.04 | 1.03 |
+| 37.05 um | 11111111 | ss | 4.09 | 4.09 | 1.70 | 1.68 |
+| 9.2625 um | 11101010 | ss | 1.14 | 0.41 | 4.21 | 0.81 |
+| 9.2625 um | 10111111 | ss | 2.10 | 0.25 | 10.21 | 1.17 |
+| 9.2625 um | 10011101 | ss | 2.44 | 0.38 | 9.03 | 1.74 |
+| 9.2625 um | 11111111 | ss | 0.27 | 0.27 | 0.60 | 0.73 |
+
+- The states bring Es at 1 us within 2.0 % in every covered case, the five one-state misses among them (tt 9.2625 um 10111111, and ss 37.05 um 10111111 and 10011101 and 9.2625 um 10111111 and 10011101).
+- On the 9.2625 um footer the trajectory's worst falls by a factor of 1.5 to 8 in the vectors that put nor2_2 on its slow node, and barely moves in 11111111. On the 37.05 um footer the worst stays at the first sample, which V0 sets, so the states leave it nearly where it was.
 
 ## Second simulation
 
