@@ -547,6 +547,17 @@ class StateCheck:
     reference: Reference
     samples: list
     energy: list
+    regions: object = None
+    region_samples: list = field(default_factory=list)
+    region_energy: list = field(default_factory=list)
+
+    @property
+    def region_worst_mv(self):
+        return float(np.max(np.abs(np.asarray(self.region_samples) - np.asarray(self.reference.samples)))) * 1e3
+
+    @property
+    def region_es_pct(self):
+        return max(point.pct for point in self.region_energy)
 
     @property
     def key(self):
@@ -573,7 +584,11 @@ def check_states(found, begun, model, library, built, delivered, vdd):
     energy = []
     for at, value in reference_energy(found, delivered, vdd):
         energy.append(EnergyPoint(at, value, solution.energy_saved(at), 0.0, vdd * delivered * (at - EDGE_START)))
-    return StateCheck(found, samples, energy)
+    regions = state_models.written(block_states, start_state, first, np.asarray(found.times), np.asarray(samples), vdd)
+    region_samples = [float(v) for v in regions.solution.vvg(found.times)]
+    region_energy = [EnergyPoint(at, value, regions.solution.energy_saved(at), 0.0, vdd * delivered * (at - EDGE_START))
+                     for at, value in reference_energy(found, delivered, vdd)]
+    return StateCheck(found, samples, energy, regions, region_samples, region_energy)
 
 
 def check_solver(found, v0, model, delivered, vdd):
@@ -1009,13 +1024,14 @@ def solver_lines(found):
     lines.append(f"  with states (a study): the block with a state per slow cell vector, integrated finely from V0, "
                  f"each state carried through the edge along the edge network's VVG")
     lines.append(f"  {'size':8} {'vector':10} {'one-state mV':>12} {'with states mV':>14} {'Es 1 us %':>9} "
-                 f"{'with states %':>13}")
+                 f"{'with states %':>13} {'regions':>7} {'gap mV':>6} {'regions mV':>10} {'regions Es %':>12}")
     one_state = {c.key: c for c in found.checks}
     for c in found.state_checks:
         plain = one_state.get(c.key)
         lines.append(f"  {c.reference.size:8} {c.reference.vector:10} {plain.worst_mv if plain else float('nan'):12.3f} "
                      f"{c.worst_mv:14.3f} {plain.energy[0].pct if plain else float('nan'):9.2f} "
-                     f"{c.energy[0].pct:13.2f}")
+                     f"{c.energy[0].pct:13.2f} {c.regions.solution.count:7d} {c.regions.gap_mv:6.3f} "
+                     f"{c.region_worst_mv:10.3f} {c.region_es_pct:12.2f}")
     for text in found.uncovered:
         lines.append(f"  without states: {text}")
     return lines

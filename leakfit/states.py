@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.linalg import expm
+from scipy.optimize import brentq
 
 from . import capacitance, slow, solver
 from .footer import EDGE_START
@@ -165,3 +167,158 @@ def integrate(block, begun, first, times, vdd):
         raise StateError(f"the block with states did not integrate: {found.message}")
     return StateSolution(times, found.y[0], found.y[1:size], found.y[size] + begun.edge_supply_dc, found.y[size + 1],
                          block, vdd)
+
+
+# REGION SOLVER
+# VVG's rise from V0 to V_stop in uniform regions, as in the one-state
+# solver. In each region the system M dy/dt = f(y) is made linear about a
+# point, M fixed and f by its slopes, and the region's solution is the
+# matrix exponential of the augmented system, the supply's two charges
+# riding along. The time VVG leaves the region is a bracketed root. The
+# first pass takes the states at the region's entry; a second pass takes
+# them halfway through. The last region is made linear about the steady
+# state, so that it ends there.
+SLOPE_VOLTS = 1e-4
+LEAVE_TRIES = 200
+LEAVE_GROWTH = 2.0
+
+
+def equilibrium(block, v):
+    """Each state's equilibrium at VVG = v, from its free sweep."""
+    return [group.tables.x_eq(v) for group in block.groups]
+
+
+def steady(block, v0):
+    """V_stop with every state at its equilibrium: the first root of the net
+    current above V0, or the top of the range where it stays positive."""
+    def net(v):
+        y = np.array([v] + equilibrium(block, v))
+        return float(block.rates(0.0, y)[0])
+
+    # The states' tables end a margin above the range the block visits, and
+    # the scan stops there.
+    top = min([block.base.top] + [min(g.tables.currents["pin"].vvg[-1], g.tables.capacitances["c_vv"].vvg[-1])
+                                  for g in block.groups]) - solver.SCAN_STEP
+    points = np.append(np.arange(v0, top, solver.SCAN_STEP), top)
+    for index, point in enumerate(points):
+        if index and net(float(point)) <= 0:
+            return float(brentq(net, points[index - 1], point, xtol=solver.ROOT_TOLERANCE)), True
+    return float(top), False
+
+
+def linear_system(block, point):
+    """B and b of w' = B w + b about a point, w = (V, x..., supply charge
+    from the DC current, stored supply charge of the states)."""
+    size = len(block.groups) + 1
+    base = block.rates(0.0, point)
+    slopes = np.zeros((size + 2, size))
+    for column in range(size):
+        step = np.zeros(size)
+        step[column] = SLOPE_VOLTS
+        slopes[:, column] = (block.rates(0.0, point + step) - block.rates(0.0, point - step)) / (2 * SLOPE_VOLTS)
+    whole = np.zeros((size + 3, size + 3))
+    whole[:size + 2, :size] = slopes
+    whole[:size + 2, size + 2] = base - slopes @ point
+    return whole
+
+
+def advance(whole, w, elapsed):
+    return (expm(whole * elapsed) @ np.append(w, 1.0))[:-1]
+
+
+def leave_time(whole, w, v_high, longest):
+    """First time the region's VVG reaches v_high, or None within longest."""
+    rate = (whole @ np.append(w, 1.0))[0]
+    guess = (v_high - w[0]) / rate if rate > 0 else longest
+    low, high = 0.0, min(max(guess, 1e-15), longest)
+    for _ in range(LEAVE_TRIES):
+        if advance(whole, w, high)[0] >= v_high:
+            return brentq(lambda t: advance(whole, w, t)[0] - v_high, low, high, xtol=1e-18, rtol=1e-12)
+        if high >= longest:
+            return None
+        low, high = high, min(high * LEAVE_GROWTH, longest)
+    return None
+
+
+@dataclass
+class RegionSolution:
+    count: int
+    v_stop: float
+    rooted: bool
+    starts: list
+    states: list
+    systems: list
+    block: object = field(repr=False)
+    vdd: float = 0.0
+    edge_supply_dc: float = 0.0
+
+    def state_at(self, t):
+        index = max(0, int(np.searchsorted(self.starts, t, side="right")) - 1)
+        return advance(self.systems[index], self.states[index], t - self.starts[index])
+
+    def vvg(self, times):
+        return np.array([self.state_at(float(t))[0] for t in times])
+
+    def energy_saved(self, t):
+        w = self.state_at(t)
+        size = len(self.block.groups) + 1
+        stored = self.block.rest_supply_charge(float(w[0])) + w[size + 1]
+        return self.vdd * (self.block.supply_at_zero() * (t - EDGE_START) - (w[size] + self.edge_supply_dc) - stored)
+
+
+def solve_regions(block, begun, first, count, longest, vdd):
+    """The region solver from the start, with count uniform regions."""
+    size = len(block.groups) + 1
+    v0 = float(begun.y[0])
+    v_stop, rooted = steady(block, v0)
+    edges = np.linspace(v0, v_stop, count + 1)
+    w = np.array(begun.y, dtype=float)
+    starts, states, systems = [], [], []
+    t = float(first)
+    for index, (v_low, v_high) in enumerate(zip(edges, edges[1:])):
+        last = index == count - 1
+        if last:
+            point = np.array([v_stop] + equilibrium(block, v_stop))
+            system = linear_system(block, point)
+        else:
+            point = np.array([(v_low + v_high) / 2] + list(w[1:size]))
+            system = linear_system(block, point)
+            halfway = leave_time(system, w, (v_low + v_high) / 2, longest)
+            if halfway is not None:
+                point = np.array([(v_low + v_high) / 2] + list(advance(system, w, halfway)[1:size]))
+                system = linear_system(block, point)
+        starts.append(t)
+        states.append(w.copy())
+        systems.append(system)
+        if last:
+            break
+        spent = leave_time(system, w, v_high, longest)
+        if spent is None:
+            break
+        w = advance(system, w, spent)
+        w[0] = v_high
+        t += spent
+    return RegionSolution(count, v_stop, rooted, starts, states, systems, block, vdd, begun.edge_supply_dc)
+
+
+@dataclass
+class WrittenRegions:
+    solution: RegionSolution
+    gap_mv: float
+    counts: list
+    within: bool
+
+
+def written(block, begun, first, times, fine, vdd):
+    """Regions doubled from the paper's 18 until the samples stand within
+    the one-state solver's gap of the fine integration."""
+    count = solver.PAPER_COUNT
+    tried = []
+    longest = float(times[-1]) * 10
+    while True:
+        found = solve_regions(block, begun, first, count, longest, vdd)
+        gap = float(np.max(np.abs(found.vvg(times) - fine))) * 1e3
+        tried.append((count, gap))
+        if gap <= solver.GAP_LIMIT_MV or count >= solver.LARGEST_COUNT:
+            return WrittenRegions(found, gap, tried, gap <= solver.GAP_LIMIT_MV)
+        count *= 2

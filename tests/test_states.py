@@ -82,3 +82,55 @@ def test_energy_at_a_time_not_kept_fails():
     found = states.integrate(with_states, states.start(with_states, wave, -0.2, START), START, times, VDD)
     with pytest.raises(states.StateError, match="did not keep"):
         found.energy_saved(1.5e-7)
+
+
+# REGION SOLVER
+
+def test_region_solver_stays_near_the_fine_integration():
+    base, library, built = made_block()
+    with_states = states.state_block(base, library, built)
+    times = START * np.geomspace(1, 5e5, 18)
+    v0 = -0.25
+    wave = (np.array([0.0, 1e-9, 1.1e-9, START]), np.array([0.0, 0.0, v0, v0]))
+    begun = states.start(with_states, wave, v0, START)
+    fine = states.integrate(with_states, begun, START, times, VDD)
+    found = states.written(with_states, begun, START, times, fine.vvg, VDD)
+    assert found.within and found.gap_mv <= solver.GAP_LIMIT_MV
+    assert found.solution.rooted
+    assert found.solution.energy_saved(times[-1]) == pytest.approx(fine.energy_saved(times[-1]), rel=1e-2)
+
+
+# A LINEAR TWO-STATE REGION
+# dV/dt = -V/tau1 + x/tau2 and dx/dt = -x/tau3 with constant mass: the
+# region's matrix exponential against Radau on the same equations.
+
+class LinearBlock:
+    groups = [object()]
+
+    def rates(self, t, y):
+        v, x = y[0], y[1]
+        return np.array([-v / 2e-6 + x / 5e-6, -x / 1e-6, 1e-12 * v, 1e-16 * x])
+
+
+def test_matrix_exponential_region_against_radau():
+    from scipy.integrate import solve_ivp
+    block_like = LinearBlock()
+    system = states.linear_system(block_like, np.array([0.1, 0.05]))
+    w0 = np.array([0.1, 0.05, 0.0, 0.0])
+    found = solve_ivp(lambda t, w: block_like.rates(t, w[:2]), (0, 8e-6), w0, method="Radau", rtol=1e-11,
+                      atol=1e-20, t_eval=[1e-6, 4e-6, 8e-6])
+    for index, at in enumerate([1e-6, 4e-6, 8e-6]):
+        assert states.advance(system, w0, at) == pytest.approx(found.y[:, index], rel=1e-6, abs=1e-22)
+
+
+def test_leave_time_is_the_crossing_of_the_exponential():
+    block_like = LinearBlock()
+    system = states.linear_system(block_like, np.array([0.0, 0.0]))
+    w0 = np.array([0.0, 0.1, 0.0, 0.0])
+    # From V = 0 and x = 0.1 V, V rises while x drains and then falls back.
+    # Its crossing of 5 mV on the way up is found, and a level it never
+    # reaches gives None.
+    crossing = states.leave_time(system, w0, 0.005, 1e-3)
+    assert states.advance(system, w0, crossing)[0] == pytest.approx(0.005, rel=1e-9)
+    assert states.advance(system, w0, crossing * 0.99)[0] < 0.005
+    assert states.leave_time(system, w0, 1.0, 1e-3) is None

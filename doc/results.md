@@ -33,6 +33,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | BS | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on commit e55436e, on the cache of runs F, O and MS | the step-solver, Es and their misses |
 | DT | `python3 -m leakfit run` on commit b369c93, three workers on four cores of an 8-core machine, on the cache of run MS | the slow-node detection per cell, vector and corner, and per block vector |
 | ST | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on the tree of commit 698dfaa, on the cache of runs DT and BS and of development runs of the tables | the slow states' tables, their cell checks and the block with states |
+| SR | `signoff sim signoff/leakfit.toml block --corner CORNER` at tt and ss on the tree of the region-solver commit that follows 406a133, on run ST's cache | the region solver with states |
 | CS | `.ci/run` on a clean clone of commit e55436e with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine, beside run BS on other cores | the CI wall time with the step-solver, and each bench's wall time per corner |
 | SP | `python3 benchmarks/solver_speed.py` (gates16, 37.05 um, 01001000, tt) on commit e55436e, on two cores of an 8-core machine after run CS | the solver's speed against the transient |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
@@ -503,6 +504,7 @@ Where every slow cell vector of a case has a state, the case also runs with stat
 | 9.2625 um | 10011101 | ss | 2.44 | 0.38 | 9.03 | 1.74 |
 | 9.2625 um | 11111111 | ss | 0.27 | 0.27 | 0.60 | 0.73 |
 
+- The region solver with states took 18 or 36 regions to stand within 0.5 mV of the fine integration in every covered case (at most 0.325 mV at tt and 0.289 mV at ss) and read the same worst within 0.1 mV and the same Es at 1 us within 0.2 point (run SR).
 - The states bring Es at 1 us within 2.0 % in every covered case, the five one-state misses among them (tt 9.2625 um 10111111, and ss 37.05 um 10111111 and 10011101 and 9.2625 um 10111111 and 10011101).
 - On the 9.2625 um footer the trajectory's worst falls by a factor of 1.5 to 8 in the vectors that put nor2_2 on its slow node, and barely moves in 11111111. On the 37.05 um footer the worst stays at the first sample, which V0 sets, so the states leave it nearly where it was.
 
