@@ -33,7 +33,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | BS | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on commit e55436e, on the cache of runs F, O and MS | the step-solver, Es and their misses |
 | DT | `python3 -m leakfit run` on commit b369c93, three workers on four cores of an 8-core machine, on the cache of run MS | the slow-node detection per cell, vector and corner, and per block vector |
 | ST | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on the tree of commit 698dfaa, on the cache of runs DT and BS and of development runs of the tables | the slow states' tables, their cell checks and the block with states |
-| SR | `signoff sim signoff/leakfit.toml block --corner CORNER` at tt and ss on the tree of the region-solver commit that follows 406a133, on run ST's cache | the region solver with states |
+| SR | `signoff sim signoff/leakfit.toml block --corner CORNER` at tt and ss on the tree of commit 311e78c, on run ST's cache | the region solver with states |
 | CS | `.ci/run` on a clean clone of commit e55436e with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine, beside run BS on other cores | the CI wall time with the step-solver, and each bench's wall time per corner |
 | SP | `python3 benchmarks/solver_speed.py` (gates16, 37.05 um, 01001000, tt) on commit e55436e, on two cores of an 8-core machine after run CS | the solver's speed against the transient |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
