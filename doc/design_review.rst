@@ -190,7 +190,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
    * - RV-5
      - With the capacitance read in pF the cells' 48 fF becomes 48,000 fF, past the kick table's axis, so a lookup that raises makes the planted fault fail on an error.
      - serious
-     - The kick table holds its end value beyond its axis in both directions. V0 no longer reads the kick table. The solver reads the cells' tables, so a capacitance read in pF slows VVG a thousandfold and the block row fails on its value, about 250 mV at tt.
+     - The kick table holds its end value beyond its axis in both directions. V0 no longer reads the kick table. The solver reads the cells' tables, so a capacitance read in pF slows VVG a thousandfold and the block row fails on its value, 235.7 to 1,448 mV over the corners (run CS in the Results note).
      - ``tests/test_footer.py`` (lookup off the grid, in the last interval and beyond both ends) and the planted fault ``solver_capacitance_pf`` on the row ``gates16_worst_mv``.
    * - RV-6
      - The quasi-static premise fails where a PMOS passes a low level into a stack node. Eight nor2_2 at A = 1, B = 0 on a 20.8 um footer miss their transient by about 10 mV at tt and ss with exact quasi-static tables, because about 13 % of the capacitance follows only below about 10 kHz.

@@ -80,13 +80,13 @@ class BlockModel:
         return capacitance.interpolate(self.grid, self.farads, v)
 
     def charge(self, v):
-        return _charge(self.grid, self.farads, v)
+        return column_charge(self.grid, self.farads, v)
 
     def supply_charge(self, v):
-        return _charge(self.grid, self.supply_farads, v)
+        return column_charge(self.grid, self.supply_farads, v)
 
 
-def _charge(grid, values, v):
+def column_charge(grid, values, v):
     """Integral of a piecewise-linear column from 0 to v, in coulombs."""
     running = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)])
 
@@ -99,7 +99,7 @@ def _charge(grid, values, v):
     return float(found) if np.ndim(found) == 0 else found
 
 
-def _on_grid(table, column, grid):
+def on_grid(table, column, grid):
     return capacitance.interpolate(table.vvg, column, grid) * capacitance.FEMTO
 
 
@@ -131,16 +131,16 @@ def block_model(case, cells, vector, models, supplies, tables, footer, drain, vd
     # A 1 pin's charge comes from whatever drives its net: VDD through a
     # gated cell's PMOS, or one of the block's own input sources, which the
     # supply never delivers.
-    farads = _on_grid(drain, drain.c, grid)
+    farads = on_grid(drain, drain.c, grid)
     supply = np.zeros_like(grid)
     for instance in case.instances:
         table = tables[instance.cell][per_instance[instance.name]]
-        farads = farads + _on_grid(table, table.c, grid)
-        supply = supply + _on_grid(table, table.cvdd, grid)
+        farads = farads + on_grid(table, table.c, grid)
+        supply = supply + on_grid(table, table.cvdd, grid)
         cell = cells[instance.cell]
         for pin, level in zip(cell.inputs, per_instance[instance.name]):
             if level == "1" and instance.pins[pin] not in case.inputs:
-                supply = supply + _on_grid(table, table.pins[pin], grid)
+                supply = supply + on_grid(table, table.pins[pin], grid)
     return BlockModel(case.name, vdd, top, groups, footer, grid, farads, supply)
 
 

@@ -36,7 +36,6 @@ class StateGroup:
     tables: object
     model: object
     supply: object
-    table: object
 
 
 @dataclass
@@ -50,7 +49,7 @@ class StateBlock:
         return float(capacitance.interpolate(self.base.grid, self.rest_farads, v))
 
     def rest_supply_charge(self, v):
-        return solver._charge(self.base.grid, self.rest_supply, v)
+        return solver.column_charge(self.base.grid, self.rest_supply, v)
 
     def quasi_static_current(self, v):
         return float(self.base.cells_current(v)) - sum(g.count * float(g.model.current(v)) for g in self.groups)
@@ -100,9 +99,9 @@ def state_block(base, library, states):
         if tables is None:
             continue
         table = library.tables[group.cell][group.vector]
-        rest_farads = rest_farads - group.count * solver._on_grid(table, table.c, base.grid)
-        rest_supply = rest_supply - group.count * solver._on_grid(table, table.cvdd, base.grid)
-        groups.append(StateGroup(group.cell, group.vector, group.count, tables, group.model, group.supply, table))
+        rest_farads = rest_farads - group.count * solver.on_grid(table, table.c, base.grid)
+        rest_supply = rest_supply - group.count * solver.on_grid(table, table.cvdd, base.grid)
+        groups.append(StateGroup(group.cell, group.vector, group.count, tables, group.model, group.supply))
     return StateBlock(base, groups, rest_farads, rest_supply)
 
 
