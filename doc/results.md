@@ -34,6 +34,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | DT | `python3 -m leakfit run` on commit b369c93, three workers on four cores of an 8-core machine, on the cache of run MS | the slow-node detection per cell, vector and corner, and per block vector |
 | ST | `signoff sim signoff/leakfit.toml block --corner CORNER` for the three corners on the tree of commit 698dfaa, on the cache of runs DT and BS and of development runs of the tables | the slow states' tables, their cell checks and the block with states |
 | SR | `signoff sim signoff/leakfit.toml block --corner CORNER` at tt and ss on the tree of commit 311e78c, on run ST's cache | the region solver with states |
+| C4 | `.ci/run` on a clean clone of commit 406a133 with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine, beside runs SR on other cores | the CI wall time with the slow-node detection, tables, cell checks and the block with states |
 | CS | `.ci/run` on a clean clone of commit e55436e with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine, beside run BS on other cores | the CI wall time with the step-solver, and each bench's wall time per corner |
 | SP | `python3 benchmarks/solver_speed.py` (gates16, 37.05 um, 01001000, tt) on commit e55436e, on two cores of an 8-core machine after run CS | the solver's speed against the transient |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
@@ -548,6 +549,19 @@ The lowest VVG moved from -0.3 to -0.45 V. Runs M and R give the cost at tt.
 Both runs shared the machine with other work and found ngspice's results partly in the cache, so the wall times compare roughly.
 
 ## Wall time
+
+Run C4, the whole of `.ci/run` on two cores from a clean clone with the slow-node detection, the states' tables and cell checks and the block with states, took 27 min 12 s: 111 s of tests, 1,181 s for the benches and rows and 329 s for the three planted faults. Its benches' wall times per corner:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| devices | 93.3 s | 73.5 s | 99.6 s |
+| cells | 135.4 s | 124.8 s | 166.0 s |
+| footer | 7.1 s | 7.2 s | 7.6 s |
+| block | 356.1 s | 313.3 s | 487.6 s |
+
+The block bench grew by 33 to 147 s a corner over run CS, most of it the states' tables at ff, where the range that the block visits runs to 1.38 V.
+
+The runs before it:
 
 Run CS, the whole of `.ci/run` on two cores from a clean clone with the step-solver, took 21 min 22 s: 102 s of tests, 938 s for the benches and rows and 232 s for the three planted faults, which share the clone's cache and run only what their patches change. Its benches' wall times per corner:
 
