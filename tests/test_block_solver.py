@@ -133,3 +133,17 @@ def test_block_command_without_the_main_job_fails_with_a_message(tmp_path, netli
 def test_block_command_of_an_unknown_corner_fails(tmp_path, capsys):
     assert cli.main(["block", "--corner", "nokit_corner", "--models", str(tmp_path)]) == 1
     assert "unknown corner" in capsys.readouterr().err
+
+
+# LIMITS OF THE BLOCK ROWS
+
+@pytest.mark.parametrize("worst_mv, passes", [(9.99, True), (10.01, False)])
+def test_trajectory_limit(worst_mv, passes):
+    assert solver_check(reference("rule", "1110"), worst_mv, 1.0).passes is passes
+
+
+@pytest.mark.parametrize("es_pct, passes", [(4.99, True), (5.01, False)])
+def test_energy_limit(es_pct, passes):
+    check = solver_check(reference("rule", "1110"), 1.0, es_pct)
+    assert check.es_pct == pytest.approx(es_pct)
+    assert check.es_passes is passes

@@ -49,37 +49,35 @@ def made_block():
     return base, library, built
 
 
-def test_state_that_changes_nothing_follows_the_one_state_integration():
+def started(v0=-0.25, span=5e5):
+    """The made block with its states, started at v0 after a straight edge,
+    and its sample times."""
     base, library, built = made_block()
     with_states = states.state_block(base, library, built)
-    assert with_states.rest_capacitance(0.1) == pytest.approx((3 * 6.0 + 4.0) * 1e-15)
-    times = START * np.geomspace(1, 5e5, 18)
-    v0 = -0.25
     wave = (np.array([0.0, 1e-9, 1.1e-9, START]), np.array([0.0, 0.0, v0, v0]))
-    begun = states.start(with_states, wave, v0, START)
+    return base, with_states, states.start(with_states, wave, v0, START), START * np.geomspace(1, span, 18)
+
+
+def test_state_that_changes_nothing_follows_the_one_state_integration():
+    base, with_states, begun, times = started()
+    v0 = -0.25
+    assert with_states.rest_capacitance(0.1) == pytest.approx((3 * 6.0 + 4.0) * 1e-15)
     found = states.integrate(with_states, begun, START, times, VDD)
     expected = solver.integrate(base, v0, START, times)
     assert np.max(np.abs(found.vvg - expected)) < 2e-5
 
 
 def test_energy_of_a_state_that_changes_nothing_matches_the_one_state_form():
-    base, library, built = made_block()
-    with_states = states.state_block(base, library, built)
-    times = START * np.geomspace(1, 5e5, 18)
-    v0 = -0.25
-    wave = (np.array([0.0, 1e-9, 1.1e-9, START]), np.array([0.0, 0.0, v0, v0]))
-    found = states.integrate(with_states, states.start(with_states, wave, v0, START), START, times, VDD)
-    one_state = solver.written(base, v0, START, times).trajectory
+    base, with_states, begun, times = started()
+    found = states.integrate(with_states, begun, START, times, VDD)
+    one_state = solver.written(base, -0.25, START, times).trajectory
     for at in times[[6, 12, 17]]:
         assert found.energy_saved(at) == pytest.approx(one_state.energy_saved(at), rel=5e-3, abs=1e-19)
 
 
 def test_energy_at_a_time_not_kept_fails():
-    base, library, built = made_block()
-    with_states = states.state_block(base, library, built)
-    times = START * np.geomspace(1, 1e3, 5)
-    wave = (np.array([0.0, 1e-9, 1.1e-9, START]), np.array([0.0, 0.0, -0.2, -0.2]))
-    found = states.integrate(with_states, states.start(with_states, wave, -0.2, START), START, times, VDD)
+    _, with_states, begun, times = started(-0.2, 1e3)
+    found = states.integrate(with_states, begun, START, times, VDD)
     with pytest.raises(states.StateError, match="did not keep"):
         found.energy_saved(1.5e-7)
 
@@ -87,12 +85,7 @@ def test_energy_at_a_time_not_kept_fails():
 # REGION SOLVER
 
 def test_region_solver_stays_near_the_fine_integration():
-    base, library, built = made_block()
-    with_states = states.state_block(base, library, built)
-    times = START * np.geomspace(1, 5e5, 18)
-    v0 = -0.25
-    wave = (np.array([0.0, 1e-9, 1.1e-9, START]), np.array([0.0, 0.0, v0, v0]))
-    begun = states.start(with_states, wave, v0, START)
+    _, with_states, begun, times = started()
     fine = states.integrate(with_states, begun, START, times, VDD)
     found = states.written(with_states, begun, START, times, fine.vvg, VDD)
     assert found.within and found.gap_mv <= solver.GAP_LIMIT_MV
