@@ -965,8 +965,14 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
         if lacking:
             uncovered.append(f"{found.size} {found.vector}: {', '.join(lacking)} without a state")
             continue
-        state_checks.append(check_states(found, begun.start, model, library, built,
-                                         supply_delivered(points[found.vector]), corner.vdd))
+        # A state whose path leaves its tables stops the study of that case,
+        # which is then named with the reason, and the one-state rows stand.
+        try:
+            state_checks.append(check_states(found, begun.start, model, library, built,
+                                             supply_delivered(points[found.vector]), corner.vdd))
+        except ValueError as error:
+            uncovered.append(f"{found.size} {found.vector}: the block with states stopped, "
+                             f"{str(error).splitlines()[0]}")
     log(f"{case.name} {corner.name}: {len(state_checks)} cases with states, {len(uncovered)} without")
     return BlockStudy(case, corner.name, leakage, sampled, references, repeats, time.monotonic() - start, starts,
                       checks, unsolved, slow_cases, visited, states, state_checks, uncovered)

@@ -297,6 +297,7 @@ where the rest are the quasi-static groups and the footer's drain. The state gro
 - **Integration.** From there the system is integrated by Radau (rtol 1e-8) on the tables themselves and read at the samples and at 1 us.
 - **Energy.** Es adds the states' supply current and their stored supply charge, C_supplyV dV + C_supplyx dx, to the quasi-static groups'.
 - **Region solver.** VVG's rise from V0 to V_stop is split into uniform regions, as in the one-state solver. V_stop is the first root of the net current with every state at its equilibrium. In each region the system is made linear about a point: M fixed and f by its slopes, 0.1 mV either way. The region's solution is the matrix exponential of the augmented system, with the supply's two charges riding along, and the time VVG leaves the region is a bracketed root. The first pass takes the states at the region's entry and the second the states halfway through. The last region is made linear about the steady state, so that it ends there. The regions double from 18 until the samples stand within 0.5 mV of the fine integration.
+- **Stops.** A case whose states leave their tables is named in the report with the point where they left, and the one-state rows stand for it. The planted fault that reads the tables in pF drives a state out of its table at ss this way.
 - **Rows.** The stretch rows `BLOCK_twostate_worst_mv` and `BLOCK_twostate_es_pct` judge the fine integration, and the report prints the region solver's count, gap and figures beside it. The gated rows stay on the one-state solver until every slow cell vector of the blocks has its state (signoff/pending).
 
 ## Footer
