@@ -942,6 +942,7 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
     if footers is None:
         footers = {size: footer_parts(corner, header, width, folder, cache) for size, width in widths.items()}
     top = cell_models.fine_grid(corner)[-1]
+    built = {(s.cell, s.vector): s.tables for s in states if s.tables is not None}
     checks, unsolved, state_checks, uncovered = [], list(library.left_out), [], []
     for found, begun in zip(references, starts):
         parts = footers[found.size]
@@ -959,9 +960,8 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
 
         # A case whose every slow cell vector has its state runs with states
         # as a study; the others are named with the vectors they lack.
-        built = {(s.cell, s.vector): s.tables for s in states if s.tables is not None}
-        lacking = sorted({s.key for s in states if s.tables is None and any(
-            (s.cell, s.vector) == key for key in slow_keys(case, cells, found.vector, slow_cases))})
+        held = slow_keys(found.vector, slow_cases)
+        lacking = sorted({s.key for s in states if s.tables is None and (s.cell, s.vector) in held})
         if lacking:
             uncovered.append(f"{found.size} {found.vector}: {', '.join(lacking)} without a state")
             continue
@@ -978,7 +978,7 @@ def study(case, cells, corner, header, netlist, folder, cache, log=lambda line: 
                       checks, unsolved, slow_cases, visited, states, state_checks, uncovered)
 
 
-def slow_keys(case, cells, vector, slow_cases):
+def slow_keys(vector, slow_cases):
     """The (cell, vector) pairs that hold slow nodes in one sampled vector."""
     found = next(item for item in slow_cases if item.vector == vector)
     return {(cell, cell_vector) for cell, cell_vector, _ in found.instances.values()}

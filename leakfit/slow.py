@@ -235,7 +235,7 @@ def detect(corner, header, netlist_path, cell, folder, cache, vector_list):
         step = float(points[1] - points[0])
         free_runs = [Sweep("vvg", float(points[0]), float(points[-1]), step,
                            alters=alters + free_alters(len(nodes))),
-                     capacitance.ac_points(points, [])]
+                     capacitance.ac_points(points, alters + free_alters(len(nodes)))]
         path = Path(folder) / f"{cell.short_name}_slow_{vector}.sp"
         dc, ac = simulate_analyses(deck, path, free_runs, saves, cache)
         if len(dc["v(vvg)"]) != len(points) or np.max(np.abs(dc["v(vvg)"] - points)) > 1e-9:
