@@ -387,8 +387,7 @@ def cell_library(corner, header, netlist, found_cells, folder, cache, vector_lis
 def add_cell(library, result, measured):
     """Put one cell's results into the library, or say why they are left out."""
     if not result.passes:
-        library.left_out.append(f"{result.cell}: pin {result.worst_pct:.2f} % or supply "
-                                f"{result.supply_worst_pct:.2f} % at unseen VVG, limit {cell_models.LIMIT_PCT:g} %")
+        library.left_out.append(f"{result.cell}: {cell_models.miss_reason(result)}")
         return
     library.currents[result.cell] = {v.vector: v.model for v in result.vectors}
     library.supplies[result.cell] = {v.vector: v.supply for v in result.vectors}

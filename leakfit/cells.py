@@ -23,6 +23,13 @@ PIN_CURRENT = "i(vpin)"
 SUPPLY_CURRENT = "i(vsupply)"
 LEVELS = "01L"
 
+# Within about a tenth of a millivolt of a zero crossing the current lies below
+# the floor, which then sets the error, and the mid-points and seeded points
+# land there only by chance. So every grid interval in which a written model
+# changes sign is read again at CHECK_STEP, half a step off every point that
+# the fit read.
+CHECK_STEP = 1e-5
+
 
 # VECTORS AND GRIDS
 
@@ -88,6 +95,15 @@ class VectorResult:
     supply: object = None
     supply_worst_pct: float = 0.0
     supply_worst_vvg: float = 0.0
+    supply_floor: float = 0.0
+    crossing: object = None
+    supply_crossing: object = None
+
+    def crossings(self):
+        """The crossing checks of the pin and supply models, where each has one."""
+        return {f"{self.vector} {name}": check for name, check in (("pin", self.crossing),
+                                                                 ("supply", self.supply_crossing))
+                if check is not None}
 
 
 @dataclass
@@ -102,8 +118,17 @@ class CellResult:
         return report.worst({v.vector: v.worst_pct for v in self.vectors})[1]
 
     @property
+    def crossing_worst_pct(self):
+        """Worst error through the intervals where a model changes sign, or
+        None where no model of the cell does."""
+        found = {name: check.worst_pct for v in self.vectors for name, check in v.crossings().items()}
+        return report.worst(found)[1] if found else None
+
+    @property
     def passes(self):
-        return report.decide(self.worst_pct, LIMIT_PCT) and report.decide(self.supply_worst_pct, LIMIT_PCT)
+        crossing = self.crossing_worst_pct
+        return (report.decide(self.worst_pct, LIMIT_PCT) and report.decide(self.supply_worst_pct, LIMIT_PCT)
+                and (crossing is None or report.decide(crossing, LIMIT_PCT)))
 
     @property
     def supply_worst_pct(self):
@@ -151,6 +176,67 @@ def measure(corner, header, netlist, cell, folder, cache, vector_list):
     return grid, measured
 
 
+# CROSSING CHECK
+
+@dataclass
+class CrossingCheck:
+    intervals: int
+    worst_pct: float
+    worst_vvg: float
+    points: object = field(repr=False, default=None)
+    reference: object = field(repr=False, default=None)
+
+
+def crossing_check(model, floor, intervals, points, reference):
+    """The model against the direct run through its sign-changing intervals."""
+    points = np.asarray(points, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if points.shape != reference.shape or points.size == 0:
+        raise ValueError(f"{points.size} crossing points against {reference.size} currents")
+    errors = pieces.relative_error(model.current(points), reference, floor) * 100
+    worst = int(np.argmax(errors))
+    return CrossingCheck(len(intervals), float(errors[worst]), float(points[worst]), points, reference)
+
+
+def check_sweeps(grid, intervals, alters):
+    return [Sweep("vvg", grid[j] + CHECK_STEP / 2, grid[j + 1] - CHECK_STEP / 2, CHECK_STEP,
+                  alters=alters if n == 0 else []) for n, j in enumerate(intervals)]
+
+
+def check_crossings(corner, header, netlist, cell, folder, cache, grid, results):
+    """Set each vector's crossing checks of its pin and supply models."""
+    sweeps = []
+    plans = []
+    for result in results:
+        own = {PIN_CURRENT: pieces.sign_changes(result.model.current(grid)),
+               SUPPLY_CURRENT: pieces.sign_changes(result.supply.current(grid))}
+        read = sorted(set(own[PIN_CURRENT]) | set(own[SUPPLY_CURRENT]))
+        plans.append((result, own, {j: len(sweeps) + n for n, j in enumerate(read)}))
+        sweeps += check_sweeps(grid, read, vector_alters(cell, result.vector, corner.vdd))
+    if not sweeps:
+        return
+    deck = cell_deck(corner, header, netlist, cell)
+    data = simulate(deck, Path(folder) / f"{cell.short_name}_crossings.sp", sweeps,
+                    [PIN_CURRENT, SUPPLY_CURRENT], cache)
+
+    for result, own, index in plans:
+        found = {}
+        for save, sign, model, floor in ((PIN_CURRENT, 1.0, result.model, result.floor),
+                                         (SUPPLY_CURRENT, -1.0, result.supply, result.supply_floor)):
+            if len(own[save]) == 0:
+                found[save] = None
+                continue
+            points = np.concatenate([sweeps[index[j]].values for j in own[save]])
+            reference = sign * np.concatenate([data[index[j]][save] for j in own[save]])
+            if len(reference) != len(points) or not np.all(np.isfinite(reference)):
+                raise NgspiceError(f"{cell.name} {result.vector} at {corner.name}: crossing check of "
+                                   f"{save} read {len(reference)} values for {len(points)} points")
+            found[save] = crossing_check(model, floor, own[save], points, reference)
+        result.crossing, result.supply_crossing = found[PIN_CURRENT], found[SUPPLY_CURRENT]
+
+
+# CHARACTERISATION
+
 def characterise(corner, header, netlist, cell, folder, cache, vector_list=None):
     start = time.monotonic()
     vector_list = vector_list or vectors(cell)
@@ -186,7 +272,9 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
         supply_worst = int(np.argmax(supply_errors))
         results.append(VectorResult(vector, model, float(on_grid[zero]), float(errors[worst]),
                                     float(points[worst]), errors, points, reference, floor, supply,
-                                    float(supply_errors[supply_worst]), float(points[supply_worst])))
+                                    float(supply_errors[supply_worst]), float(points[supply_worst]),
+                                    supply_floor))
+    check_crossings(corner, header, netlist, cell, folder, cache, grid, results)
     return CellResult(cell.name, corner.name, results, time.monotonic() - start)
 
 
@@ -212,6 +300,13 @@ def write_if_passing(result, folder, capacitance=None):
     return None
 
 
+def miss_reason(result):
+    crossing = result.crossing_worst_pct
+    through = "" if crossing is None else f", {crossing:.2f} % through its crossings"
+    return (f"worst {result.worst_pct:.2f} % (pin) and {result.supply_worst_pct:.2f} % (supply) at unseen VVG"
+            f"{through}, limit {LIMIT_PCT:g} %")
+
+
 def summary(result):
     lines = [f"{result.cell} {result.corner}: worst {result.worst_pct:.3f} %, supply current worst "
              f"{result.supply_worst_pct:.3f} % ({result.seconds:.1f} s)",
@@ -222,6 +317,17 @@ def summary(result):
                      f"{v.model.flagged:6d} {v.worst_pct:8.3f} {v.worst_vvg:7.3f} "
                      f"{float(v.supply.current(0.0)) * 1e12:10.4f} {v.supply.piece_count:6d} "
                      f"{v.supply_worst_pct:8.3f} {v.supply_worst_vvg:7.3f}")
+    crossings = {name: check for v in result.vectors for name, check in v.crossings().items()}
+    if crossings:
+        lines.append(f"  crossings, read every {CHECK_STEP * 1e6:g} uV through each grid interval in which a "
+                     f"model changes sign: worst {result.crossing_worst_pct:.3f} %")
+        lines.append(f"  {'vector':8} {'model':6} {'intervals':>9} {'worst %':>8} {'at mV':>8}")
+        for name, check in crossings.items():
+            vector, model = name.split()
+            lines.append(f"  {vector:8} {model:6} {check.intervals:9d} {check.worst_pct:8.3f} "
+                         f"{check.worst_vvg * 1e3:8.3f}")
+    else:
+        lines.append("  crossings: no model of the cell changes sign, so none is read")
     worst, runner_up = report.pick_worst_vector({v.vector: v.current_at_zero for v in result.vectors})
     lines.append(f"  highest current at VVG = 0: {worst}, then {runner_up}")
     errors = np.concatenate([v.errors_pct for v in result.vectors])

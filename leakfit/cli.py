@@ -154,6 +154,9 @@ def cell_figures(cell, study):
                (f"{cell.short_name}_cap_freq_pct", measured.frequency_pct),
                (f"{cell.short_name}_cap_slow_pct", measured.slow_pct),
                (f"{cell.short_name}_ramp_lag_pct", measured.lag.pct)]
+    crossing = study.result.crossing_worst_pct
+    if crossing is not None:
+        figures.append((f"{cell.short_name}_crossing_worst_pct", crossing))
     for level, name in (("refined", "structural"), ("paper", "paper")):
         found = structural.worst_of(study.judged, level)
         if found is not None:
@@ -269,8 +272,7 @@ def corner_job(arguments):
         for vector, reason in left_out.items():
             misses.append(f"miss:capacitance/{cell.short_name}/{vector}/{corner.name}  left out of cells/: {reason}")
         if cells.write_if_passing(result, folder / "cells", tables_written) is None:
-            misses.append(f"miss:{cell.short_name}/{corner.name}  left out of cells/: worst "
-                          f"{result.worst_pct:.2f} % at unseen VVG, limit {cells.LIMIT_PCT:g} %")
+            misses.append(f"miss:{cell.short_name}/{corner.name}  left out of cells/: {cells.miss_reason(result)}")
     combined = Path(out).parent / "run" / f"cells.{corner.name}.spice"
     combined.write_text("".join(cell.text() for cell in characterised.values()))
     for case in cases:

@@ -25,6 +25,20 @@ def relative_error(model_value, reference, floor):
     return np.abs(model_value - reference) / np.maximum(np.abs(reference), floor)
 
 
+# SIGN CHANGES
+
+def sign_changes(values):
+    """Indices j of the intervals from point j to point j + 1 across which
+    the values change sign or touch zero."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise ValueError("sign changes need a one-dimensional run of at least two values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("sign changes of a non-finite value")
+    signs = np.sign(values)
+    return np.flatnonzero(signs[:-1] * signs[1:] <= 0)
+
+
 # PIECE
 # An exponential piece is I = ii*exp(-ki*V). A linear piece is I = ii - ki*V,
 # so a positive ki means a current that falls with VVG in both kinds.
@@ -177,3 +191,4 @@ def fit_pieces(v, i, floor, tolerance=0.01):
         pieces.append(piece)
         start = end
     return PiecewiseModel(pieces)
+

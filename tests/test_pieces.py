@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from leakfit.pieces import SLOPE_LIMIT, Piece, PiecewiseModel, fit_pieces, relative_error
+from leakfit.pieces import SLOPE_LIMIT, Piece, PiecewiseModel, fit_pieces, relative_error, sign_changes
 
 STEP = 0.025
 
@@ -287,3 +287,24 @@ def test_garbled_sweep_raises(v, i):
 def test_bad_floor_raises(floor):
     with pytest.raises(ValueError):
         fit_pieces([0.0, 0.025], [1e-12, 0.9e-12], floor)
+
+
+# SIGN CHANGES
+
+@pytest.mark.parametrize("values, expected", [
+    ([3.0, 1.0, -1.0, -2.0], [1]),
+    ([-3.0, -1.0, 1.0, 2.0], [1]),
+    ([3.0, 0.0, -1.0], [0, 1]),
+    ([3.0, 0.0, 1.0], [0, 1]),
+    ([3.0, -1e-300, 2.0], [0, 1]),
+    ([3.0, 2.0, 1.0], []),
+])
+def test_sign_changes(values, expected):
+    assert list(sign_changes(values)) == expected
+
+
+@pytest.mark.parametrize("values", [[1.0, np.nan, -1.0], [1.0, np.inf], [1.0], [], [[1.0, -1.0]]])
+def test_garbled_sign_changes_raise(values):
+    with pytest.raises(ValueError):
+        sign_changes(values)
+

@@ -157,3 +157,25 @@ def test_channel_current_against_second_deck(tt, tmp_path, cache, geometry):
     assert np.sign(into_drain) == (1 if geometry.polarity == "n" else -1)
     assert agrees(float(measured[0]), second, DEVICE_SHARE), \
         f"{geometry.name}: device deck {measured[0]:.6e} A, second deck {second:.6e} A"
+
+
+# The crossing check's direct run, read at both ends of nand3_1 000's
+# crossing interval at tt, against the second deck. The two ends lie about
+# half a millivolt from the crossing, where the current is several times its
+# floor, so a swapped sign or a factor of 2 shows.
+
+@pytest.mark.ngspice
+def test_crossing_check_against_second_deck(tt, netlists, tmp_path, cache):
+    corner, header = tt
+    netlist_path = netlists[0] / f"{NAND3}.spice"
+    cell = netlist.read(netlist_path)[NAND3]
+    written = cells.characterise(corner, header, netlist_path, cell, tmp_path, cache, vector_list=["000"]).vectors[0]
+    check = written.crossing
+    assert check is not None and check.intervals == 1
+    assert check.reference[0] * check.reference[-1] < 0
+    for index in (0, -1):
+        vvg = float(check.points[index])
+        second, _ = nand3_reading(tt, netlist_path, "000", tmp_path, cache, vvg=vvg)
+        assert abs(second) > 3 * written.floor
+        assert agrees(check.reference[index], second, CELL_SHARE), \
+            f"at {vvg * 1e3:.3f} mV: crossing run {check.reference[index]:.4e} A, second deck {second:.4e} A"

@@ -183,6 +183,8 @@ The two currents differ because VNB sits at ground. Below 0 V the diffusions on 
 
 Each vector is checked at the mid-points of the fine grid and at 16 off-grid VVG points drawn uniformly over the grid's range. The off-grid generator is seeded with 2008 plus the vector read as a base-3 number with digits 0, 1 and L, so 000 takes 2008 and 00L takes 2010. The reference is a direct run in the same cell circuit, and the error uses the same floor. `CELL_worst_pct` is the worst over all vectors, and the errors are printed as a histogram in the same bins as the devices'.
 
+Within about 0.1 mV of a zero crossing the current lies below the floor, which then sets the error, and the mid-points and seeded points land there only by chance. So every grid interval in which a written pin or supply model changes sign is read again in steps of CHECK_STEP = 10 uV, starting half a step in, so that no point is one the fit read. `CELL_crossing_worst_pct` is the worst over the pin and supply models of every vector, gated at 5 %, and a cell is written only when it holds this row as well. A cell none of whose models changes sign prints no crossing figure, so its row reads as not measured.
+
 ## Structural cell model
 
 The structural model derives a vector's VGND pin current from the device fits, as the paper's section 2.3 does. It is a study. The solver will use the characterised model, and the structural figures gate nothing.
