@@ -23,6 +23,18 @@ PIN_CURRENT = "i(vpin)"
 SUPPLY_CURRENT = "i(vsupply)"
 LEVELS = "01L"
 
+# ngspice's source current runs into its positive node, so the supply's
+# delivered current is the negative of i(vsupply).
+SIGNS = {PIN_CURRENT: 1.0, SUPPLY_CURRENT: -1.0}
+
+# Beside a zero crossing the current is the difference of two leakages and
+# bends within a millivolt, while its floor is small. A line through the 1 mV
+# ends missed nand3_1 000 at ss by 15 % of its floor there. So each grid
+# interval across which the pin or supply current changes sign is read again
+# at CROSSING_STEP, and the finer interval that holds the crossing is a line of
+# its own.
+CROSSING_STEP = 1e-4
+
 # Within about a tenth of a millivolt of a zero crossing the current lies below
 # the floor, which then sets the error, and the mid-points and seeded points
 # land there only by chance. So every grid interval in which a written model
@@ -162,9 +174,7 @@ def measure(corner, header, netlist, cell, folder, cache, vector_list):
     for index, vector in enumerate(vector_list):
         block = data[index * per_vector:(index + 1) * per_vector]
         found = {}
-        # ngspice's source current runs into its positive node, so the
-        # supply's delivered current is the negative of i(vsupply).
-        for save, sign in ((PIN_CURRENT, 1.0), (SUPPLY_CURRENT, -1.0)):
+        for save, sign in SIGNS.items():
             on_grid = sign * block[0][save]
             mid = sign * block[1][save]
             off = sign * np.array([b[save][0] for b in block[2:]])
@@ -174,6 +184,41 @@ def measure(corner, header, netlist, cell, folder, cache, vector_list):
             found[save] = (on_grid, mid, off)
         measured[vector] = found
     return grid, measured
+
+
+def crossing_sweeps(grid, intervals, alters):
+    return [Sweep("vvg", grid[j] + CROSSING_STEP, grid[j + 1] - CROSSING_STEP, CROSSING_STEP,
+                  alters=alters if n == 0 else []) for n, j in enumerate(intervals)]
+
+
+def refine(corner, header, netlist, cell, folder, cache, grid, measured):
+    """Per vector, the grid with the finer points of every interval across
+    which its pin or supply current changes sign, and both currents on it."""
+    sweeps = []
+    spans = {}
+    for vector, found in measured.items():
+        intervals = sorted(set(pieces.sign_changes(found[PIN_CURRENT][0]))
+                           | set(pieces.sign_changes(found[SUPPLY_CURRENT][0])))
+        spans[vector] = range(len(sweeps), len(sweeps) + len(intervals))
+        sweeps += crossing_sweeps(grid, intervals, vector_alters(cell, vector, corner.vdd))
+    data = []
+    if sweeps:
+        deck = cell_deck(corner, header, netlist, cell)
+        data = simulate(deck, Path(folder) / f"{cell.short_name}_refined.sp", sweeps,
+                        [PIN_CURRENT, SUPPLY_CURRENT], cache)
+
+    refined = {}
+    for vector, found in measured.items():
+        points = np.concatenate([grid] + [sweeps[k].values for k in spans[vector]])
+        order = np.argsort(points, kind="stable")
+        currents = {}
+        for save, sign in SIGNS.items():
+            values = np.concatenate([found[save][0]] + [sign * data[k][save] for k in spans[vector]])
+            if not np.all(np.isfinite(values)):
+                raise NgspiceError(f"{cell.name} {vector} at {corner.name}: non-finite {save} across a crossing")
+            currents[save] = values[order]
+        refined[vector] = (points[order], currents)
+    return refined
 
 
 # CROSSING CHECK
@@ -221,13 +266,13 @@ def check_crossings(corner, header, netlist, cell, folder, cache, grid, results)
 
     for result, own, index in plans:
         found = {}
-        for save, sign, model, floor in ((PIN_CURRENT, 1.0, result.model, result.floor),
-                                         (SUPPLY_CURRENT, -1.0, result.supply, result.supply_floor)):
+        for save, model, floor in ((PIN_CURRENT, result.model, result.floor),
+                                   (SUPPLY_CURRENT, result.supply, result.supply_floor)):
             if len(own[save]) == 0:
                 found[save] = None
                 continue
             points = np.concatenate([sweeps[index[j]].values for j in own[save]])
-            reference = sign * np.concatenate([data[index[j]][save] for j in own[save]])
+            reference = SIGNS[save] * np.concatenate([data[index[j]][save] for j in own[save]])
             if len(reference) != len(points) or not np.all(np.isfinite(reference)):
                 raise NgspiceError(f"{cell.name} {result.vector} at {corner.name}: crossing check of "
                                    f"{save} read {len(reference)} values for {len(points)} points")
@@ -241,6 +286,7 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
     start = time.monotonic()
     vector_list = vector_list or vectors(cell)
     grid, measured = measure(corner, header, netlist, cell, folder, cache, vector_list)
+    refined = refine(corner, header, netlist, cell, folder, cache, grid, measured)
     zero = int(np.argmin(np.abs(grid)))
     if abs(grid[zero]) > 1e-9:
         raise ValueError(f"the fine grid of {corner.name} does not hold VVG = 0")
@@ -252,7 +298,8 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
         floor = FLOOR_SHARE * abs(on_grid[zero])
         if floor <= 0:
             raise ValueError(f"{cell.name} {vector} at {corner.name} carries no current at VVG = 0")
-        model = pieces.fit_pieces(grid, on_grid, floor)
+        fitted, currents = refined[vector]
+        model = pieces.fit_across_crossings(fitted, currents[PIN_CURRENT], floor)
         points = np.concatenate([mid_points, off_grid(corner, vector)])
         reference = np.concatenate([mid, off])
         errors = pieces.relative_error(model.current(points), reference, floor) * 100
@@ -266,7 +313,7 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
         supply_floor = FLOOR_SHARE * abs(supply_grid[zero])
         if supply_floor <= 0:
             raise ValueError(f"{cell.name} {vector} at {corner.name} draws no supply current at VVG = 0")
-        supply = pieces.fit_pieces(grid, supply_grid, supply_floor)
+        supply = pieces.fit_across_crossings(fitted, currents[SUPPLY_CURRENT], supply_floor)
         supply_errors = pieces.relative_error(supply.current(points), np.concatenate([supply_mid, supply_off]),
                                               supply_floor) * 100
         supply_worst = int(np.argmax(supply_errors))

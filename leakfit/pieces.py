@@ -192,3 +192,20 @@ def fit_pieces(v, i, floor, tolerance=0.01):
         start = end
     return PiecewiseModel(pieces)
 
+
+# PIECES ACROSS A ZERO CROSSING
+# A line through the ends of an interval that holds a crossing misses the
+# current by its bend there, and beside the crossing the floor is the
+# denominator. So the interval across which the measured current changes sign
+# is a piece of its own, and the merge runs on each side of it.
+
+def fit_across_crossings(v, i, floor, tolerance=0.01):
+    """Pieces as fit_pieces merges them, with every interval across which the
+    measured current changes sign a line of its own through its two ends."""
+    v, i = _checked_sweep(v, i)
+    crossings = sign_changes(i)
+    cuts = sorted({0, len(v) - 1, *crossings.tolist(), *(crossings + 1).tolist()})
+    found = []
+    for lo, hi in zip(cuts, cuts[1:]):
+        found += fit_pieces(v[lo:hi + 1], i[lo:hi + 1], floor, tolerance).pieces
+    return PiecewiseModel(found)

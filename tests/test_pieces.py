@@ -3,7 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from leakfit.pieces import SLOPE_LIMIT, Piece, PiecewiseModel, fit_pieces, relative_error, sign_changes
+from leakfit.pieces import (SLOPE_LIMIT, Piece, PiecewiseModel, fit_across_crossings, fit_pieces, relative_error,
+                            sign_changes)
 
 STEP = 0.025
 
@@ -308,3 +309,63 @@ def test_garbled_sign_changes_raise(values):
     with pytest.raises(ValueError):
         sign_changes(values)
 
+
+# PIECES ACROSS A ZERO CROSSING
+# A difference of two leakages on a 1 mV grid with a tenth-of-a-millivolt
+# grid inside the interval that holds its crossing.
+
+def crossing_sweep():
+    coarse = -0.01 + 0.001 * np.arange(31)
+    fine = 0.004 + 0.0001 * np.arange(1, 10)
+    v = np.sort(np.concatenate([coarse, fine]))
+    i = 2e-13 * np.exp(-20.0 * v) - 1.8e-13 * np.exp(2.0 * v)
+    return v, i
+
+
+def test_crossing_interval_is_a_line_of_its_own():
+    v, i = crossing_sweep()
+    floor = floor_of(v, i)
+    model = fit_across_crossings(v, i, floor)
+
+    crossing = np.log(2e-13 / 1.8e-13) / 22.0
+    holding = [p for p in model.pieces if p.v_lo <= crossing <= p.v_hi]
+    assert len(holding) == 1 and holding[0].kind == "linear"
+    assert holding[0].v_hi - holding[0].v_lo == pytest.approx(0.0001, rel=1e-6)
+    for piece, i_lo, i_hi in measured_ends(model, v, i):
+        assert piece.current(piece.v_lo) == pytest.approx(i_lo, rel=1e-9)
+        assert piece.current(piece.v_hi) == pytest.approx(i_hi, rel=1e-9)
+    assert np.max(relative_error(model.current(v), i, floor)) <= 0.01
+
+
+def test_a_merged_line_may_span_the_crossing_where_the_crossing_fit_does_not():
+    v, i = crossing_sweep()
+    floor = floor_of(v, i)
+    spanning = [p for p in fit_pieces(v, i, floor).pieces if p.current(p.v_lo) * p.current(p.v_hi) < 0]
+    assert spanning and spanning[0].v_hi - spanning[0].v_lo > 0.0001
+    for piece in fit_across_crossings(v, i, floor).pieces:
+        if piece.current(piece.v_lo) * piece.current(piece.v_hi) < 0:
+            assert piece.v_hi - piece.v_lo == pytest.approx(0.0001, rel=1e-6)
+
+
+def test_zero_at_a_point_cuts_on_both_sides():
+    v = 0.001 * np.arange(7)
+    i = np.array([3e-13, 2e-13, 1e-13, 0.0, -1e-13, -2e-13, -3e-13])
+    model = fit_across_crossings(v, i, floor=1e-15)
+    assert [(p.v_lo, p.v_hi) for p in model.pieces] == [(v[0], v[2]), (v[2], v[3]), (v[3], v[4]), (v[4], v[6])]
+
+
+def test_without_a_sign_change_the_pieces_are_the_merge():
+    v = grid(-0.2, 1.6)
+    i = np.where(v <= 0.5, 1e-12 * np.exp(-10.0 * v), 1e-12 * np.exp(-5.0 - 20.0 * (v - 0.5)))
+    assert fit_across_crossings(v, i, floor_of(v, i)) == fit_pieces(v, i, floor_of(v, i))
+
+
+@pytest.mark.parametrize("v, i", [
+    ([0.0, 0.001, 0.002], [1.0, np.nan, -0.5]),
+    ([0.002, 0.001, 0.0], [1.0, 0.8, -0.5]),
+    ([0.0], [1.0]),
+    ([0.0, 0.001, 0.002], [1.0, -0.8]),
+])
+def test_garbled_sweep_across_a_crossing_raises(v, i):
+    with pytest.raises(ValueError):
+        fit_across_crossings(v, i, floor=0.01)

@@ -179,3 +179,15 @@ def test_crossing_check_against_second_deck(tt, netlists, tmp_path, cache):
         assert abs(second) > 3 * written.floor
         assert agrees(check.reference[index], second, CELL_SHARE), \
             f"at {vvg * 1e3:.3f} mV: crossing run {check.reference[index]:.4e} A, second deck {second:.4e} A"
+
+
+@pytest.mark.ngspice
+def test_crossing_is_a_line_a_tenth_of_a_millivolt_wide(tt, netlists, tmp_path, cache):
+    corner, header = tt
+    netlist_path = netlists[0] / f"{NAND3}.spice"
+    cell = netlist.read(netlist_path)[NAND3]
+    written = cells.characterise(corner, header, netlist_path, cell, tmp_path, cache, vector_list=["000"]).vectors[0]
+    holding = [p for p in written.model.pieces if p.current(p.v_lo) * p.current(p.v_hi) < 0]
+    assert len(holding) == 1 and holding[0].kind == "linear"
+    assert holding[0].v_hi - holding[0].v_lo == pytest.approx(cells.CROSSING_STEP, rel=1e-6)
+    assert written.crossing.worst_pct <= cells.LIMIT_PCT

@@ -166,6 +166,7 @@ The model is piecewise, each piece passing through the measured current at both 
 
 - Pieces are merged greedily from the lowest VVG. A piece grows by one grid point while every grid point inside it stays within 1 % of the measured current.
 - A piece is I = Ii*exp(-Ki*V). Where its end currents differ in sign or one is zero, it is a straight line I = Ii - Ki*V and flagged.
+- Each grid interval across which the pin or supply current changes sign is read again in steps of CROSSING_STEP = 0.1 mV. The finer interval that holds the crossing is a flagged line of its own, and the merge runs on each side of it. Beside a crossing the current is the difference of two leakages and bends within the millivolt while its floor is small, so a line through the 1 mV ends missed nand3_1 LLL at ss by 15.8 % of its floor (run XB in doc/results.md).
 - A piece steeper than SLOPE_LIMIT = 100 /V lies beside a zero crossing and is written as a flagged line. So is a piece whose Ii would leave the double range (|Ki*V| of 600 or more).
 - Relative errors are taken against the larger of the measured current and a floor of 1 % of the vector's current at VVG = 0, so a zero crossing does not blow them up. A vector with no current at VVG = 0 fails.
 
