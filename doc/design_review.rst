@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, rows LR-13 and RV-11 to RV-14 are the findings on slow nodes, and rows R-1 to R-17 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, rows LR-13 and RV-11 to RV-14 are the findings on slow nodes, and rows R-1 to R-18 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +317,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - serious
      - Each vector has a second model, of the current the supply delivers, from the same sweep and judged at the same unseen points, and Es books energy on it. Es then held 3.9 % or better at tt wherever nor2_2 was off its slow node, and 2.8 % or better at the settle time at every corner (run BS).
      - Cells bench rows ``CELL_supply_worst_pct``, ``tests/test_second_simulation.py::test_supply_model_against_second_deck`` (at 0.4123 V and at -0.25 V, where the pin carries more than ten times the supply current), ``tests/test_solver.py::test_energy_books_the_supply_current_not_the_pin_current`` and the block row ``gates16_es_pct``.
+   * - R-18
+     - nand3_1 pin models missed 5 % within 0.1 mV of their zero crossings, 15.8 % at ss (run XB).
+     - serious
+     - Crossing intervals read again at 0.1 mV, the crossing's own interval a line.
+     - Cells bench rows ``CELL_crossing_worst_pct``.

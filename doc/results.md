@@ -38,8 +38,10 @@ These are the figures of the device fits, stack folds, characterised cell models
 | CS | `.ci/run` on a clean clone of commit e55436e with an empty HOME, on two cores (`taskset -c 0,1`) of an 8-core machine, beside run BS on other cores | the CI wall time with the step-solver, and each bench's wall time per corner |
 | SP | `python3 benchmarks/solver_speed.py` (gates16, 37.05 um, 01001000, tt) on commit e55436e, on two cores of an 8-core machine after run CS | the solver's speed against the transient |
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
+| XB | `signoff sim signoff/leakfit.toml cells --corner CORNER` for the three corners on the tree of commit 2434053, on an 8-core machine beside a main job | the crossing check on the models before the crossing intervals were read finer |
+| XM | `python3 -m leakfit run` on commit 079fafb, three workers on an 8-core machine beside a signoff run, on the cache of run XB and of a main job on commit fe638ea | the cell models with each crossing interval read at 0.1 mV, and their checks |
 
-Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector. doc/method.md gives the definitions.
+Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector, and every 10 uV through each grid interval in which a model changes sign. doc/method.md gives the definitions.
 
 ## Devices
 
@@ -107,57 +109,65 @@ Since the fold finds its nodes from the top down, the nfet_01v8_lvt fold under t
 
 ## Cells
 
-Worst error of the characterised model over every 0/1 vector, run M.
+Worst error of the characterised model over every 0/1 vector at the mid-points and seeded points, run XM.
 
 | cell | tt | ss | ff |
 |---|---|---|---|
-| nand3_1 | 4.48 | 1.28 | 1.05 |
-| nor2_2 | 1.08 | 1.68 | 1.05 |
+| nand3_1 | 1.010 (010) | 1.149 (001) | 1.285 (001) |
+| nor2_2 | 1.081 (11) | 1.009 (01) | 1.000 (01) |
 
-Per vector at tt, run M. I(0) is the VGND pin current at VVG = 0.
+Per vector at tt, run XM. I(0) is the VGND pin current at VVG = 0. The last two columns give the crossing check of the pin model, read every 10 uV through the grid interval in which it changes sign.
 
-| cell | vector | I(0) pA | pieces | linear | worst % | at VVG |
-|---|---|---|---|---|---|---|
-| nand3_1 | 000 | 0.4285 | 29 | 8 | 4.48 | 0.006 |
-| nand3_1 | 001 | 1.3136 | 32 | 8 | 1.00 | 1.054 |
-| nand3_1 | 010 | 1.1854 | 31 | 7 | 1.01 | 0.009 |
-| nand3_1 | 011 | 13.2098 | 34 | 4 | 1.00 | 1.044 |
-| nand3_1 | 100 | 1.2737 | 31 | 8 | 1.00 | 1.429 |
-| nand3_1 | 101 | 10.3836 | 33 | 4 | 1.00 | 0.960 |
-| nand3_1 | 110 | 10.0259 | 37 | 3 | 1.00 | 0.966 |
-| nand3_1 | 111 | 45.1453 | 38 | 4 | 1.00 | -0.005 |
-| nor2_2 | 00 | 52.8452 | 37 | 2 | 1.00 | 0.826 |
-| nor2_2 | 01 | 27.9895 | 38 | 1 | 1.00 | -0.279 |
-| nor2_2 | 10 | 29.1401 | 35 | 4 | 1.00 | 0.539 |
-| nor2_2 | 11 | 12.3965 | 30 | 5 | 1.08 | 0.099 |
+| cell | vector | I(0) pA | pieces | linear | worst % | at VVG | crossing % | at mV |
+|---|---|---|---|---|---|---|---|---|
+| nand3_1 | 000 | 0.4285 | 30 | 9 | 0.999 | 1.159 | 0.977 | 5.165 |
+| nand3_1 | 001 | 1.3136 | 33 | 9 | 0.999 | 1.054 | 0.727 | 12.225 |
+| nand3_1 | 010 | 1.1854 | 32 | 8 | 1.010 | 0.009 | 0.836 | 17.005 |
+| nand3_1 | 011 | 13.2098 | 34 | 6 | 0.999 | 0.988 | 0.430 | 116.995 |
+| nand3_1 | 100 | 1.2737 | 32 | 9 | 0.999 | 1.429 | 0.503 | 20.415 |
+| nand3_1 | 101 | 10.3836 | 33 | 5 | 0.998 | 0.752 | 0.271 | 137.005 |
+| nand3_1 | 110 | 10.0259 | 40 | 5 | 0.998 | 0.966 | 0.152 | 218.995 |
+| nand3_1 | 111 | 45.1453 | 40 | 5 | 1.001 | -0.005 | 0.133 | 1467.005 |
+| nor2_2 | 00 | 52.8452 | 39 | 3 | 1.000 | 0.826 | 0.141 | 353.005 |
+| nor2_2 | 01 | 27.9895 | 40 | 3 | 0.999 | -0.279 | 0.008 | 968.065 |
+| nor2_2 | 10 | 29.1401 | 36 | 6 | 1.070 | 1.528 | 0.302 | 1529.995 |
+| nor2_2 | 11 | 12.3965 | 32 | 6 | 1.081 | 0.099 | 0.229 | 101.995 |
 
-The cells also carry the `L` vectors that gates16's sample needs, seven of nand3_1 and three of nor2_2, with their capacitance tables, and every one is written (run Z). Their worst errors:
+The cells also carry the `L` vectors that gates16's sample needs, seven of nand3_1 and three of nor2_2, with their capacitance tables, and every one is written (run XM). Their worst errors:
 
 | cell | tt | ss | ff |
 |---|---|---|---|
-| nand3_1, 11L 1L1 1LL L11 L1L LL1 LLL | 2.865 (LL1) | 4.106 (LL1) | 1.547 (LLL) |
-| nor2_2, 1L L1 LL | 1.079 (LL) | 1.446 (L1) | 1.000 (1L) |
-
-So nand3_1 LL1 sets the cell's worst figure at ss, 4.106 % against 1.28 % on the 0/1 vectors, and LLL sets it at ff. Each of these worst points lies within 20 mV of 0 V, where these vectors carry their smallest currents (0.4 pA for LL1 at ss).
+| nand3_1, 11L 1L1 1LL L11 L1L LL1 LLL | 1.095 (L1L) | 1.226 (L1L) | 1.242 (LLL) |
+| nor2_2, 1L L1 LL | 1.021 (1L) | 1.008 (L1) | 1.001 (LL) |
 
 The `L` vectors also hold slow nodes. In the two-core CI run of commit e723dc5, nand3_1 LLL at ff kept 19.8 % of its capacitance out of the 100 MHz column at 0 V and 32.0 % at -0.256 V, and L1L 10.5 % and 23.9 %, so `nand3_1_cap_slow_pct` reads 29.7 to 32.0 % where the 0/1 vectors gave at most 17 %. The nor2_2 vector with the highest current at VVG = 0 at ff is now L1, and its fast ramp lags the table by 62.4 %.
 
-- The nand3_1 vectors with a single high input, and 000, change sign near VVG = 0. Their error floor is 1 % of a small I(0), so they set the cell's worst figure. On the plan's 25 mV grid, nand3_1 001 read 407 % at 13 mV (a development run at tt before commit aedb946). The 1 mV grid and lines for pieces steeper than 100 /V hold it to 1 %.
-- At ff the pin currents at VVG = 0 are 3 to 31 times those at tt (nand3_1 111 reads 1406 pA).
-- A cell that misses is no longer written. No cell missed at any corner in run M.
+In run XM every vector's pin current changes sign in one grid interval at every corner, and no supply current changes sign. The crossing check reads each such interval every 10 uV, where the mid-points and seeded points land near the crossing only by chance. Its worst over every vector:
+
+| cell | run | tt | ss | ff |
+|---|---|---|---|---|
+| nand3_1 | XB, lines over the 1 mV interval | 5.737 | 15.769 (LLL) | 1.548 |
+| nand3_1 | XM, the crossing's 0.1 mV interval a line of its own | 0.983 (L1L) | 1.076 (1LL) | 0.898 (1LL) |
+| nor2_2 | XB | 0.961 | 1.681 | 0.970 |
+| nor2_2 | XM | 0.766 (LL) | 0.897 (LL) | 0.478 (11) |
+
+- Before the mend, nand3_1 at ss read 15.77 % (LLL at 1.185 mV), 15.05 % (000), 8.36 % (LL1), 5.92 % (L1L) and 5.52 % (001). The model passed through the measured current at every 1 mV point, but the current bends across the interval that holds the crossing. That bend left about 1.4e-16 A at the crossing of 000 (15.05 % of its 9.4e-16 A floor), and the floors of these vectors at ss lie between 0.9 and 4.3 fA. The same bend set the cell's worst unseen figure at ss, 4.106 % for LL1 beside its crossing (run XB), and 1.050 % since.
+- With each crossing interval read again at 0.1 mV and the finer interval that holds the crossing a line of its own, every crossing figure stays within 1.08 %, close to the 1 % that the merge allows at the points it reads.
+- At ff the pin currents at VVG = 0 are 3.4 to 33 times those at tt (nand3_1 111 reads 1405.7 pA).
+- A cell that misses is not written. No cell missed at any corner in run XM.
 
 ## Structural study
 
-The structural model folds the device fits per vector, at the paper's level and at the refined level (doc/method.md). Run X judged both at the characterised model's unseen points with its floor. These are study figures and gate nothing.
+The structural model folds the device fits per vector, at the paper's level and at the refined level (doc/method.md). Run X judged both at the characterised model's unseen points with its floor, and run XM printed the same structural figures. The characterised column is run XM's worst over the 0/1 vectors. These are study figures and gate nothing.
 
 | cell | corner | refined worst | paper worst | characterised worst |
 |---|---|---|---|---|
-| nand3_1 | tt | no figure (882.94 % over the five vectors it solves, 111) | 31,615 % (000) | 4.48 % |
-| nand3_1 | ss | no figure (205.85 %, 101) | 6,318.6 % (011) | 1.28 % |
-| nand3_1 | ff | no figure (483.48 %, 111) | 19,282 % (000) | 1.05 % |
-| nor2_2 | tt | 1,180.3 % (10) | 1,506.6 % (11) | 1.08 % |
-| nor2_2 | ss | 161.06 % (01) | 3,344.3 % (00) | 1.68 % |
-| nor2_2 | ff | 1,561.9 % (11) | 2,615.3 % (11) | 1.05 % |
+| nand3_1 | tt | no figure (882.94 % over the five vectors it solves, 111) | 31,615 % (000) | 1.010 % |
+| nand3_1 | ss | no figure (205.85 %, 101) | 6,318.6 % (011) | 1.149 % |
+| nand3_1 | ff | no figure (483.48 %, 111) | 19,282 % (000) | 1.285 % |
+| nor2_2 | tt | 1,180.3 % (10) | 1,506.6 % (11) | 1.081 % |
+| nor2_2 | ss | 161.06 % (01) | 3,344.3 % (00) | 1.009 % |
+| nor2_2 | ff | 1,561.9 % (11) | 2,615.3 % (11) | 1.000 % |
 
 Refined worst per vector, run X.
 
@@ -341,7 +351,7 @@ Run O solves gates16's edge network beside its footer for every size, vector and
 
 ## Supply current
 
-Run MS fits each vector's supply current beside its pin current. Every written vector of both cells holds the supply model within 1.03 % at the unseen points at every corner: nand3_1 reads 1.018, 1.000 and 1.026 % and nor2_2 0.999, 1.003 and 1.000 % at tt, ss and ff.
+Run MS fitted each vector's supply current beside its pin current first. In run XM every written vector of both cells holds the supply model within 1.03 % at the unseen points at every corner: nand3_1 reads 1.018, 1.000 and 1.026 % and nor2_2 0.999, 1.003 and 1.003 % at tt, ss and ff.
 
 Run G read the two models of gates16's vectors at tt. Below 0 V the pin draws far more than the supply gives: at -0.25 V nand3_1 000 carries 1,001 pA out of VGND and 2.9 pA from the supply, nand3_1 111 3,602 and 67.5 pA, and nor2_2 00 3,048 and 316 pA. The rest comes from the substrate through the forward-biased diffusions on VGND. Above 0 V it turns the other way, and at +0.3 V nand3_1 000 carries -3.86 pA out of VGND while the supply gives 6.15 pA. Es booked on the pin current read 14 to 120 % off the reference at 1 us and 4 to 31 % at the settle time (R-17 in the design review table).
 
