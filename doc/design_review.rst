@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, rows LR-13 and RV-11 to RV-14 are the findings on slow nodes, and rows R-1 to R-18 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
+This is the project's table of review findings. Rows DR-1 to DR-13 are the findings of the design review of the plan, rows SR-1 to SR-3 are three cases from a second review of the plan, rows LR-1 to LR-12 and LR-14 are findings from runs after the first and second landings that share no code with the project, rows RV-1 to RV-5 are the findings of the review of the revised plan, rows RV-6 to RV-10 are the findings of the review of the capacitance change, rows LR-13 and RV-11 to RV-14 are the findings on slow nodes, and rows R-1 to R-19 are findings of our own runs and tests. Each row gives the failing case, the fix and the test or run that covers it. Where the part is not built yet, the row names its entry on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,8 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - serious
      - Crossing intervals read again at 0.1 mV, the crossing's own interval a line.
      - Cells bench rows ``CELL_crossing_worst_pct``.
+   * - R-19
+     - No document named the ngspice set-up the models hold under, nor the settled vector that the start assumes.
+     - moderate
+     - README and the method's ngspice runner and Start sections state both.
+     - Run KB (bins under both set-ups).

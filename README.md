@@ -16,6 +16,8 @@ installs the package and runs the tests.
 
 The Python packages are numpy, scipy and lmfit, with pytest for the tests, all from PyPI. ngspice 45's shared library (libngspice.so.0) and the sky130A kit at $PDK_ROOT are expected on the machine. `.ci/run` does the same set-up, checks for these, and then runs the tests and the sign-off, whose benches characterise every corner again.
 
+Every run uses ngspice's default compatibility mode with its model checks, not the kit's spinit. Under the kit's `set ngbehavior=hsa` the cells' 1 um PMOS take the bin above 1 um, which differs at ff and ss, so the written models do not hold against runs in that set-up. libngspice also reads a `.spiceinit` in the folder that a job starts from, so the project's root keeps none.
+
 ## Package
 
 | module | holds |

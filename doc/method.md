@@ -337,6 +337,8 @@ gates16 (tests/cases/block_gates16.toml) holds seven nand3_1 and nine nor2_2 in 
 
 ## Start
 
+The prediction starts from the block's DC state at its vector, as the reference transient does, so it holds where the vector has stood long enough before SLEEP falls for the nodes that hang on leakage to settle. Sleep entered soon after an input change is outside it and can miss the 10 mV bound.
+
 V0 is the VVG after the charge sharing that follows the SLEEP edge, read at the first sample, 1 ns after SLEEP starts to fall. During the 100 ps edge VVG sees only the charge that follows it at once. The low outputs lag through the on NMOS and share their charge within a few tenths of a nanosecond (LR-8), and a deeper dip draws more current back through the footer while it is still partly on. So V0 comes from a small network of the block beside its footer transistor, solved by ngspice over the first 2.5 ns.
 
 - **Edge fits.** `edge.characterise` runs each cell vector in the capacitance circuit with VVG falling from 0 to -0.1 V and to -0.3 V in 100 ps (the capacitance deck at abstol 1e-16, because at 1e-18 the edge stopped at start-up). The charge into the VGND pin, with the DC current of the characterised model taken off, is fitted over 1 to 3 ns by a capacitance that follows at once and one that follows through a resistance, both at least 0, with the time constant taken from a grid of 80 values from 1 ps to 1 ns. Each `0` pin's charge is kept as a capacitance of its own, the charge at 3 ns over the depth.
@@ -393,6 +395,8 @@ While it runs, each corner's worker prints a progress line as each device is fit
 ## ngspice runner
 
 We drive libngspice.so.0 through ctypes. libngspice keeps global state, so a process holds one session, and the main job runs each corner in its own worker process with `set num_threads=1`.
+
+Every run uses ngspice's default compatibility mode with its model checks, not the kit's spinit, which xschem reads and which sets `ngbehavior=hsa` and `ng_nomodcheck`. Under `ngbehavior=hsa` a PMOS of W = 1 um, where two of the kit's bins meet, takes the bin above 1 um, while the default mode takes the bin at and below it. The cells' pull-ups are pfet_01v8_hvt of exactly 1 um, and the two bins differ at ff and ss. In run KB (doc/results.md) one such device with 0.1 V across its gate read 21 % less under `ngbehavior=hsa` at ff, 1.3 % less at ss and the same at tt. So the written models do not hold against runs in the kit's set-up. The session selects no mode, but libngspice also reads a `.spiceinit` in the folder that a job starts from, so the project's root keeps none.
 
 ngspice keeps something of every circuit it loads, and each load takes longer than the last. A device deck loads in 0.39 s in a fresh library and in 0.9 s after 25 loads (run L in doc/results.md). A cold tt corner spent 161 s in its 75 loads and their sweeps before, and 60 s since (run B in doc/results.md). So after LOADS_PER_SESSION loads (12) the session quits ngspice and closes the library, and the next load opens it afresh. A deck gives the same bits in a fresh library as in a used one.
 

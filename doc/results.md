@@ -40,6 +40,7 @@ These are the figures of the device fits, stack folds, characterised cell models
 | U | probe scripts, not kept: footer-alone runs on loads every 5 fF from 20 to 320 fF for footers of 9.2625, 22.1 and 37.05 um at three corners, and gates16's repeat at reltol 1e-5 at each chgtol and with the footer drawn as eight parallel devices, with the runner of commit 72b5c7f | the kick table's axis and interpolation, and the repeat's charge tolerance |
 | XB | `signoff sim signoff/leakfit.toml cells --corner CORNER` for the three corners on the tree of commit 2434053, on an 8-core machine beside a main job | the crossing check on the models before the crossing intervals were read finer |
 | XM | `python3 -m leakfit run` on commit 079fafb, three workers on an 8-core machine beside a signoff run, on the cache of run XB and of a main job on commit fe638ea | the cell models with each crossing interval read at 0.1 mV, and their checks |
+| KB | a probe script, not kept: one pfet_01v8_hvt of 1/0.15 with its source and bulk at VDD, gate 0.1 V below, drain at 0 V, at each corner, run in the project's session in a folder without a `.spiceinit` and in one whose `.spiceinit` sets `ngbehavior=hsa` | which bin each set-up takes at W = 1 um (at ff, the 0.55 to 1 um bin by default and the 1 to 3 um bin under `ngbehavior=hsa`, by the model names ngspice shows) and the current each gives |
 
 Errors are worst absolute percentage errors against direct ngspice runs at points that no fit read. The device figures are taken on the seeded gate set, the stack figures at VVG points 12.5 mV off a 25 mV grid, and the cell figures at the mid-points of the 1 mV grid and 16 seeded off-grid points per vector, and every 10 uV through each grid interval in which a model changes sign. doc/method.md gives the definitions.
 
