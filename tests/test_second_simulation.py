@@ -159,17 +159,25 @@ def test_channel_current_against_second_deck(tt, tmp_path, cache, geometry):
         f"{geometry.name}: device deck {measured[0]:.6e} A, second deck {second:.6e} A"
 
 
-# The crossing check's direct run, read at both ends of nand3_1 000's
-# crossing interval at tt, against the second deck. The two ends lie about
-# half a millivolt from the crossing, where the current is several times its
-# floor, so a swapped sign or a factor of 2 shows.
+# NAND3_1 000 BESIDE ITS CROSSING
+# One characterisation at tt serves both tests. The crossing check's direct
+# run is read at both ends of the crossing interval against the second deck.
+# The two ends lie about half a millivolt from the crossing, where the current
+# is several times its floor, so a swapped sign or a factor of 2 shows.
 
-@pytest.mark.ngspice
-def test_crossing_check_against_second_deck(tt, netlists, tmp_path, cache):
+@pytest.fixture(scope="module")
+def crossing_vector(tt, netlists, tmp_path_factory):
     corner, header = tt
+    folder = tmp_path_factory.mktemp("crossing")
     netlist_path = netlists[0] / f"{NAND3}.spice"
     cell = netlist.read(netlist_path)[NAND3]
-    written = cells.characterise(corner, header, netlist_path, cell, tmp_path, cache, vector_list=["000"]).vectors[0]
+    written = cells.characterise(corner, header, netlist_path, cell, folder, None, vector_list=["000"]).vectors[0]
+    return netlist_path, written
+
+
+@pytest.mark.ngspice
+def test_crossing_check_against_second_deck(tt, crossing_vector, tmp_path, cache):
+    netlist_path, written = crossing_vector
     check = written.crossing
     assert check is not None and check.intervals == 1
     assert check.reference[0] * check.reference[-1] < 0
@@ -182,11 +190,8 @@ def test_crossing_check_against_second_deck(tt, netlists, tmp_path, cache):
 
 
 @pytest.mark.ngspice
-def test_crossing_is_a_line_a_tenth_of_a_millivolt_wide(tt, netlists, tmp_path, cache):
-    corner, header = tt
-    netlist_path = netlists[0] / f"{NAND3}.spice"
-    cell = netlist.read(netlist_path)[NAND3]
-    written = cells.characterise(corner, header, netlist_path, cell, tmp_path, cache, vector_list=["000"]).vectors[0]
+def test_crossing_is_a_line_a_tenth_of_a_millivolt_wide(crossing_vector):
+    _, written = crossing_vector
     holding = [p for p in written.model.pieces if p.current(p.v_lo) * p.current(p.v_hi) < 0]
     assert len(holding) == 1 and holding[0].kind == "linear"
     assert holding[0].v_hi - holding[0].v_lo == pytest.approx(cells.CROSSING_STEP, rel=1e-6)
