@@ -186,9 +186,11 @@ def measure(corner, header, netlist, cell, folder, cache, vector_list):
     return grid, measured
 
 
-def crossing_sweeps(grid, intervals, alters):
-    return [Sweep("vvg", grid[j] + CROSSING_STEP, grid[j + 1] - CROSSING_STEP, CROSSING_STEP,
-                  alters=alters if n == 0 else []) for n, j in enumerate(intervals)]
+def interval_sweeps(grid, intervals, alters, step, inset):
+    """One sweep through each grid interval, from inset past its lower end to
+    inset short of its upper end, with the vector's alters on the first."""
+    return [Sweep("vvg", grid[j] + inset, grid[j + 1] - inset, step, alters=alters if n == 0 else [])
+            for n, j in enumerate(intervals)]
 
 
 def refine(corner, header, netlist, cell, folder, cache, grid, measured):
@@ -200,7 +202,8 @@ def refine(corner, header, netlist, cell, folder, cache, grid, measured):
         intervals = sorted(set(pieces.sign_changes(found[PIN_CURRENT][0]))
                            | set(pieces.sign_changes(found[SUPPLY_CURRENT][0])))
         spans[vector] = range(len(sweeps), len(sweeps) + len(intervals))
-        sweeps += crossing_sweeps(grid, intervals, vector_alters(cell, vector, corner.vdd))
+        sweeps += interval_sweeps(grid, intervals, vector_alters(cell, vector, corner.vdd), CROSSING_STEP,
+                                  CROSSING_STEP)
     data = []
     if sweeps:
         deck = cell_deck(corner, header, netlist, cell)
@@ -243,11 +246,6 @@ def crossing_check(model, floor, intervals, points, reference):
     return CrossingCheck(len(intervals), float(errors[worst]), float(points[worst]), points, reference)
 
 
-def check_sweeps(grid, intervals, alters):
-    return [Sweep("vvg", grid[j] + CHECK_STEP / 2, grid[j + 1] - CHECK_STEP / 2, CHECK_STEP,
-                  alters=alters if n == 0 else []) for n, j in enumerate(intervals)]
-
-
 def check_crossings(corner, header, netlist, cell, folder, cache, grid, results):
     """Set each vector's crossing checks of its pin and supply models."""
     sweeps = []
@@ -257,7 +255,8 @@ def check_crossings(corner, header, netlist, cell, folder, cache, grid, results)
                SUPPLY_CURRENT: pieces.sign_changes(result.supply.current(grid))}
         read = sorted(set(own[PIN_CURRENT]) | set(own[SUPPLY_CURRENT]))
         plans.append((result, own, {j: len(sweeps) + n for n, j in enumerate(read)}))
-        sweeps += check_sweeps(grid, read, vector_alters(cell, result.vector, corner.vdd))
+        sweeps += interval_sweeps(grid, read, vector_alters(cell, result.vector, corner.vdd), CHECK_STEP,
+                                  CHECK_STEP / 2)
     if not sweeps:
         return
     deck = cell_deck(corner, header, netlist, cell)

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from leakfit.cells import (CHECK_STEP, FINE_STEP, LIMIT_PCT, CellResult, CrossingCheck, VectorResult, check_sweeps,
-                           crossing_check, model_path, write, write_if_passing)
+from leakfit.cells import (CHECK_STEP, CROSSING_STEP, FINE_STEP, LIMIT_PCT, CellResult, CrossingCheck, VectorResult,
+                           crossing_check, interval_sweeps, model_path, write, write_if_passing)
 from leakfit.pieces import Piece, PiecewiseModel, fit_pieces
 
 CELL = "sky130_fd_sc_hd__nand3_1"
@@ -166,12 +166,13 @@ def test_crossing_check_of_a_garbled_run_raises(points, reference):
 
 def test_check_points_stay_off_every_point_the_fit_reads():
     grid = -0.45 + FINE_STEP * np.arange(2000)
-    sweeps = check_sweeps(grid, [451, 452], ["alter v_a = 0"])
+    sweeps = interval_sweeps(grid, [451, 452], ["alter v_a = 0"], CHECK_STEP, CHECK_STEP / 2)
+    finer = interval_sweeps(grid, [451], [], CROSSING_STEP, CROSSING_STEP)[0].values
+    assert len(finer) == 9 and grid[451] < finer[0] and finer[-1] < grid[452]
     assert [s.alters for s in sweeps] == [["alter v_a = 0"], []]
     for sweep, j in zip(sweeps, (451, 452)):
         points = sweep.values
         assert len(points) == round(FINE_STEP / CHECK_STEP)
         assert grid[j] < points[0] and points[-1] < grid[j + 1]
-        # a finer grid that divides the step into ten
-        tenths = (points - grid[j]) / (FINE_STEP / 10)
-        assert np.min(np.abs(tenths - np.round(tenths))) > 0.04
+        steps = (points - grid[j]) / CROSSING_STEP
+        assert np.min(np.abs(steps - np.round(steps))) > 0.04
