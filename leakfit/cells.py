@@ -285,10 +285,10 @@ def characterise(corner, header, netlist, cell, folder, cache, vector_list=None)
     start = time.monotonic()
     vector_list = vector_list or vectors(cell)
     grid, measured = measure(corner, header, netlist, cell, folder, cache, vector_list)
-    refined = refine(corner, header, netlist, cell, folder, cache, grid, measured)
     zero = int(np.argmin(np.abs(grid)))
     if abs(grid[zero]) > 1e-9:
         raise ValueError(f"the fine grid of {corner.name} does not hold VVG = 0")
+    refined = refine(corner, header, netlist, cell, folder, cache, grid, measured)
     mid_points = grid[:-1] + FINE_STEP / 2
 
     results = []

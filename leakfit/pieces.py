@@ -194,10 +194,10 @@ def fit_pieces(v, i, floor, tolerance=0.01):
 
 
 # PIECES ACROSS A ZERO CROSSING
-# A line through the ends of an interval that holds a crossing misses the
-# current by its bend there, and beside the crossing the floor is the
-# denominator. So the interval across which the measured current changes sign
-# is a piece of its own, and the merge runs on each side of it.
+# A line merged over the points beside a crossing may leave each of them by
+# the merge's 1 % of its current, many times the floor that sets the error at
+# the crossing itself. So the interval across which the measured current
+# changes sign is a piece of its own, and the merge runs on each side of it.
 
 def fit_across_crossings(v, i, floor, tolerance=0.01):
     """Pieces as fit_pieces merges them, with every interval across which the
