@@ -321,7 +321,7 @@ This is the project's table of review findings. Rows DR-1 to DR-13 are the findi
      - nand3_1 pin models missed 5 % within 0.1 mV of their zero crossings, 15.8 % at ss (run XB).
      - serious
      - Crossing intervals read again at 0.1 mV, the crossing's own interval a line.
-     - Cells bench rows ``CELL_crossing_worst_pct``.
+     - Cells bench rows ``CELL_crossing_worst_pct`` and the planted fault ``cells_crossing_merged``.
    * - R-19
      - No document named the ngspice set-up the models hold under, nor the settled vector that the start assumes.
      - moderate
