@@ -166,7 +166,7 @@ The model is piecewise, each piece passing through the measured current at both 
 
 - Pieces are merged greedily from the lowest VVG. A piece grows by one grid point while every grid point inside it stays within 1 % of the measured current.
 - A piece is I = Ii*exp(-Ki*V). Where its end currents differ in sign or one is zero, it is a straight line I = Ii - Ki*V and flagged.
-- Each grid interval across which the pin or supply current changes sign is read again in steps of CROSSING_STEP = 0.1 mV. The finer interval that holds the crossing is a flagged line of its own, and the merge runs on each side of it. Beside a crossing the current is the difference of two leakages and bends within the millivolt while its floor is small, so a line through the 1 mV ends missed nand3_1 LLL at ss by 15.8 % of its floor (run XB in doc/results.md).
+- Each grid interval across which the pin or supply current changes sign is read again in steps of CROSSING_STEP = 0.1 mV. The finer interval that holds the crossing is a flagged line of its own, and the merge runs on each side of it. Beside a crossing the current is the difference of two leakages and bends within the millivolt while its floor is small, so a line through the 1 mV ends missed nand3_1 LLL at ss by 15.8 % of its floor (run XB in the Results note).
 - A piece steeper than SLOPE_LIMIT = 100 /V lies beside a zero crossing and is written as a flagged line. So is a piece whose Ii would leave the double range (|Ki*V| of 600 or more).
 - Relative errors are taken against the larger of the measured current and a floor of 1 % of the vector's current at VVG = 0, so a zero crossing does not blow them up. A vector with no current at VVG = 0 fails.
 
@@ -396,7 +396,7 @@ While it runs, each corner's worker prints a progress line as each device is fit
 
 We drive libngspice.so.0 through ctypes. libngspice keeps global state, so a process holds one session, and the main job runs each corner in its own worker process with `set num_threads=1`.
 
-Every run uses ngspice's default compatibility mode with its model checks, not the kit's spinit, which xschem reads and which sets `ngbehavior=hsa` and `ng_nomodcheck`. Under `ngbehavior=hsa` a PMOS of W = 1 um, where two of the kit's bins meet, takes the bin above 1 um, while the default mode takes the bin at and below it. The cells' pull-ups are pfet_01v8_hvt of exactly 1 um, and the two bins differ at ff and ss. In run KB (doc/results.md) one such device with 0.1 V across its gate read 21 % less under `ngbehavior=hsa` at ff, 1.3 % less at ss and the same at tt. So the written models do not hold against runs in the kit's set-up. The session selects no mode, but libngspice also reads a `.spiceinit` in the folder that a job starts from, so the project's root keeps none.
+Every run uses ngspice's default compatibility mode with its model checks, not the kit's spinit, which xschem reads and which sets `ngbehavior=hsa` and `ng_nomodcheck`. Under `ngbehavior=hsa` a PMOS of W = 1 um, where two of the kit's bins meet, takes the bin above 1 um, while the default mode takes the bin at and below it. The cells' pull-ups are pfet_01v8_hvt of exactly 1 um, and the two bins differ at ff and ss. In run KB of the Results note one such device with 0.1 V across its gate read 21 % less under `ngbehavior=hsa` at ff, 1.3 % less at ss and the same at tt. So the written models do not hold against runs in the kit's set-up. The session selects no mode, but libngspice also reads a `.spiceinit` in the folder that a job starts from, so the project's root keeps none.
 
 ngspice keeps something of every circuit it loads, and each load takes longer than the last. A device deck loads in 0.39 s in a fresh library and in 0.9 s after 25 loads (run L in doc/results.md). A cold tt corner spent 161 s in its 75 loads and their sweeps before, and 60 s since (run B in doc/results.md). So after LOADS_PER_SESSION loads (12) the session quits ngspice and closes the library, and the next load opens it afresh. A deck gives the same bits in a fresh library as in a used one.
 
