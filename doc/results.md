@@ -152,9 +152,9 @@ In run XM every vector's pin current changes sign in one grid interval at every 
 | nor2_2 | XB | 0.961 | 1.681 | 0.970 |
 | nor2_2 | XM | 0.766 (LL) | 0.897 (LL) | 0.478 (11) |
 
-- Before the mend, nand3_1 at ss read 15.77 % (LLL at 1.185 mV), 15.05 % (000), 8.36 % (LL1), 5.92 % (L1L) and 5.52 % (001). The model passed through the measured current at every 1 mV point, but the current bends across the interval that holds the crossing. That bend left about 1.4e-16 A at the crossing of 000 (15.05 % of its 9.4e-16 A floor), and the floors of these vectors at ss lie between 0.9 and 4.3 fA. The same bend set the cell's worst unseen figure at ss, 4.106 % for LL1 beside its crossing (run XB), and 1.050 % since.
-- With each crossing interval read again at 0.1 mV and the finer interval that holds the crossing a line of its own, every crossing figure stays within 1.08 %, close to the 1 % that the merge allows at the points it reads.
-- At ff the pin currents at VVG = 0 are 3.4 to 33 times those at tt (nand3_1 111 reads 1405.7 pA).
+- Before the mend (run XB), nand3_1 at ss read 15.77 % (LLL at 1.185 mV), 15.05 % (000), 8.36 % (LL1), 5.92 % (L1L) and 5.52 % (001). The model passed through the measured current at every 1 mV point, but the current bends across the interval that holds the crossing. That bend left about 1.4e-16 A at the crossing of 000 (15.05 % of its 9.4e-16 A floor), and the floors of these vectors at ss lie between 0.9 and 4.3 fA. The same bend set the cell's worst unseen figure at ss, 4.106 % for LL1 beside its crossing, against 1.050 % in run XM.
+- With each crossing interval read again at 0.1 mV and the finer interval that holds the crossing a line of its own, every crossing figure in run XM stays within 1.08 %, close to the 1 % that the merge allows at the points it reads.
+- In run XM the pin currents at VVG = 0 at ff are 3.4 to 33 times those at tt (nand3_1 111 reads 1405.7 pA).
 - A cell that misses is not written. No cell missed at any corner in run XM.
 
 ## Structural study
